@@ -1,0 +1,48 @@
+* Bias: mirror master, vbn filter, base and varactor bias, bias-good detector, enable driver
+.subckt bias vcc vdd vss iref en enable vbn vbias vvar bias_ok
+
+* mirror master, 20 uA at about 0.54 V
+xmaster iref iref vss vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* vbn filter, 25 kOhm and about 30 pF: 210 kHz corner
+xrf iref vbn vss rppd w=0.5u l=48u
+* MOS decap keeps the tail's gate charge at enable from pulling vbn down
+xdn1 vss vbn vss vss sg13_lv_nmos w=100u l=10u ng=10 as=30p ad=30p ps=206u pd=206u
+xdn2 vss vbn vss vss sg13_lv_nmos w=100u l=10u ng=10 as=30p ad=30p ps=206u pd=206u
+xdc vbn vss cap_cmim w=60u l=60u
+
+* base bias, vcc less 50 mV: 500 Ohm and a 100 uA sink
+xrbias vcc vbias vss rppd w=2u l=3.8u
+xmbias vbias vbn sbias vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xsbias sbias enable vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* decoupled to vcc, so the bases follow the collectors
+xcbias vbias vcc cap_cmim w=36.5u l=36.5u
+
+* varactor bias, a tenth of vcc, 15 uA
+xrv_top vcc vvar vss rhigh w=0.5u l=33u
+xrv_bottom vvar vss vss rppd w=0.5u l=19.5u
+* 40 pF of gate against vcc, which the divider follows anyway: a 440 kHz corner
+xdv vvar vcc vcc vcc sg13_lv_pmos w=160u l=20u ng=16 as=48p ad=48p ps=328u pd=328u
+
+* Bias good: 20 uA from the filtered vbn against 18 uA from the unfiltered master.
+* bias_ok rises only once vbn is within about 2% of its final value, so a late
+* reference cannot start the search on a starved tail.
+xmfast pfast iref vss vss sg13_lv_nmos w=0.9u l=0.5u as=0.27p ad=0.27p ps=2.4u pd=2.4u
+xmpdiode pfast pfast vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmpmirror okn pfast vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmslow okn vbn vss vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* keeps bias_ok low with no reference
+xmweak okn vss vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.9u pd=0.9u
+xi1n ok1 okn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xi1p ok1 okn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xi2n ok2 ok1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xi2p ok2 ok1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xi3n bias_ok ok2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xi3p bias_ok ok2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* enable driver, about 0.4 pF of switch gates
+xe1n enb en vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xe1p enb en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xe2n enable enb vss vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xe2p enable enb vdd vdd sg13_lv_pmos w=12u l=0.13u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+.ends bias

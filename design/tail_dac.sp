@@ -2,38 +2,53 @@
 .subckt tail_dac vdd vss emp emn vbn code0 code1 code2 code3 code4 enable
 * Every gate stays on vbn and every half-leg is switched in its source, because an NMOS
 * passing vbn from a 1.2 V gate would not turn on when cold.
+* Each half-leg has a charge dummy, 0.4 of its width, with its gate on vbn and its source and
+* drain on the leg's switch gate. It gives back the channel charge that the leg draws from vbn
+* as it turns on, so switching a leg moves vbn by a few mV, not 20.
 * Unit: w 1u l 0.5u sinks 20 uA at vbn. Switches are 0.75 of their leg's width, so every
 * leg drops the same 19 mV and keeps the mirror ratio.
 
 * base leg, 1.62 mA a side
 xmb_p emp vbn sb_p vss sg13_lv_nmos w=81u l=0.5u ng=18 as=24.3p ad=24.3p ps=172.8u pd=172.8u
+xcompb_p enable vbn enable vss sg13_lv_nmos w=32.4u l=0.5u as=9.72p ad=9.72p ps=65.8u pd=65.8u
 xmb_n emn vbn sb_n vss sg13_lv_nmos w=81u l=0.5u ng=18 as=24.3p ad=24.3p ps=172.8u pd=172.8u
+xcompb_n enable vbn enable vss sg13_lv_nmos w=32.4u l=0.5u as=9.72p ad=9.72p ps=65.8u pd=65.8u
 xsb_p sb_p enable vss vss sg13_lv_nmos w=61u l=0.13u ng=12 as=17.7p ad=17.7p ps=129.2u pd=129.2u
 xsb_n sb_n enable vss vss sg13_lv_nmos w=61u l=0.13u ng=12 as=17.7p ad=17.7p ps=129.2u pd=129.2u
 
 * bit 4, 1.44 mA a side
 xm4_p emp vbn s4_p vss sg13_lv_nmos w=72u l=0.5u ng=16 as=21.6p ad=21.6p ps=153.6u pd=153.6u
+xcomp4_p g4 vbn g4 vss sg13_lv_nmos w=28.8u l=0.5u as=8.64p ad=8.64p ps=58.6u pd=58.6u
 xm4_n emn vbn s4_n vss sg13_lv_nmos w=72u l=0.5u ng=16 as=21.6p ad=21.6p ps=153.6u pd=153.6u
+xcomp4_n g4 vbn g4 vss sg13_lv_nmos w=28.8u l=0.5u as=8.64p ad=8.64p ps=58.6u pd=58.6u
 xs4_p s4_p g4 vss vss sg13_lv_nmos w=54u l=0.13u ng=12 as=15.7p ad=15.7p ps=115.2u pd=115.2u
 xs4_n s4_n g4 vss vss sg13_lv_nmos w=54u l=0.13u ng=12 as=15.7p ad=15.7p ps=115.2u pd=115.2u
 * bit 3, 0.72 mA a side
 xm3_p emp vbn s3_p vss sg13_lv_nmos w=36u l=0.5u ng=8 as=10.8p ad=10.8p ps=76.8u pd=76.8u
+xcomp3_p g3 vbn g3 vss sg13_lv_nmos w=14.4u l=0.5u as=4.32p ad=4.32p ps=29.8u pd=29.8u
 xm3_n emn vbn s3_n vss sg13_lv_nmos w=36u l=0.5u ng=8 as=10.8p ad=10.8p ps=76.8u pd=76.8u
+xcomp3_n g3 vbn g3 vss sg13_lv_nmos w=14.4u l=0.5u as=4.32p ad=4.32p ps=29.8u pd=29.8u
 xs3_p s3_p g3 vss vss sg13_lv_nmos w=27u l=0.13u ng=6 as=7.8p ad=7.8p ps=57.6u pd=57.6u
 xs3_n s3_n g3 vss vss sg13_lv_nmos w=27u l=0.13u ng=6 as=7.8p ad=7.8p ps=57.6u pd=57.6u
 * bit 2, 0.36 mA a side
 xm2_p emp vbn s2_p vss sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=38.4u pd=38.4u
+xcomp2_p g2 vbn g2 vss sg13_lv_nmos w=7.2u l=0.5u as=2.16p ad=2.16p ps=15.4u pd=15.4u
 xm2_n emn vbn s2_n vss sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=38.4u pd=38.4u
+xcomp2_n g2 vbn g2 vss sg13_lv_nmos w=7.2u l=0.5u as=2.16p ad=2.16p ps=15.4u pd=15.4u
 xs2_p s2_p g2 vss vss sg13_lv_nmos w=13.5u l=0.13u ng=3 as=3.9p ad=3.9p ps=28.8u pd=28.8u
 xs2_n s2_n g2 vss vss sg13_lv_nmos w=13.5u l=0.13u ng=3 as=3.9p ad=3.9p ps=28.8u pd=28.8u
 * bit 1, 0.18 mA a side
 xm1_p emp vbn s1_p vss sg13_lv_nmos w=9u l=0.5u ng=2 as=2.7p ad=2.7p ps=19.2u pd=19.2u
+xcomp1_p g1 vbn g1 vss sg13_lv_nmos w=3.6u l=0.5u as=1.08p ad=1.08p ps=8.2u pd=8.2u
 xm1_n emn vbn s1_n vss sg13_lv_nmos w=9u l=0.5u ng=2 as=2.7p ad=2.7p ps=19.2u pd=19.2u
+xcomp1_n g1 vbn g1 vss sg13_lv_nmos w=3.6u l=0.5u as=1.08p ad=1.08p ps=8.2u pd=8.2u
 xs1_p s1_p g1 vss vss sg13_lv_nmos w=6.8u l=0.13u ng=2 as=2.0p ad=2.0p ps=14.8u pd=14.8u
 xs1_n s1_n g1 vss vss sg13_lv_nmos w=6.8u l=0.13u ng=2 as=2.0p ad=2.0p ps=14.8u pd=14.8u
 * bit 0, 0.09 mA a side
 xm0_p emp vbn s0_p vss sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
+xcomp0_p g0 vbn g0 vss sg13_lv_nmos w=1.8u l=0.5u as=0.54p ad=0.54p ps=4.6u pd=4.6u
 xm0_n emn vbn s0_n vss sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
+xcomp0_n g0 vbn g0 vss sg13_lv_nmos w=1.8u l=0.5u as=0.54p ad=0.54p ps=4.6u pd=4.6u
 xs0_p s0_p g0 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=1 as=1.0p ad=1.0p ps=7.4u pd=7.4u
 xs0_n s0_n g0 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=1 as=1.0p ad=1.0p ps=7.4u pd=7.4u
 

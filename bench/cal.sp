@@ -14,7 +14,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.5 vdd_logic=1.2
-.option method=gear reltol=1e-4
+.option method=gear
 
 * supplies
 vcc vcc_source 0 {vdd}
@@ -26,17 +26,17 @@ rdd vdd_source vdd 0.1
 iref vcc iref 20u
 rref vcc iref 1meg
 
-* vtune through the loop filter: 0.1 V (band 00 top), then 1.1 V (band 11 bottom) from 490 ns
-vtune vtune_source 0 pwl(0 0.1 490n 0.1 491n 1.1)
+* vtune through the loop filter: 0.1 V (band 00 top), then 1.1 V (band 11 bottom) from 460 ns
+vtune vtune_source 0 pwl(0 0.1 460n 0.1 461n 1.1)
 rtune vtune_source vtune 1k
 ctune vtune 0 20p
 
-* logic inputs through 1 kOhm, 100 ps edges; the band change at 520 ns restarts the search
+* logic inputs through 1 kOhm, 100 ps edges; the band change at 480 ns restarts the search
 ven en_source 0 pulse(0 {vdd_logic} 5n 100p 100p 1 2)
 ren en_source en 1k
 vclk clk_source 0 pulse(0 {vdd_logic} 10n 100p 100p 9.9n 20n)
 rclk clk_source clk 50
-vband band_source 0 pulse(0 {vdd_logic} 520n 100p 100p 1 2)
+vband band_source 0 pulse(0 {vdd_logic} 480n 100p 100p 1 2)
 rband0 band_source band0 1k
 rband1 band_source band1 1k
 vlow low 0 0
@@ -69,7 +69,7 @@ ccode4 code_out4 0 20f
 .control
 save v(xdut.bp) v(xdut.bn) v(lo_p) v(lo_n) v(cal_done) i(vcc) i(vdd)
 save v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(vdd)
-tran 4p 1030n 0 4p
+tran 4p 990n 0 4p
 let base = v(xdut.bp) - v(xdut.bn)
 let lo = v(lo_p) - v(lo_n)
 let supply = -(i(vcc) + i(vdd))
@@ -77,19 +77,19 @@ let code = (v(code_out0) + 2 * v(code_out1) + 4 * v(code_out2) + 8 * v(code_out3
 
 * highest band edge: band 00, vtune 0.1 V, from enable at 5 ns
 meas tran done_high when v(cal_done)=0.6 rise=1
-meas tran swing_high pp base from=460n to=480n
-meas tran lo_high pp lo from=460n to=480n
-meas tran supply_high avg supply from=460n to=480n
-meas tran code_high find code at=480n
-* lowest band edge: band 11, vtune 1.1 V, from the band change at 520 ns
+meas tran swing_high pp base from=440n to=460n
+meas tran lo_high pp lo from=440n to=460n
+meas tran supply_high avg supply from=440n to=460n
+meas tran code_high find code at=460n
+* lowest band edge: band 11, vtune 1.1 V, from the band change at 480 ns
 meas tran done_low when v(cal_done)=0.6 rise=2
-meas tran swing_low pp base from=1010n to=1030n
-meas tran lo_low pp lo from=1010n to=1030n
-meas tran supply_low avg supply from=1010n to=1030n
-meas tran code_low find code at=1030n
+meas tran swing_low pp base from=970n to=990n
+meas tran lo_low pp lo from=970n to=990n
+meas tran supply_low avg supply from=970n to=990n
+meas tran code_low find code at=990n
 
 let cycles_high = (done_high - 5n) / 20n
-let cycles_low = (done_low - 520n) / 20n
+let cycles_low = (done_low - 480n) / 20n
 let itotal_high = supply_high * 1e3
 let itotal_low = supply_low * 1e3
 echo "cycles = $&cycles_high"

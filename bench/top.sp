@@ -14,7 +14,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.5 vdd_logic=1.2
-.option method=gear reltol=1e-4
+.option method=gear
 
 * supplies
 vcc vcc_source 0 {vdd}

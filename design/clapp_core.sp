@@ -5,12 +5,12 @@
 xq_p vcc bp emp vss npn13G2 Nx=8
 xq_n vcc bn emn vss npn13G2 Nx=8
 
-* C1, base to emitter, 2.0 pF
-xc1_p bp emp cap_cmim w=36.5u l=36.5u
-xc1_n bn emn cap_cmim w=36.5u l=36.5u
-* C2, emitter to ground, 2.0 pF: about -17 Ohm at the base at 5 GHz
-xc2_p emp vss cap_cmim w=36.5u l=36.5u
-xc2_n emn vss cap_cmim w=36.5u l=36.5u
+* C1, base to emitter, 1.35 pF
+xc1_p bp emp cap_cmim w=30u l=30u
+xc1_n bn emn cap_cmim w=30u l=30u
+* C2, emitter to ground, 1.35 pF: start-up gain above 2.2 at the highest band edge
+xc2_p emp vss cap_cmim w=30u l=30u
+xc2_n emn vss cap_cmim w=30u l=30u
 
 * base bias, 4 kOhm: 0.2 Ohm of series loss at the tank
 xrb_p vbias bp vss rppd w=0.5u l=7.4u
@@ -23,28 +23,28 @@ xcc_n bn xn cap_cmim w=63.2u l=63.2u
 * Varactors: PMOS with body, source and drain on the coil end (its own n-well), gate on x.
 * x sits at vvar near ground, so vtune 0.1 to 1.1 V sweeps the gate from depletion into
 * inversion and the frequency falls as vtune rises.
-xvar_p cp xp cp cp sg13_lv_pmos w=40u l=0.5u ng=8 as=12p ad=12p ps=82u pd=82u
-xvar_n cn xn cn cn sg13_lv_pmos w=40u l=0.5u ng=8 as=12p ad=12p ps=82u pd=82u
-* fixed part of the series capacitance, 0.33 pF
-xcf_p xp cp cap_cmim w=14.8u l=14.8u
-xcf_n xn cn cap_cmim w=14.8u l=14.8u
+xvar_p cp xp cp cp sg13_lv_pmos w=50u l=0.5u ng=10 as=15p ad=15p ps=102u pd=102u
+xvar_n cn xn cn cn sg13_lv_pmos w=50u l=0.5u ng=10 as=15p ad=15p ps=102u pd=102u
+* fixed part of the series capacitance, 0.3 pF
+xcf_p xp cp cap_cmim w=14.1u l=14.1u
+xcf_n xn cn cap_cmim w=14.1u l=14.1u
 * varactor bias, 5 kOhm: small tank loss, low bias noise
 xrv_p vvar xp vss rppd w=0.5u l=9.4u
 xrv_n vvar xn vss rppd w=0.5u l=9.4u
 
 * band bank in parallel with the varactor, 00 highest band
-* band0: 0.16 pF
-xcb0_p cp db0_p cap_cmim w=10.3u l=10.3u
-xcb0_n cn db0_n cap_cmim w=10.3u l=10.3u
-* band1: 0.32 pF
-xcb1_p cp db1_p cap_cmim w=14.6u l=14.6u
-xcb1_n cn db1_n cap_cmim w=14.6u l=14.6u
+* band0: 0.19 pF
+xcb0_p cp db0_p cap_cmim w=11.3u l=11.3u
+xcb0_n cn db0_n cap_cmim w=11.3u l=11.3u
+* band1: 0.38 pF
+xcb1_p cp db1_p cap_cmim w=15.9u l=15.9u
+xcb1_n cn db1_n cap_cmim w=15.9u l=15.9u
 * Switches sit at x, whose DC level is vvar near ground, so a 1.2 V gate turns them on hard.
-* 15 Ohm (band0) and 7.5 Ohm (band1) on: switch Q about 13. Larger ones load x.
-xsb0_p db0_p band0 xp vss sg13_lv_nmos w=44u l=0.13u ng=8 as=12.8p ad=12.8p ps=92u pd=92u
-xsb0_n db0_n band0 xn vss sg13_lv_nmos w=44u l=0.13u ng=8 as=12.8p ad=12.8p ps=92u pd=92u
-xsb1_p db1_p band1 xp vss sg13_lv_nmos w=88u l=0.13u ng=16 as=25.5p ad=25.5p ps=180u pd=180u
-xsb1_n db1_n band1 xn vss sg13_lv_nmos w=88u l=0.13u ng=16 as=25.5p ad=25.5p ps=180u pd=180u
+* 13 Ohm (band0) and 6.5 Ohm (band1) on: switch Q about 13. Larger ones load x.
+xsb0_p db0_p band0 xp vss sg13_lv_nmos w=52u l=0.13u ng=10 as=15.1p ad=15.1p ps=108u pd=108u
+xsb0_n db0_n band0 xn vss sg13_lv_nmos w=52u l=0.13u ng=10 as=15.1p ad=15.1p ps=108u pd=108u
+xsb1_p db1_p band1 xp vss sg13_lv_nmos w=104u l=0.13u ng=20 as=30.2p ad=30.2p ps=212u pd=212u
+xsb1_n db1_n band1 xn vss sg13_lv_nmos w=104u l=0.13u ng=20 as=30.2p ad=30.2p ps=212u pd=212u
 * Weak pull-ups hold an open switch's drain at vdd, so that the RF swing never turns it on.
 xpb0_p db0_p band0 vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xpb0_n db0_n band0 vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u

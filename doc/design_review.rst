@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second set of cases came from a later reading
+of the plan. Each finding below has its failing case, its severity, the fix and
+the test or run that covers it. Where that test belongs to later work, the line
+says that it has not been run yet.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Tail legs switched at their gates share several pF onto vbn, which only the
+       20 uA master restores, and an NMOS passing vbn from a 1.14 V gate does not
+       turn on when cold.
+     - blocking
+     - Leg gates stay on the decoupled vbn, each half-leg is switched in its source
+       (drop 19 mV by design), and the master runs before en.
+     - top bench, ``startup`` row at slow_cold and ``vbn_dip_mv``. At typical the dip
+       is 22 mV and t90 is 41 ns, so the row is on the pending list (see the design
+       notes).
+   * - R2
+     - A PMOS-input StrongARM at the follower level of 0.53 to 0.87 V has no
+       overdrive at vdd 1.14 V and 85 C, so it does not resolve.
+     - serious
+     - The detector outputs sit at 0.25 to 0.6 V by their divider taps.
+     - comparator bench, ``comparator_resolve`` at typical and
+       ``comparator_resolve_crossings`` at vdd 1.14 V on every corner.
+   * - R3
+     - A 4.6 to 5.55 GHz plan falls inside 4.8 to 5.3 GHz once MIM caps move by 10%.
+     - blocking
+     - Wider typical span with overlapping bands.
+     - tune bench at every corner (coverage rows). The extracted core is not built
+       yet, and the passives-against-transistors crossings have not been run.
+   * - R4
+     - A single-ended frequency equation without the coupling cap sizes the tank
+       1.41 times too high.
+     - serious
+     - Half-circuit equation with Lodd = Ldiff/2 and every series capacitor.
+     - tune bench against the half-circuit equation in the design notes.
+       ``model_agreement`` waits for the model, which is not built yet.
+   * - R5
+     - A port named en for both the enable and an emitter ties an emitter to the
+       enable.
+     - minor
+     - Emitter ports are emp and emn.
+     - top bench prints ``balance`` (bp against bn swing) and ``common_ratio``.
+   * - R6
+     - Calibrating only at the lowest band edge hides the current that the highest
+       edge needs.
+     - serious
+     - cal calibrates at both band edges in one run, top and startup run at the
+       highest edge.
+     - cal bench prints every figure and the final code for both edges.
+   * - R7
+     - The swing-accuracy sum reached 22% against 20%.
+     - serious
+     - Threshold half an LSB high, four-device followers and replica, bleed below a
+       tenth of the sink.
+     - ``cal_swing`` with three mismatch samples at every corner. The rppd bcs at
+       -40 C crossing has not been run.
+   * - R8
+     - Phase noise had no margin with tank Q near 9 and unfiltered tail noise.
+     - serious
+     - Varactor and band switch Q of at least 13 to 20, vbn filtered.
+     - ``phase_noise`` needs the model, which is not built yet. The tank Q from an .ac
+       at typical is in the design notes.
+   * - R9
+     - CI time had no margin.
+     - serious
+     - Three mismatch samples a corner, faults aimed at the top bench, explicit step
+       caps.
+     - CPU time of each bench at typical in the design notes.
+   * - R10
+     - A reference that arrives after en ends the search at 11111 with cal_done high.
+     - serious
+     - bias_ok joins en through the synchroniser.
+     - The cal variant with a late reference is not built yet and is on the pending
+       list.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With a coil without coupling and vtune grounded at RF, the in-phase mode has
+       the same loss and gain as the differential one and can win.
+     - serious
+     - The coil halves are coupled (k = 0.5), so the in-phase mode sees L - M, a third
+       of L + M, and sits far above the band. A 50 Ohm rppd feeds the centre tap.
+     - top bench with the loop filter's 20 pF at the vtune pin prints
+       ``common_ratio``, the in-phase base swing over the differential one.
+   * - S2
+     - Noise on the varactor bias and its resistors modulates the frequency and is
+       missing from a Leeson estimate.
+     - serious
+     - vvar is decoupled by 40 pF of gate (a 440 kHz corner) and the varactor bias
+       resistors are 5 kOhm.
+     - The model term K^2 Sv / (2 df^2) waits for the model, not built yet.
+   * - S3
+     - A reference that comes after en can start the search before vbn has settled.
+     - serious
+     - bias_ok rises only once the filtered vbn carries 20 uA against 18 uA from the
+       unfiltered master, within about 2% of its final value.
+     - The cal variant with iref after en is not built yet and is on the pending
+       list.
+   * - S4
+     - A band change after calibration keeps the old code.
+     - serious
+     - cal_sar synchronises the band bits and restarts the search on a change.
+     - The cal bench changes band after the first calibration and reads the second
+       one.
+   * - S5
+     - A phase noise row at a nominal 0.8 Vpp hides the loss at the lowest swing that
+       calibration may leave.
+     - serious
+     - The model must use 0.64 Vpp and the matching tail current at every band edge.
+     - Waits for the model, not built yet.
+   * - S6
+     - A threshold of a fixed current times an rppd moves with the full 10% of sheet
+       resistance.
+     - serious
+     - The followers are AC-coupled and biased from taps of one matched rppd divider
+       on vcc, so the threshold is a resistor ratio times vcc.
+     - peak detector block bench and ``cal_swing`` at every corner.

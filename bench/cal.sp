@@ -100,8 +100,8 @@ echo "lo_vppd = $&lo_high"
 echo "lo_vppd = $&lo_low"
 echo "itotal_ma = $&itotal_high"
 echo "itotal_ma = $&itotal_low"
-let code_high_word = round(code_high)
-let code_low_word = round(code_low)
+let code_high_word = floor(code_high + 0.5)
+let code_low_word = floor(code_low + 0.5)
 echo "final_code_high = $&code_high_word"
 echo "final_code_low = $&code_low_word"
 quit

@@ -1,6 +1,14 @@
 * StrongARM comparator, PMOS input, NAND set-reset latch
 .subckt comparator vdd vss inp inn clk out
 
+* Input filters, 2 kOhm and 1 pF on each side. The sources are unlike (det is a hold cap,
+* rep a bare emitter), so without them the clock's kickback lands unequally and offsets
+* the decision by about 40 mV.
+xfilter_rp inp inp_filtered vss rppd w=1u l=7.2u
+xfilter_rn inn inn_filtered vss rppd w=1u l=7.2u
+xfilter_cp inp_filtered vss cap_cmim w=25.8u l=25.8u
+xfilter_cn inn_filtered vss cap_cmim w=25.8u l=25.8u
+
 * clock inverter, drives the tail and four reset gates
 xclock_p clock_bar clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclock_n clock_bar clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -9,8 +17,8 @@ xclock_n clock_bar clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xtail tail clock_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input pair, 2 um2 each: about 2.2 mV sigma offset, at most 25 fF per input
-xinput_p drain_p inp tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xinput_n drain_n inn tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xinput_p drain_p inp_filtered tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xinput_n drain_n inn_filtered tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * cross-coupled pairs, minimum length for fast regeneration
 xcross_pp latch_p latch_n drain_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

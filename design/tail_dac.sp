@@ -5,52 +5,53 @@
 * Each half-leg has a charge dummy, 0.4 of its width, with its gate on vbn and its source and
 * drain on the leg's switch gate. It gives back the channel charge that the leg draws from vbn
 * as it turns on, so switching a leg moves vbn by a few mV, not 20.
-* Unit: w 1u l 0.5u sinks 20 uA at vbn. Switches are 0.75 of their leg's width, so every
-* leg drops the same 19 mV and keeps the mirror ratio.
+* Unit: w 1u l 0.5u sinks 20 uA at vbn. The base leg (2.0 mA) sits below the least current
+* that calibration asks for, at the lowest band edge, and full scale (6.0 mA) above the largest.
+* Switches are 0.75 of their leg's width, so every leg drops the same 19 mV and keeps the
+* mirror ratio.
 
-* base leg, 1.62 mA a side
-xmb_p emp vbn sb_p vss sg13_lv_nmos w=81u l=0.5u ng=18 as=24.3p ad=24.3p ps=172.8u pd=172.8u
-xcompb_p enable vbn enable vss sg13_lv_nmos w=32.4u l=0.5u as=9.72p ad=9.72p ps=65.8u pd=65.8u
-xmb_n emn vbn sb_n vss sg13_lv_nmos w=81u l=0.5u ng=18 as=24.3p ad=24.3p ps=172.8u pd=172.8u
-xcompb_n enable vbn enable vss sg13_lv_nmos w=32.4u l=0.5u as=9.72p ad=9.72p ps=65.8u pd=65.8u
-xsb_p sb_p enable vss vss sg13_lv_nmos w=61u l=0.13u ng=12 as=17.7p ad=17.7p ps=129.2u pd=129.2u
-xsb_n sb_n enable vss vss sg13_lv_nmos w=61u l=0.13u ng=12 as=17.7p ad=17.7p ps=129.2u pd=129.2u
-
-* bit 4, 1.44 mA a side
-xm4_p emp vbn s4_p vss sg13_lv_nmos w=72u l=0.5u ng=16 as=21.6p ad=21.6p ps=153.6u pd=153.6u
-xcomp4_p g4 vbn g4 vss sg13_lv_nmos w=28.8u l=0.5u as=8.64p ad=8.64p ps=58.6u pd=58.6u
-xm4_n emn vbn s4_n vss sg13_lv_nmos w=72u l=0.5u ng=16 as=21.6p ad=21.6p ps=153.6u pd=153.6u
-xcomp4_n g4 vbn g4 vss sg13_lv_nmos w=28.8u l=0.5u as=8.64p ad=8.64p ps=58.6u pd=58.6u
-xs4_p s4_p g4 vss vss sg13_lv_nmos w=54u l=0.13u ng=12 as=15.7p ad=15.7p ps=115.2u pd=115.2u
-xs4_n s4_n g4 vss vss sg13_lv_nmos w=54u l=0.13u ng=12 as=15.7p ad=15.7p ps=115.2u pd=115.2u
-* bit 3, 0.72 mA a side
-xm3_p emp vbn s3_p vss sg13_lv_nmos w=36u l=0.5u ng=8 as=10.8p ad=10.8p ps=76.8u pd=76.8u
-xcomp3_p g3 vbn g3 vss sg13_lv_nmos w=14.4u l=0.5u as=4.32p ad=4.32p ps=29.8u pd=29.8u
-xm3_n emn vbn s3_n vss sg13_lv_nmos w=36u l=0.5u ng=8 as=10.8p ad=10.8p ps=76.8u pd=76.8u
-xcomp3_n g3 vbn g3 vss sg13_lv_nmos w=14.4u l=0.5u as=4.32p ad=4.32p ps=29.8u pd=29.8u
-xs3_p s3_p g3 vss vss sg13_lv_nmos w=27u l=0.13u ng=6 as=7.8p ad=7.8p ps=57.6u pd=57.6u
-xs3_n s3_n g3 vss vss sg13_lv_nmos w=27u l=0.13u ng=6 as=7.8p ad=7.8p ps=57.6u pd=57.6u
-* bit 2, 0.36 mA a side
-xm2_p emp vbn s2_p vss sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=38.4u pd=38.4u
-xcomp2_p g2 vbn g2 vss sg13_lv_nmos w=7.2u l=0.5u as=2.16p ad=2.16p ps=15.4u pd=15.4u
-xm2_n emn vbn s2_n vss sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=38.4u pd=38.4u
-xcomp2_n g2 vbn g2 vss sg13_lv_nmos w=7.2u l=0.5u as=2.16p ad=2.16p ps=15.4u pd=15.4u
-xs2_p s2_p g2 vss vss sg13_lv_nmos w=13.5u l=0.13u ng=3 as=3.9p ad=3.9p ps=28.8u pd=28.8u
-xs2_n s2_n g2 vss vss sg13_lv_nmos w=13.5u l=0.13u ng=3 as=3.9p ad=3.9p ps=28.8u pd=28.8u
-* bit 1, 0.18 mA a side
-xm1_p emp vbn s1_p vss sg13_lv_nmos w=9u l=0.5u ng=2 as=2.7p ad=2.7p ps=19.2u pd=19.2u
-xcomp1_p g1 vbn g1 vss sg13_lv_nmos w=3.6u l=0.5u as=1.08p ad=1.08p ps=8.2u pd=8.2u
-xm1_n emn vbn s1_n vss sg13_lv_nmos w=9u l=0.5u ng=2 as=2.7p ad=2.7p ps=19.2u pd=19.2u
-xcomp1_n g1 vbn g1 vss sg13_lv_nmos w=3.6u l=0.5u as=1.08p ad=1.08p ps=8.2u pd=8.2u
-xs1_p s1_p g1 vss vss sg13_lv_nmos w=6.8u l=0.13u ng=2 as=2.0p ad=2.0p ps=14.8u pd=14.8u
-xs1_n s1_n g1 vss vss sg13_lv_nmos w=6.8u l=0.13u ng=2 as=2.0p ad=2.0p ps=14.8u pd=14.8u
-* bit 0, 0.09 mA a side
-xm0_p emp vbn s0_p vss sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
-xcomp0_p g0 vbn g0 vss sg13_lv_nmos w=1.8u l=0.5u as=0.54p ad=0.54p ps=4.6u pd=4.6u
-xm0_n emn vbn s0_n vss sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
-xcomp0_n g0 vbn g0 vss sg13_lv_nmos w=1.8u l=0.5u as=0.54p ad=0.54p ps=4.6u pd=4.6u
-xs0_p s0_p g0 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=1 as=1.0p ad=1.0p ps=7.4u pd=7.4u
-xs0_n s0_n g0 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=1 as=1.0p ad=1.0p ps=7.4u pd=7.4u
+* base leg, 1.0 mA a side
+xmb_p emp vbn sb_p vss sg13_lv_nmos w=50.0u l=0.5u ng=11 as=15.0p ad=15.0p ps=106.6u pd=106.6u
+xcompb_p enable vbn enable vss sg13_lv_nmos w=20.0u l=0.5u ng=5 as=6.0p ad=6.0p ps=43.0u pd=43.0u
+xsb_p sb_p enable vss vss sg13_lv_nmos w=37.5u l=0.13u ng=8 as=11.25p ad=11.25p ps=79.8u pd=79.8u
+xmb_n emn vbn sb_n vss sg13_lv_nmos w=50.0u l=0.5u ng=11 as=15.0p ad=15.0p ps=106.6u pd=106.6u
+xcompb_n enable vbn enable vss sg13_lv_nmos w=20.0u l=0.5u ng=5 as=6.0p ad=6.0p ps=43.0u pd=43.0u
+xsb_n sb_n enable vss vss sg13_lv_nmos w=37.5u l=0.13u ng=8 as=11.25p ad=11.25p ps=79.8u pd=79.8u
+* bit 4, 1.04 mA a side
+xm4_p emp vbn s4_p vss sg13_lv_nmos w=52.0u l=0.5u ng=12 as=15.6p ad=15.6p ps=111.2u pd=111.2u
+xcomp4_p g4 vbn g4 vss sg13_lv_nmos w=20.8u l=0.5u ng=6 as=6.24p ad=6.24p ps=45.2u pd=45.2u
+xs4_p s4_p g4 vss vss sg13_lv_nmos w=39.0u l=0.13u ng=8 as=11.7p ad=11.7p ps=82.8u pd=82.8u
+xm4_n emn vbn s4_n vss sg13_lv_nmos w=52.0u l=0.5u ng=12 as=15.6p ad=15.6p ps=111.2u pd=111.2u
+xcomp4_n g4 vbn g4 vss sg13_lv_nmos w=20.8u l=0.5u ng=6 as=6.24p ad=6.24p ps=45.2u pd=45.2u
+xs4_n s4_n g4 vss vss sg13_lv_nmos w=39.0u l=0.13u ng=8 as=11.7p ad=11.7p ps=82.8u pd=82.8u
+* bit 3, 0.52 mA a side
+xm3_p emp vbn s3_p vss sg13_lv_nmos w=26.0u l=0.5u ng=6 as=7.8p ad=7.8p ps=55.6u pd=55.6u
+xcomp3_p g3 vbn g3 vss sg13_lv_nmos w=10.4u l=0.5u ng=3 as=3.12p ad=3.12p ps=22.6u pd=22.6u
+xs3_p s3_p g3 vss vss sg13_lv_nmos w=19.5u l=0.13u ng=4 as=5.85p ad=5.85p ps=41.4u pd=41.4u
+xm3_n emn vbn s3_n vss sg13_lv_nmos w=26.0u l=0.5u ng=6 as=7.8p ad=7.8p ps=55.6u pd=55.6u
+xcomp3_n g3 vbn g3 vss sg13_lv_nmos w=10.4u l=0.5u ng=3 as=3.12p ad=3.12p ps=22.6u pd=22.6u
+xs3_n s3_n g3 vss vss sg13_lv_nmos w=19.5u l=0.13u ng=4 as=5.85p ad=5.85p ps=41.4u pd=41.4u
+* bit 2, 0.26 mA a side
+xm2_p emp vbn s2_p vss sg13_lv_nmos w=13.0u l=0.5u ng=3 as=3.9p ad=3.9p ps=27.8u pd=27.8u
+xcomp2_p g2 vbn g2 vss sg13_lv_nmos w=5.2u l=0.5u ng=1 as=1.56p ad=1.56p ps=11.0u pd=11.0u
+xs2_p s2_p g2 vss vss sg13_lv_nmos w=9.75u l=0.13u ng=2 as=2.92p ad=2.92p ps=20.7u pd=20.7u
+xm2_n emn vbn s2_n vss sg13_lv_nmos w=13.0u l=0.5u ng=3 as=3.9p ad=3.9p ps=27.8u pd=27.8u
+xcomp2_n g2 vbn g2 vss sg13_lv_nmos w=5.2u l=0.5u ng=1 as=1.56p ad=1.56p ps=11.0u pd=11.0u
+xs2_n s2_n g2 vss vss sg13_lv_nmos w=9.75u l=0.13u ng=2 as=2.92p ad=2.92p ps=20.7u pd=20.7u
+* bit 1, 0.13 mA a side
+xm1_p emp vbn s1_p vss sg13_lv_nmos w=6.5u l=0.5u ng=2 as=1.95p ad=1.95p ps=14.2u pd=14.2u
+xcomp1_p g1 vbn g1 vss sg13_lv_nmos w=2.6u l=0.5u ng=1 as=0.78p ad=0.78p ps=5.8u pd=5.8u
+xs1_p s1_p g1 vss vss sg13_lv_nmos w=4.88u l=0.13u ng=1 as=1.46p ad=1.46p ps=10.4u pd=10.4u
+xm1_n emn vbn s1_n vss sg13_lv_nmos w=6.5u l=0.5u ng=2 as=1.95p ad=1.95p ps=14.2u pd=14.2u
+xcomp1_n g1 vbn g1 vss sg13_lv_nmos w=2.6u l=0.5u ng=1 as=0.78p ad=0.78p ps=5.8u pd=5.8u
+xs1_n s1_n g1 vss vss sg13_lv_nmos w=4.88u l=0.13u ng=1 as=1.46p ad=1.46p ps=10.4u pd=10.4u
+* bit 0, 0.065 mA a side
+xm0_p emp vbn s0_p vss sg13_lv_nmos w=3.25u l=0.5u ng=1 as=0.97p ad=0.97p ps=7.1u pd=7.1u
+xcomp0_p g0 vbn g0 vss sg13_lv_nmos w=1.3u l=0.5u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u
+xs0_p s0_p g0 vss vss sg13_lv_nmos w=2.44u l=0.13u ng=1 as=0.73p ad=0.73p ps=5.5u pd=5.5u
+xm0_n emn vbn s0_n vss sg13_lv_nmos w=3.25u l=0.5u ng=1 as=0.97p ad=0.97p ps=7.1u pd=7.1u
+xcomp0_n g0 vbn g0 vss sg13_lv_nmos w=1.3u l=0.5u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u
+xs0_n s0_n g0 vss vss sg13_lv_nmos w=2.44u l=0.13u ng=1 as=0.73p ad=0.73p ps=5.5u pd=5.5u
 
 * bit gates: code AND enable, NAND then inverter on vdd
 xna4 nb4 code4 enable vdd vss and_stage_nand

@@ -1,0 +1,170 @@
+Design notes
+============
+
+These notes keep what failed on the way to the first complete circuit, why, and
+what fixed it, together with the checks that the design review asked for. Every
+figure names the run that made it. "Schematic" means the hand-written netlists
+with estimated wire loads, simulated by ``signoff sim`` unless stated otherwise.
+
+The core as built
+-----------------
+
+Each side of the balanced Clapp core is an npn13G2 (Nx 8) with 1.35 pF from base
+to emitter (C1) and 1.35 pF from emitter to ground (C2). The series branch between
+the bases runs through a 6 pF coupling cap, the varactor with a fixed 0.3 pF and
+the band caps in parallel, and the coil. The coil model is 4.6 nH differential
+(halves of 1.53 nH with k = 0.5) with a Q of 15 at 5 GHz, so the odd-mode
+inductance of the half circuit is 2.3 nH.
+
+The varactor is an sg13_lv PMOS (50 um by 0.5 um a side) whose body, source and
+drain sit on the coil end, at vtune through the coil, and whose gate sits on x,
+biased at vvar (a tenth of vcc) through 5 kOhm. vtune from 0.1 to 1.1 V moves the
+gate from depletion into inversion, so the frequency falls as vtune rises. The
+band caps (0.19 and 0.38 pF) hang from the coil end and are switched at x by NMOS
+devices, because x sits near ground and a 1.2 V gate turns them on hard.
+
+Failures and fixes
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - First core (C1 = C2 = 3 pF, Nx 4) did not oscillate.
+     - A half-circuit .ac at 3 mA gave only -5.8 Ohm at the base at 5 GHz: the
+       HBT's base resistance (about 29 Ohm at Nx 4) eats most of
+       -gm/(w^2 C1 C2).
+     - Nx 8 and smaller C1 and C2.
+   * - With the band caps shunted from x to ground, band 11 did not oscillate.
+     - A shunt capacitance at x, across the inductive series branch, multiplies
+       the branch loss by (Zx/Xbranch)^2, about 2.5 here.
+     - Band caps in parallel with the varactor, as the plan says, switched at x.
+   * - An NMOS inversion varactor (source and drain on x, body on vss) made a
+       parallel resonance near 6.5 GHz and raised the loss.
+     - In depletion its gate couples to the substrate, a shunt from the coil end
+       to ground.
+     - PMOS varactor with body, source and drain on the coil end.
+   * - Band 00 alone tuned from 3.9 to 5.4 GHz.
+     - The varactor (200 um) was large against the fixed capacitance, and its
+       C-V ratio is about 3.
+     - 50 um varactor with a fixed 0.3 pF in parallel, 0.19 and 0.38 pF band caps.
+   * - vbn fell by 22 mV at enable and t90 at typical was 41 ns (top, tt).
+     - Turning a leg on forms its channel, whose charge comes from vbn, and only
+       the 25 kOhm filter restores it (about 750 ns).
+     - A charge dummy on each half-leg, 0.4 of its width, with its source and drain
+       on the leg's switch gate: vbn now stays within about 4 mV (core bench with
+       pin-driven code, 40 ns). Shorter legs (l = 0.3 um) were tried first and cut
+       the current by 40%, from narrow-width and short-channel threshold shifts.
+   * - At slow_cold the swing was 0.25 Vppd 45 ns after enable (top, slow_cold).
+     - The small-signal start-up gain (negative resistance over tank loss) at the
+       highest band edge was only 1.4.
+     - C1 = C2 = 1.35 pF and Lodd 2.3 nH: gain 2.2 to 3.1 over the bands, t90
+       15.5 ns at slow_cold and 11.5 ns at tt (top).
+   * - Calibration at typical ended 10 to 19% above 0.8 Vppd (cal, tt, three
+       samples: 0.88 to 0.95 Vppd), although the detector's threshold was
+       0.824 Vppd in its block bench.
+     - The comparator read low whenever det - rep was below about 40 mV (cal at tt,
+       waveforms by hand). Its clock kickback lands on det, a 1.5 pF hold, and on
+       rep, a bare emitter that only a 40 uA sink pulls down, so rep jumped far more
+       than det at each decision. The block bench fed both inputs through equal
+       5 kOhm, which hid this.
+     - A 2 kOhm and 1 pF filter on each comparator input, inside the comparator.
+   * - The calibrated code at the lowest band edge was 1 or 2 (cal, tt).
+     - The base leg (3.24 mA) was close to the least current that calibration asks
+       for, so a corner or a correct comparator would pin the code at 00000.
+     - Base leg 2.0 mA and LSB 0.13 mA (full scale 6.0 mA). The first code then gives
+       4.1 mA, and t90 at slow_cold went from 15.5 to 25.2 ns (top, slow_cold).
+   * - A NOR latch straight on the StrongARM nodes made a wrong first decision at
+       ff, 85 C, 1.14 V, 0.25 V common mode.
+     - The NOR gates load the two latch nodes unequally with their stored state.
+     - Buffer inverters, then a NAND latch.
+   * - The first LO buffer drove VCE down to 0.22 V.
+     - Too much tail current and load drop against bases 50 mV below vcc.
+     - 48 um tail (1.16 mA) and 420 Ohm loads.
+   * - The first detector threshold was 0.92 Vppd and its bleed took 9% of the sink
+       at ff, 85 C.
+     - The coupling attenuation and the followers' pulsed VBE were left out, and
+       the rhigh bleed was too short.
+     - Taps at 5/41 and 32/41 of vcc and a 970 kOhm bleed.
+   * - d_cosim holds its outputs at 0 through the operating point, two instances
+       in one deck crash ngspice, and a second transient in one session starts
+       from the first one's last outputs.
+     - The Verilator library keeps its output state in one shared array.
+     - One logic instance a deck and one transient a deck, except the tune bench,
+       whose code_in4 rises in every run so that the code is sent again.
+
+Tank Q
+------
+
+``bench/tank.sp`` runs an .ac of the core and coil with the tail off and reads the
+Q of the parallel resonance at the bases from the slope of the phase,
+Q = (f/2) dphi/df. At typical (``signoff sim ... tank --corner tt``) it gives 13.3
+at 5.61 GHz (band 00, vtune 0.1 V) and 10.2 at 4.44 GHz (band 11, vtune 1.1 V).
+The series branch resonates first, near 5 GHz, and is not the oscillation mode.
+
+Hand equation against the tune bench
+------------------------------------
+
+The half circuit gives f = 1/(2 pi sqrt(Lodd Chalf)) with
+1/Chalf = 1/C1 + 1/C2 + 1/Cc + 1/Cpar, where Cpar is the varactor, the fixed
+0.3 pF and the band caps (an open switch leaves 29 and 55 fF of them). The
+varactor's small-signal capacitance at 5 GHz is 92 fF at vtune 0.1 V and 308 fF
+at 1.1 V (an .ac of the 50 um PMOS alone at typical, run by hand). The tune bench
+is ``signoff sim ... tune --corner tt`` at code 10000.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - vtune (V)
+     - Hand equation (GHz)
+     - Tune bench (GHz)
+   * - 00
+     - 0.1
+     - 6.44
+     - 5.54
+   * - 00
+     - 1.1
+     - 5.84
+     - 5.07
+   * - 01
+     - 0.1
+     - 5.96
+     - 5.18
+   * - 01
+     - 1.1
+     - 5.57
+     - 4.82
+   * - 10
+     - 0.1
+     - 5.65
+     - 4.90
+   * - 10
+     - 1.1
+     - 5.39
+     - 4.63
+   * - 11
+     - 0.1
+     - 5.44
+     - 4.69
+   * - 11
+     - 1.1
+     - 5.25
+     - 4.47
+
+The hand equation runs 15 to 17% high. It leaves out the emitter's load from the
+tail DAC's drains, the HBTs' own capacitances and, above all, the varactor under
+a large swing: with about 0.5 V of RF across it, the gate spends part of each
+cycle in inversion, so its mean capacitance is well above the small-signal value.
+A half-circuit .ac with the HBT at 3 mA, which keeps everything but the large
+swing (run by hand while sizing the tank), was within 3% of the transistors. The model will need the varactor's
+large-signal capacitance, or a fit from the transient, to meet the 1.5% agreement
+row.
+
+CPU time
+--------
+
+CPU_TABLE

@@ -1,0 +1,69 @@
+# forgeclapp
+
+forgeclapp is a 5 GHz balanced Clapp VCO on IHP SG13G2 that sets its own drive
+level at power-up. It is the LO source of a point-to-point microwave radio. Two
+npn13G2 devices drive a series branch of coupling cap, MOS varactor and coil
+between their bases, so they see a small fraction of the coil's impedance and run
+with narrow current pulses. At enable a successive-approximation search sets a
+five-bit tail DAC until a peak detector, compared with a matched replica, reports
+0.8 Vpp differential at the bases. A differential npn13G2 buffer drives the
+mixer's LO port.
+
+```
+            vtune                                    clk         en, cal_en, code_in
+              |                                       |                 |
+        +-----+-----+                           +-----+-----+     +-----+-----+
+        |   coil    |                           | comparator|---->|  cal_sar  |--> cal_done,
+        +--+-----+--+                           +--+-----+--+ cmp +-----+-----+    code_out
+           |     |                                 ^     ^              | code[4:0]
+  band --> +clapp_core+ --- bp, bn --> peak_detector (det, rep)         v
+           |  Q1  Q2  | ---------------------------------------> tail_dac <-- vbn -- bias <-- iref
+           +----------+ --- bp, bn --> lo_buffer --> lo_p, lo_n (LO load)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | kind | range | function |
+|---|---|---|---|
+| vcc | supply | 1.43 to 1.57 V | core, buffer, detector, bias |
+| vdd | supply | 1.14 to 1.26 V | comparator, calibration logic, logic drivers |
+| vss | ground | 0 V | |
+| en | input, vdd CMOS | | enables the tail and the buffer; with the reference present, its rise starts the calibration |
+| band0, band1 | input, vdd CMOS | | band select, 00 is the highest band; a change while en is high restarts the calibration |
+| vtune | analog input | 0.1 to 1.1 V | fine tune, into the coil's centre tap through 50 Ohm; the frequency falls as vtune rises |
+| iref | current input | 20 uA sunk | reference for every mirror |
+| clk | input, vdd CMOS | 50 MHz | calibration and comparator clock |
+| cal_en | input, vdd CMOS | | 1: the search sets the code; 0: code_in sets it |
+| code_in0 to code_in4 | input, vdd CMOS | | manual tail code |
+| lo_p, lo_n | RF output | | into the mixer's LO port (100 fF a side, 1 kOhm differential) |
+| cal_done, code_out0 to code_out4 | output, vdd CMOS | | end of calibration, code in use |
+
+## Use
+
+The project needs `signoff`, the sign-off tool installed on the design machines
+(`signoff help` describes it), together with ngspice 45, Verilator and the IHP
+SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+on the list in `signoff/pending`, which CI prints.
+
+| command | what it does |
+|---|---|
+| `make sim` | builds the logic for co-simulation and simulates the whole IP at typical from enable (band 00, vtune 0.1 V, code 10000), printing the frequency `f_ghz`, the base swing `swing_vppd` and the LO swing `lo_vppd` |
+| `make test` | builds everything from source and runs `signoff run signoff/forgeclapp.toml`, every bench at every corner |
+
+`.ci/run` installs what the checks use and calls `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| design/ | one subcircuit a file; `forgeclapp.sp` is the top level and `cal_logic.sp` holds the co-simulation bridges |
+| rtl/ | `cal_sar.sv`, its co-simulation wrapper and the build of its Verilator library |
+| bench/ | ngspice decks: top, tune, cal, tank and the block benches |
+| signoff/ | the configuration, the specification's locked limits and the pending list |
+| tests/ | planted faults (faults/) and test decks (cases/) |
+| doc/ | design review and design notes |

@@ -23,6 +23,29 @@ gate from depletion into inversion, so the frequency falls as vtune rises. The
 band caps (0.19 and 0.38 pF) hang from the coil end and are switched at x by NMOS
 devices, because x sits near ground and a 1.2 V gate turns them on hard.
 
+Changes from the plan
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - clapp_core and tail_dac have a vdd port.
+     - The band switches' weak pull-ups and the DAC's code-and-enable gates run
+       from the 1.2 V supply.
+   * - bias has an enable output.
+     - Its inverter pair on vdd buffers en for the tail and the buffer.
+   * - The frequency falls as vtune rises.
+     - The PMOS varactor's gate is on x, near ground, and its body on the coil end.
+   * - Each tail half-leg has a charge dummy.
+     - See the vbn dip below.
+   * - The comparator filters its inputs.
+     - See the calibration offset below.
+   * - bias_ok waits for vbn to settle, not only for the reference.
+     - A late reference must not start the search on a starved tail.
+
 Failures and fixes
 ------------------
 
@@ -113,7 +136,8 @@ The half circuit gives f = 1/(2 pi sqrt(Lodd Chalf)) with
 0.3 pF and the band caps (an open switch leaves 29 and 55 fF of them). The
 varactor's small-signal capacitance at 5 GHz is 92 fF at vtune 0.1 V and 308 fF
 at 1.1 V (an .ac of the 50 um PMOS alone at typical, run by hand). The tune bench
-is ``signoff sim ... tune --corner tt`` at code 10000.
+is ``signoff sim signoff/forgeclapp.toml tune --corner tt`` at code 10000, on the
+design as committed with these notes.
 
 .. list-table::
    :header-rows: 1
@@ -122,40 +146,49 @@ is ``signoff sim ... tune --corner tt`` at code 10000.
      - vtune (V)
      - Hand equation (GHz)
      - Tune bench (GHz)
+     - Hand high by (%)
    * - 00
      - 0.1
      - 6.44
-     - 5.54
+     - 5.63
+     - 14
    * - 00
      - 1.1
      - 5.84
-     - 5.07
+     - 5.08
+     - 15
    * - 01
      - 0.1
      - 5.96
-     - 5.18
+     - 5.22
+     - 14
    * - 01
      - 1.1
      - 5.57
-     - 4.82
+     - 4.84
+     - 15
    * - 10
      - 0.1
      - 5.65
-     - 4.90
+     - 4.93
+     - 15
    * - 10
      - 1.1
      - 5.39
-     - 4.63
+     - 4.64
+     - 16
    * - 11
      - 0.1
      - 5.44
-     - 4.69
+     - 4.71
+     - 15
    * - 11
      - 1.1
      - 5.25
-     - 4.47
+     - 4.48
+     - 17
 
-The hand equation runs 15 to 17% high. It leaves out the emitter's load from the
+The hand equation runs 14 to 17% high. It leaves out the emitter's load from the
 tail DAC's drains, the HBTs' own capacitances and, above all, the varactor under
 a large swing: with about 0.5 V of RF across it, the gate spends part of each
 cycle in inversion, so its mean capacitance is well above the small-signal value.
@@ -167,4 +200,29 @@ row.
 CPU time
 --------
 
-CPU_TABLE
+Each bench at typical, timed with ``/usr/bin/time signoff sim signoff/forgeclapp.toml
+BENCH --corner tt`` on this 8-core machine (user time of the tool and its
+simulators; the comparator runs its two rows at once). The calibration figure is
+the CPU time of one sample's ngspice process in the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time at typical
+   * - top
+     - 58 s
+   * - tune
+     - 292 s
+   * - cal
+     - about 14 min a sample (three samples a corner)
+   * - comparator
+     - 21 s
+   * - peak_detector
+     - 39 s
+   * - tank
+     - 1.4 s
+
+The whole ``signoff run`` took 25.5 minutes of wall time and 130 CPU minutes on 8
+cores, of which the nine calibration runs take about 125. A 2-core machine would
+need over an hour.

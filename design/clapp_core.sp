@@ -12,9 +12,9 @@ xc1_n bn emn cap_cmim w=30u l=30u
 xc2_p emp vss cap_cmim w=30u l=30u
 xc2_n emn vss cap_cmim w=30u l=30u
 
-* base bias, 4 kOhm: 0.2 Ohm of series loss at the tank
-xrb_p vbias bp vss rppd w=0.5u l=7.4u
-xrb_n vbias bn vss rppd w=0.5u l=7.4u
+* base bias, 8 kOhm: keeps the tank Q above 10 at the lowest band edge when cold
+xrb_p vbias bp vss rppd w=0.5u l=14.8u
+xrb_n vbias bn vss rppd w=0.5u l=14.8u
 
 * coupling caps, 6.0 pF, large against the varactor
 xcc_p bp xp cap_cmim w=63.2u l=63.2u
@@ -28,9 +28,9 @@ xvar_n cn xn cn cn sg13_lv_pmos w=50u l=0.5u ng=10 as=15p ad=15p ps=102u pd=102u
 * fixed part of the series capacitance, 0.3 pF
 xcf_p xp cp cap_cmim w=14.1u l=14.1u
 xcf_n xn cn cap_cmim w=14.1u l=14.1u
-* varactor bias, 5 kOhm: small tank loss, low bias noise
-xrv_p vvar xp vss rppd w=0.5u l=9.4u
-xrv_n vvar xn vss rppd w=0.5u l=9.4u
+* varactor bias, 6.5 kOhm: tank loss against the noise that this resistor puts on the varactor
+xrv_p vvar xp vss rppd w=0.5u l=12.2u
+xrv_n vvar xn vss rppd w=0.5u l=12.2u
 
 * band bank in parallel with the varactor, 00 highest band
 * band0: 0.19 pF
@@ -40,7 +40,8 @@ xcb0_n cn db0_n cap_cmim w=11.3u l=11.3u
 xcb1_p cp db1_p cap_cmim w=15.9u l=15.9u
 xcb1_n cn db1_n cap_cmim w=15.9u l=15.9u
 * Switches sit at x, whose DC level is vvar near ground, so a 1.2 V gate turns them on hard.
-* 13 Ohm (band0) and 6.5 Ohm (band1) on: switch Q about 13. Larger ones load x.
+* 13 Ohm (band0) and 6.5 Ohm (band1) on: switch Q about 13. Wider ones cost start-up
+* gain at the highest band edge, where they are open.
 xsb0_p db0_p band0 xp vss sg13_lv_nmos w=52u l=0.13u ng=10 as=15.1p ad=15.1p ps=108u pd=108u
 xsb0_n db0_n band0 xn vss sg13_lv_nmos w=52u l=0.13u ng=10 as=15.1p ad=15.1p ps=108u pd=108u
 xsb1_p db1_p band1 xp vss sg13_lv_nmos w=104u l=0.13u ng=20 as=30.2p ad=30.2p ps=212u pd=212u

@@ -18,7 +18,7 @@ inductance of the half circuit is 2.3 nH.
 
 The varactor is an sg13_lv PMOS (50 um by 0.5 um a side) whose body, source and
 drain sit on the coil end, at vtune through the coil, and whose gate sits on x,
-biased at vvar (a tenth of vcc) through 5 kOhm. vtune from 0.1 to 1.1 V moves the
+biased at vvar (a tenth of vcc) through 6.5 kOhm. vtune from 0.1 to 1.1 V moves the
 gate from depletion into inversion, so the frequency falls as vtune rises. The
 band caps (0.19 and 0.38 pF) hang from the coil end and are switched at x by NMOS
 devices, because x sits near ground and a 1.2 V gate turns them on hard.
@@ -100,6 +100,16 @@ Failures and fixes
        for, so a corner or a correct comparator would pin the code at 00000.
      - Base leg 2.0 mA and LSB 0.13 mA (full scale 6.0 mA). The first code then gives
        4.1 mA, and t90 at slow_cold went from 15.5 to 25.2 ns (top, slow_cold).
+   * - The tank Q at the lowest band edge was 9.82 at slow_cold, against the 10
+       that the phase noise plan assumes (whole ``signoff run``, tank bench).
+     - At 4.3 GHz the coil alone has a Q of 13, and the rest of the tank (with an
+       ideal coil, Q 56) leaves little room.
+     - Base bias resistors of 8 kOhm instead of 4 and varactor bias resistors of
+       6.5 kOhm instead of 5: 10.08 at slow_cold and 13.05 at the top edge (tank
+       bench at each corner). Band switches 1.2 times wider also lifted the low edge,
+       but t90 at typical went from 20.4 to 27.3 ns (top, tt), so they were not
+       kept. A 10 kOhm varactor bias would double that resistor's noise on the
+       varactor.
    * - A NOR latch straight on the StrongARM nodes made a wrong first decision at
        ff, 85 C, 1.14 V, 0.25 V common mode.
      - The NOR gates load the two latch nodes unequally with their stored state.
@@ -124,8 +134,10 @@ Tank Q
 
 ``bench/tank.sp`` runs an .ac of the core and coil with the tail off and reads the
 Q of the parallel resonance at the bases from the slope of the phase,
-Q = (f/2) dphi/df. At typical (``signoff sim ... tank --corner tt``) it gives 13.3
-at 5.61 GHz (band 00, vtune 0.1 V) and 10.2 at 4.44 GHz (band 11, vtune 1.1 V).
+Q = (f/2) dphi/df. At typical (``signoff sim signoff/forgeclapp.toml tank --corner
+tt``) it gives 13.58 at the highest band edge (band 00, vtune 0.1 V) and 10.51 at
+the lowest (band 11, vtune 1.1 V). The least over the corners is 10.08, at
+slow_cold.
 The series branch resonates first, near 5 GHz, and is not the oscillation mode.
 
 Hand equation against the tune bench

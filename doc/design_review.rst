@@ -77,8 +77,8 @@ Plan review
      - serious
      - Varactor and band switch Q of at least 13 to 20, vbn filtered.
      - ``phase_noise`` needs the model, which is not built yet. The tank bench gives a
-       Q of 13.3 and 10.2 at the two band edges at typical and 9.82 at the lowest edge
-       at slow_cold, which is on the pending list.
+       Q of 13.58 and 10.51 at the two band edges at typical and at least 10.08 at
+       every corner (``tank_q`` row, schematic).
    * - R9
      - CI time had no margin.
      - serious
@@ -120,7 +120,7 @@ Second reading of the plan
        missing from a Leeson estimate.
      - serious
      - vvar is decoupled by 40 pF of gate (a 440 kHz corner) and the varactor bias
-       resistors are 5 kOhm.
+       resistors are 6.5 kOhm, a compromise with the tank Q at the lowest band edge.
      - The model term K^2 Sv / (2 df^2) waits for the model, not built yet.
    * - S3
      - A reference that comes after en can start the search before vbn has settled.

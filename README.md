@@ -32,7 +32,8 @@ the worst value over those runs, and "where" names its corner.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| LO swing from enable, code 10000, highest band edge (`oscillates`) | at least 0.3 V | 0.414 V | fast_hot | top bench, schematic |
+| LO swing from enable, code 10000, highest band edge, typical (`oscillates_typical`) | at least 0.3 V | 0.438 V | tt | top bench, schematic |
+| the same at every corner (`oscillates`) | at least 0.3 V | 0.414 V | fast_hot | top bench, schematic |
 | lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.64 GHz | fast_hot | tune bench, schematic |
 | highest frequency (`coverage_high`) | at least 5.3 GHz | 5.47 GHz | slow_cold | tune bench, schematic |
 | least overlap of adjacent bands (`band_overlap`) | at least 0 | 47 MHz | slow_cold | tune bench, schematic |
@@ -47,8 +48,8 @@ the worst value over those runs, and "where" names its corner.
 | stretch: 4.7 to 5.4 GHz | | 4.64 to 5.47 GHz, met | | tune bench, schematic |
 
 The project's own rows (comparator, detector threshold, tank Q, side balance,
-in-phase mode) are in `signoff/forgeclapp.toml`. The tank Q row misses at
-slow_cold (9.82 against 10) and is on the pending list with the other open items.
+in-phase mode) are in `signoff/forgeclapp.toml`. Open items are listed in
+`signoff/pending`.
 
 ## Pins
 

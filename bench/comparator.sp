@@ -14,11 +14,12 @@ comparator: 1 mV decisions of alternating sign at 50 MHz
 vcomparator_supply vdd_comparator 0 {vdd_logic}
 vdriver_supply vdd_driver 0 {vdd_logic}
 
-* detector outputs, 5 kOhm each; the sign flips in the middle of every reset phase
-vplus source_p 0 pulse({common_mode+overdrive/2} {common_mode-overdrive/2} 20n 100p 100p 19.9n 40n)
-vminus source_n 0 pulse({common_mode-overdrive/2} {common_mode+overdrive/2} 20n 100p 100p 19.9n 40n)
-rplus source_p inp 5k
-rminus source_n inn 5k
+* detector outputs, 1 kOhm each; the sign flips as each reset phase starts, so the
+* comparator's input filter (2 kOhm, 1 pF) has 10 ns to settle, as det and rep have in use
+vplus source_p 0 pulse({common_mode+overdrive/2} {common_mode-overdrive/2} 15n 100p 100p 19.9n 40n)
+vminus source_n 0 pulse({common_mode-overdrive/2} {common_mode+overdrive/2} 15n 100p 100p 19.9n 40n)
+rplus source_p inp 1k
+rminus source_n inn 1k
 
 * 50 MHz clock, first rising edge at 5 ns
 vclock clock_source 0 pulse(0 {vdd_logic} 5n 100p 100p 9.9n 20n)

@@ -95,6 +95,14 @@ Failures and fixes
        than det at each decision. The block bench fed both inputs through equal
        5 kOhm, which hid this.
      - A 2 kOhm and 1 pF filter on each comparator input, inside the comparator.
+   * - With the input filter in place, the comparator bench failed at slow_cold
+       (41.7 ns, one wrong decision; ``signoff sim ... comparator --corner
+       slow_cold``).
+     - The bench flipped its 1 mV 5 ns before each decision through 5 kOhm, so the
+       filter had not settled and the input was near zero. The circuit itself gives
+       det and rep 40 ns.
+     - The bench flips the sign as each reset phase starts, through 1 kOhm: 1.39 ns
+       at slow_cold, 0.91 ns at tt and 0.68 ns at fast_hot, no wrong decision.
    * - The calibrated code at the lowest band edge was 1 or 2 (cal, tt).
      - The base leg (3.24 mA) was close to the least current that calibration asks
        for, so a corner or a correct comparator would pin the code at 00000.

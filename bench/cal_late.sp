@@ -1,0 +1,153 @@
+* forgeclapp cal_late: calibration at the highest band edge with the reference arriving after enable
+.include ../design/forgeclapp.sp
+.include ../design/bias.sp
+.include ../design/tail_dac.sp
+.include ../design/clapp_core.sp
+.include ../design/coil.sp
+.include ../design/peak_detector.sp
+.include ../design/comparator.sp
+.include ../design/logic_driver.sp
+.include ../design/lo_buffer.sp
+.include ../design/cal_logic.sp
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.5 vdd_logic=1.2
+.option method=gear
+
+* supplies
+vcc vcc_source 0 {vdd}
+rcc vcc_source vcc 0.1
+vdd vdd_source 0 {vdd_logic}
+rdd vdd_source vdd 0.1
+
+* late reference: 0 until 100 ns, then 20 uA within 1 ns, 1 MOhm of source resistance
+iref vcc iref pwl(0 0 100n 0 101n 20u)
+rref vcc iref 1meg
+
+* vtune through the loop filter, 0.1 V: band 00 top
+vtune vtune_source 0 0.1
+rtune vtune_source vtune 1k
+ctune vtune 0 20p
+
+* logic inputs through 1 kOhm, 100 ps edges
+ven en_source 0 pulse(0 {vdd_logic} 5n 100p 100p 1 2)
+ren en_source en 1k
+vclk clk_source 0 pulse(0 {vdd_logic} 10n 100p 100p 9.9n 20n)
+rclk clk_source clk 50
+vlow low 0 0
+vhigh high 0 {vdd_logic}
+rband0 low band0 1k
+rband1 low band1 1k
+rcal_en high cal_en 1k
+rcode0 low code_in0 1k
+rcode1 low code_in1 1k
+rcode2 low code_in2 1k
+rcode3 low code_in3 1k
+rcode4 low code_in4 1k
+
+xdut vcc vdd 0 en band0 band1 vtune iref clk cal_en code_in0 code_in1 code_in2 code_in3 code_in4
++ lo_p lo_n cal_done code_out0 code_out1 code_out2 code_out3 code_out4 forgeclapp
+
+* kick at enable, 1 ns of 20 uA into one tank node
+ikick 0 xdut.bp pulse(0 20u 5n 100p 100p 1n 1)
+
+* LO load: mixer port
+cload_p lo_p 0 100f
+cload_n lo_n 0 100f
+rload lo_p lo_n 1k
+* logic output loads
+cdone cal_done 0 20f
+ccode0 code_out0 0 20f
+ccode1 code_out1 0 20f
+ccode2 code_out2 0 20f
+ccode3 code_out3 0 20f
+ccode4 code_out4 0 20f
+
+.control
+save v(xdut.bp) v(xdut.bn) v(xdut.bias_ok) v(xdut.vbn) v(cal_done) v(vdd)
+save v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4)
+* bias_ok near 2.0 us, then about 21 cycles of search
+tran 4p 4u 0 4p
+let base = v(xdut.bp) - v(xdut.bn)
+let code = (v(code_out0) + 2 * v(code_out1) + 4 * v(code_out2) + 8 * v(code_out3) + 16 * v(code_out4)) / v(vdd)
+
+let vdd_level = -1
+meas tran vdd_level find v(vdd) at=1n
+let half = vdd_level / 2
+
+* -1 marks a meas that failed
+let bias_ok_t = -1
+meas tran bias_ok_t when v(xdut.bias_ok)=$&half rise=1
+let done_t = -1
+meas tran done_t when v(cal_done)=$&half rise=1
+let vbn_final = -1
+meas tran vbn_final find v(xdut.vbn) at=4u
+
+if bias_ok_t < 0
+  echo "cal_late: bias_ok never rose"
+else
+  let bias_ok_ns = bias_ok_t * 1e9
+  echo "bias_ok_ns = $&bias_ok_ns"
+end
+
+if done_t < 0
+  echo "cal_late: cal_done never rose"
+  let early_done = 0
+else
+  let done_ns = done_t * 1e9
+  echo "done_ns = $&done_ns"
+  let early_done = 0
+  if bias_ok_t < 0 or done_t < bias_ok_t
+    let early_done = 1
+  end
+  if bias_ok_t > 0
+    let done_after_bias_ns = (done_t - bias_ok_t) * 1e9
+    let cycles = (done_t - bias_ok_t) / 20n
+    echo "done_after_bias_ns = $&done_after_bias_ns"
+    echo "cycles = $&cycles"
+  end
+
+  let code_time = done_t + 1n
+  let code_done = -1
+  meas tran code_done find code at=$&code_time
+  if code_done < -0.5
+    echo "cal_late: code after cal_done not measured"
+  else
+    let final_code = floor(code_done + 0.5)
+    echo "final_code = $&final_code"
+  end
+
+  let swing_from = done_t + 20n
+  let swing_to = done_t + 40n
+  let swing = -1
+  meas tran swing pp base from=$&swing_from to=$&swing_to
+  if swing < 0
+    echo "cal_late: swing after cal_done not measured"
+  else
+    echo "swing_vppd = $&swing"
+  end
+
+  let vbn_done = -1
+  meas tran vbn_done find v(xdut.vbn) at=$&done_t
+  if vbn_done < 0
+    echo "cal_late: vbn at cal_done not measured"
+  else
+    let vbn_at_done_mv = vbn_done * 1e3
+    echo "vbn_at_done_mv = $&vbn_at_done_mv"
+  end
+end
+echo "early_done = $&early_done"
+
+if vbn_final < 0
+  echo "cal_late: vbn at the end not measured"
+else
+  let vbn_final_mv = vbn_final * 1e3
+  echo "vbn_final_mv = $&vbn_final_mv"
+end
+
+* Quit here, because batch mode otherwise runs the transient a second time.
+quit
+.endc
+.end

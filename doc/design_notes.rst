@@ -118,6 +118,16 @@ Failures and fixes
        but t90 at typical went from 20.4 to 27.3 ns (top, tt), so they were not
        kept. A 10 kOhm varactor bias would double that resistor's noise on the
        varactor.
+   * - With the reference arriving 100 ns after en, the search waited for bias_ok
+       but ended at code 25 against 19 to 20 normally, and the swing, 0.81 Vppd at
+       cal_done, grew to 0.92 Vppd by 4 us as vbn settled (``make cal-late``, tt,
+       no mismatch).
+     - bias_ok rose with vbn 4.4% low (519.5 mV against 543.4 mV), because the
+       18 uA against 20 uA comparison is loose, and vbn's filter settles with a time
+       constant near 0.8 us.
+     - cal_sar waits 96 cycles after a late bias_ok. Its bias synchroniser stores
+       bias_ok inverted, so that all-zero registers, as a simulation from a settled
+       operating point starts, mean a settled bias and cost no wait.
    * - A NOR latch straight on the StrongARM nodes made a wrong first decision at
        ff, 85 C, 1.14 V, 0.25 V common mode.
      - The NOR gates load the two latch nodes unequally with their stored state.

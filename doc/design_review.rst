@@ -91,9 +91,10 @@ Plan review
    * - R10
      - A reference that arrives after en ends the search at 11111 with cal_done high.
      - serious
-     - bias_ok joins en through the synchroniser.
-     - The cal variant with a late reference is not built yet and is on the pending
-       list.
+     - bias_ok joins en through the synchroniser, and the search waits 96 cycles
+       after a late bias_ok.
+     - ``make cal-late``: the calibration with iref arriving 100 ns after en, at
+       typical, outside CI (about an hour of CPU). See the design notes.
 
 Second reading of the plan
 --------------------------
@@ -126,9 +127,9 @@ Second reading of the plan
      - A reference that comes after en can start the search before vbn has settled.
      - serious
      - bias_ok rises only once the filtered vbn carries 20 uA against 18 uA from the
-       unfiltered master, within about 2% of its final value.
-     - The cal variant with iref after en is not built yet and is on the pending
-       list.
+       unfiltered master. That proved loose (vbn 4.4% low), so cal_sar also waits 96
+       cycles after a late bias_ok.
+     - ``make cal-late``, at typical, outside CI. See the design notes.
    * - S4
      - A band change after calibration keeps the old code.
      - serious

@@ -166,8 +166,7 @@ The half circuit gives f = 1/(2 pi sqrt(Lodd Chalf)) with
 0.3 pF and the band caps (an open switch leaves 29 and 55 fF of them). The
 varactor's small-signal capacitance at 5 GHz is 92 fF at vtune 0.1 V and 308 fF
 at 1.1 V (an .ac of the 50 um PMOS alone at typical, run by hand). The tune bench
-is ``signoff sim signoff/forgeclapp.toml tune --corner tt`` at code 10000, on the
-design as committed with these notes.
+is the tune run at tt in ``.ci/run`` on commit 6529924, at code 10000.
 
 .. list-table::
    :header-rows: 1
@@ -195,17 +194,17 @@ design as committed with these notes.
    * - 01
      - 1.1
      - 5.57
-     - 4.84
+     - 4.83
      - 15
    * - 10
      - 0.1
      - 5.65
-     - 4.93
+     - 4.92
      - 15
    * - 10
      - 1.1
      - 5.39
-     - 4.64
+     - 4.63
      - 16
    * - 11
      - 0.1
@@ -254,5 +253,7 @@ the CPU time of one sample's ngspice process in the whole run.
      - 1.4 s
 
 The whole ``signoff run`` took 25.5 minutes of wall time and 130 CPU minutes on 8
-cores, of which the nine calibration runs take about 125. A 2-core machine would
-need over an hour.
+cores, of which the nine calibration runs take about 125. ``.ci/run`` on a clean
+clone of commit 6529924, with an empty HOME, took 27.1 minutes of wall time and
+138 CPU minutes, and ended ``SIGNOFF OPEN`` with every failure on the pending list.
+A 2-core machine would need over an hour.

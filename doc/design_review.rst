@@ -27,8 +27,8 @@ Plan review
      - Leg gates stay on the decoupled vbn, each half-leg is switched in its source
        (drop 19 mV by design), and the master runs before en.
      - top bench, ``startup`` row at slow_cold and ``vbn_dip_mv``. With charge
-       dummies on the legs the dip is 8.5 mV at tt and 12.2 mV at slow_cold, and t90
-       is 25.2 ns at slow_cold (whole ``signoff run``, schematic).
+       dummies on the legs the dip is 9.0 mV at tt and 12.4 mV at slow_cold, and t90
+       is 25.3 ns at slow_cold (``.ci/run`` on commit 6529924, schematic).
    * - R2
      - A PMOS-input StrongARM at the follower level of 0.53 to 0.87 V has no
        overdrive at vdd 1.14 V and 85 C, so it does not resolve.
@@ -40,8 +40,8 @@ Plan review
      - A 4.6 to 5.55 GHz plan falls inside 4.8 to 5.3 GHz once MIM caps move by 10%.
      - blocking
      - Wider typical span with overlapping bands.
-     - tune bench at every corner (coverage rows): 4.34 to 5.80 GHz over the corners,
-       least overlap 47 MHz (schematic). The extracted core is not built yet, and the
+     - tune bench at every corner (coverage rows): 4.34 to 5.79 GHz over the corners,
+       least overlap 47 MHz (``.ci/run``, schematic). The extracted core is not built yet, and the
        passives-against-transistors crossings have not been run.
    * - R4
      - A single-ended frequency equation without the coupling cap sizes the tank
@@ -63,15 +63,15 @@ Plan review
      - cal calibrates at both band edges in one run, top and startup run at the
        highest edge.
      - cal bench prints every figure and the final code for both edges: codes 18 to
-       22 at the highest edge and 8 to 9 at the lowest over the corners and samples,
-       so neither end of the DAC is reached.
+       22 at the highest edge and 7 to 8 at the lowest over the corners and samples
+       (``.ci/run``), so neither end of the DAC is reached.
    * - R7
      - The swing-accuracy sum reached 22% against 20%.
      - serious
      - Threshold half an LSB high, four-device followers and replica, bleed below a
        tenth of the sink.
-     - ``cal_swing`` with three mismatch samples at every corner: 0.725 to
-       0.818 Vppd (schematic). The rppd bcs at -40 C crossing has not been run.
+     - ``cal_swing`` with three mismatch samples at every corner: 0.717 to
+       0.832 Vppd (``.ci/run``, schematic). The rppd bcs at -40 C crossing has not been run.
    * - R8
      - Phase noise had no margin with tank Q near 9 and unfiltered tail noise.
      - serious
@@ -84,9 +84,9 @@ Plan review
      - serious
      - Three mismatch samples a corner, faults aimed at the top bench, explicit step
        caps.
-     - CPU time of each bench at typical in the design notes. The whole
-       ``signoff run`` took 25.5 minutes on 8 cores (130 CPU minutes), within the
-       30-minute aim there. A 2-core machine would take over an hour, mostly in the
+     - CPU time of each bench at typical in the design notes. ``.ci/run``
+       took 27.1 minutes on 8 cores (138 CPU minutes), within the 30-minute aim
+       there. A 2-core machine would take over an hour, mostly in the
        nine calibration runs.
    * - R10
      - A reference that arrives after en ends the search at 11111 with cal_done high.

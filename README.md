@@ -23,8 +23,9 @@ mixer's LO port.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/forgeclapp.toml` of the
-schematic (hand-written netlists with estimated wire loads, nothing extracted yet),
+Every figure below comes from one whole `signoff run signoff/forgeclapp.toml`,
+the one that `.ci/run` made on a clean clone of commit 6529924. It simulates the
+schematic (hand-written netlists with estimated wire loads, nothing extracted yet)
 at the three corners of the specification: tt (1.5 V, 27 C), slow_cold (ss,
 1.43 V, -40 C, passives and HBT wcs) and fast_hot (ff, 1.57 V, 85 C, bcs). The
 calibration rows ran three fixed-seed mismatch samples at each corner. "Worst" is
@@ -33,19 +34,19 @@ the worst value over those runs, and "where" names its corner.
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | LO swing from enable, code 10000, highest band edge, typical (`oscillates_typical`) | at least 0.3 V | 0.438 V | tt | top bench, schematic |
-| the same at every corner (`oscillates`) | at least 0.3 V | 0.414 V | fast_hot | top bench, schematic |
-| lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.64 GHz | fast_hot | tune bench, schematic |
+| the same at every corner (`oscillates`) | at least 0.3 V | 0.415 V | fast_hot | top bench, schematic |
+| lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.63 GHz | fast_hot | tune bench, schematic |
 | highest frequency (`coverage_high`) | at least 5.3 GHz | 5.47 GHz | slow_cold | tune bench, schematic |
 | least overlap of adjacent bands (`band_overlap`) | at least 0 | 47 MHz | slow_cold | tune bench, schematic |
-| enable to 90% of the final swing (`startup`) | at most 30 ns | 25.2 ns | slow_cold | top bench, schematic |
+| enable to 90% of the final swing (`startup`) | at most 30 ns | 25.3 ns | slow_cold | top bench, schematic |
 | cycles from enable to cal_done (`cal_cycles`) | at most 40 | 21.5 | slow_cold | cal bench, schematic, mismatch |
-| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.725 to 0.818 V | slow_cold, fast_hot | cal bench, schematic, mismatch |
-| LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.419 V | fast_hot | cal bench, schematic, mismatch |
-| supply current after calibration (`supply_current`) | at most 11 mA | 6.45 mA | tt | cal bench, schematic, mismatch |
+| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.717 to 0.832 V | slow_cold, fast_hot | cal bench, schematic, mismatch |
+| LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.418 V | fast_hot | cal bench, schematic, mismatch |
+| supply current after calibration (`supply_current`) | at most 11 mA | 6.28 mA | tt | cal bench, schematic, mismatch |
 | phase noise at 1 MHz (`phase_noise`) | at most -110 dBc/Hz | not measured | | the model is not built yet |
 | model against transistors (`model_agreement`) | at most 1.5% | not measured | | the model is not built yet |
 | calibration logic bench, reset test, flow | | not measured | | not built yet |
-| stretch: 4.7 to 5.4 GHz | | 4.64 to 5.47 GHz, met | | tune bench, schematic |
+| stretch: 4.7 to 5.4 GHz | | 4.63 to 5.47 GHz, met | | tune bench, schematic |
 
 The project's own rows (comparator, detector threshold, tank Q, side balance,
 in-phase mode) are in `signoff/forgeclapp.toml`. Open items are listed in

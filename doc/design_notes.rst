@@ -46,6 +46,15 @@ Changes from the plan
    * - bias_ok waits for vbn to settle, not only for the reference.
      - A late reference must not start the search on a starved tail.
 
+Late reference
+--------------
+
+The 40-cycle calibration assumes that iref is present before en, as the plan
+says. When iref comes later, the search waits for bias_ok and then 96 more cycles,
+so it ends about 4.4 us after a reference that arrives 100 ns after en (``make
+cal-late`` at tt, above). That run is a make target outside CI, because it takes
+about 50 minutes of CPU.
+
 Failures and fixes
 ------------------
 
@@ -127,7 +136,10 @@ Failures and fixes
        constant near 0.8 us.
      - cal_sar waits 96 cycles after a late bias_ok. Its bias synchroniser stores
        bias_ok inverted, so that all-zero registers, as a simulation from a settled
-       operating point starts, mean a settled bias and cost no wait.
+       operating point starts, mean a settled bias and cost no wait. ``make
+       cal-late`` on commit 6529924: bias_ok at 2034 ns, cal_done at 4370 ns
+       (117 cycles after bias_ok), code 20, swing 0.779 Vppd, vbn 0.7 mV below its
+       final value at cal_done. The normal cal rows are unchanged (``.ci/run``).
    * - A NOR latch straight on the StrongARM nodes made a wrong first decision at
        ff, 85 C, 1.14 V, 0.25 V common mode.
      - The NOR gates load the two latch nodes unequally with their stored state.

@@ -93,8 +93,9 @@ Plan review
      - serious
      - bias_ok joins en through the synchroniser, and the search waits 96 cycles
        after a late bias_ok.
-     - ``make cal-late``: the calibration with iref arriving 100 ns after en, at
-       typical, outside CI (about an hour of CPU). See the design notes.
+     - ``make cal-late``: iref 100 ns after en, at typical, outside CI. cal_done
+       comes 117 cycles after bias_ok at code 20 and 0.779 Vppd, as in the normal
+       case (design notes).
 
 Second reading of the plan
 --------------------------
@@ -129,7 +130,8 @@ Second reading of the plan
      - bias_ok rises only once the filtered vbn carries 20 uA against 18 uA from the
        unfiltered master. That proved loose (vbn 4.4% low), so cal_sar also waits 96
        cycles after a late bias_ok.
-     - ``make cal-late``, at typical, outside CI. See the design notes.
+     - ``make cal-late``, at typical, outside CI: code 20 and 0.779 Vppd, with vbn
+       0.7 mV from its final value at cal_done.
    * - S4
      - A band change after calibration keeps the old code.
      - serious

@@ -62,7 +62,7 @@ in-phase mode) are in `signoff/forgeclapp.toml`. Open items are listed in
 | en | input, vdd CMOS | | enables the tail and the buffer; with the reference present, its rise starts the calibration |
 | band0, band1 | input, vdd CMOS | | band select, 00 is the highest band; a change while en is high restarts the calibration |
 | vtune | analog input | 0.1 to 1.1 V | fine tune, into the coil's centre tap through 50 Ohm; the frequency falls as vtune rises |
-| iref | current input | 20 uA sunk | reference for every mirror |
+| iref | current input | 20 uA sunk | reference for every mirror; present before en for the 40-cycle calibration, otherwise the search waits about 2.3 us after it |
 | clk | input, vdd CMOS | 50 MHz | calibration and comparator clock |
 | cal_en | input, vdd CMOS | | 1: the search sets the code; 0: code_in sets it |
 | code_in0 to code_in4 | input, vdd CMOS | | manual tail code |
@@ -81,6 +81,7 @@ on the list in `signoff/pending`, which CI prints.
 |---|---|
 | `make sim` | builds the logic for co-simulation and simulates the whole IP at typical from enable (band 00, vtune 0.1 V, code 10000), printing the frequency `f_ghz`, the base swing `swing_vppd` and the LO swing `lo_vppd` |
 | `make test` | builds everything from source and runs `signoff run signoff/forgeclapp.toml`, every bench at every corner |
+| `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 50 CPU minutes) |
 
 `.ci/run` installs what the checks use and calls `make test`.
 

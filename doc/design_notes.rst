@@ -51,7 +51,7 @@ Late reference
 
 The 40-cycle calibration assumes that iref is present before en, as the plan
 says. When iref comes later, the search waits for bias_ok and then 96 more cycles,
-so it ends about 4.4 us after a reference that arrives 100 ns after en (``make
+so it ends about 4.3 us after a reference that arrives 100 ns after en (``make
 cal-late`` at tt, above). That run is a make target outside CI, because it takes
 about 50 minutes of CPU.
 

@@ -18,11 +18,16 @@ xsbias sbias enable vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd
 * decoupled to vcc, so the bases follow the collectors
 xcbias vbias vcc cap_cmim w=36.5u l=36.5u
 
-* varactor bias, a tenth of vcc, 15 uA
-xrv_top vcc vvar vss rhigh w=0.5u l=33u
-xrv_bottom vvar vss vss rppd w=0.5u l=19.5u
-* 40 pF of gate against vcc, which the divider follows anyway: a 440 kHz corner
-xdv vvar vcc vcc vcc sg13_lv_pmos w=160u l=20u ng=16 as=48p ad=48p ps=328u pd=328u
+* varactor bias, a tenth of vcc, 15 uA divider
+xrv_top vcc vvar_divider vss rhigh w=0.5u l=33u
+xrv_bottom vvar_divider vss vss rppd w=0.5u l=19.5u
+* Filter to vss, 250 kOhm and 40 pF of MIM in four plates: a 16 kHz corner, about 1 nV/rtHz at 1 MHz.
+* A MOS cap would sit in depletion at 0.15 V, and one against vcc would pass vcc noise.
+xrv_filter vvar_divider vvar vss rhigh w=0.5u l=92u
+xcv1 vvar vss cap_cmim w=81.5u l=81.5u
+xcv2 vvar vss cap_cmim w=81.5u l=81.5u
+xcv3 vvar vss cap_cmim w=81.5u l=81.5u
+xcv4 vvar vss cap_cmim w=81.5u l=81.5u
 
 * Bias good: 20 uA from the filtered vbn against 18 uA from the unfiltered master.
 * bias_ok rises only once vbn is within about 2% of its final value, so a late

@@ -44,6 +44,8 @@ foreach tune 0.1 1.1
   let z = v(bp) - v(bn)
   let phase = cph(z)
   meas ac f_zero when phase=0 fall=1
+  let magnitude = mag(z)
+  meas ac r_bases find magnitude at=f_zero
   let df = 1e6
   meas ac phase_below find phase at=f_zero-df
   meas ac phase_above find phase at=f_zero+df
@@ -51,6 +53,7 @@ foreach tune 0.1 1.1
   let f_ghz = f_zero / 1e9
   echo "vtune $tune: f_ghz = $&f_ghz"
   echo "q = $&q"
+  echo "r_bases_ohm = $&r_bases"
 end
 quit
 .endc

@@ -159,6 +159,168 @@ Failures and fixes
      - One logic instance a deck and one transient a deck, except the tune bench,
        whose code_in4 rises in every run so that the code is sent again.
 
+Tank repair, first steps
+------------------------
+
+A review of the circuit as built found that the tank misses the phase-noise limit
+through the noise at its varactors and its own Leeson term, and that its junctions
+and oxides are overstressed. This section keeps what has been done on it so far.
+The core itself is still the one described above.
+
+The vvar decap had its gate on vcc and its drain on vvar, so vvar saw about 81 fF.
+It is now a 250 kOhm rhigh and 40 pF of MIM (four 81.5 um plates) to vss: a 16 kHz
+corner. A MOS cap would sit in depletion at 0.15 V. vvar now settles with a 10 us
+time constant, so vcc must be up about 50 us before en.
+
+Two benches measure the findings. ``tuning_noise`` scans the parallel resonance of
+every band and vtune (.ac, tail off) for the steepest 0.1 V step, runs four
+transients around it, and reads the common-mode noise across the two varactors at
+1 MHz with vtune from a noiseless source. ``stress`` raises the code from the pins
+until the base swing is at least 1.0 Vppd at both vtune ends of band 00 and band 11,
+and reads the most forward junction and the largest voltage across any thin oxide
+or junction of the tank. At typical (``signoff sim signoff/forgeclapp.toml BENCH
+--corner tt`` on commit ce847bb and its successor, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Limit
+   * - steepest large-signal slope, band 00, vtune 0.4 to 0.5 V
+     - 0.94 GHz/V
+     -
+   * - common-mode noise across the varactors at 1 MHz, vtune 0.45 V
+     - 5.89 nV/rtHz
+     -
+   * - tuning term (K v)^2/(2 fm^2) at 1 MHz
+     - -108.1 dBc/Hz
+     - -114
+   * - base swing of the stress runs (codes 28, 20, 24 and 15)
+     - 1.08 to 1.21 Vppd
+     - at least 1.0
+   * - most forward junction (coil-end n-well at band 00, vtune 0.1 V)
+     - 0.73 V
+     - 0.3
+   * - largest thin-oxide or junction voltage (open band-switch drain)
+     - 1.82 V
+     - 1.5
+
+With V1 fixed, the tuning term is 6 dB short. The review expected about -106 dBc/Hz
+from the 6.5 kOhm varactor resistors alone; the bench gives 5.9 nV/rtHz in all.
+
+Leeson estimate of the tank term
+--------------------------------
+
+The tank bench now also prints the differential resistance at the bases at the
+parallel resonance. The tank term of the Leeson formula, 2FkT/Ps (f/(2 Q fm))^2 at
+1 MHz, with Ps at 0.64 Vppd, F = 3 and T = 300 K, from the tank bench at each
+corner (bare cap_cmim, as the core still is; F from the HBT's .noise is not done yet):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - f (GHz)
+     - Q
+     - R at the bases (Ohm)
+     - Ps (mW)
+     - Tank term (dBc/Hz)
+   * - tt
+     - highest
+     - 5.61
+     - 13.6
+     - 217
+     - 0.236
+     - -113.5
+   * - tt
+     - lowest
+     - 4.45
+     - 10.5
+     - 329
+     - 0.155
+     - -111.4
+   * - slow_cold
+     - highest
+     - 5.44
+     - 13.1
+     - 200
+     - 0.255
+     - -113.7
+   * - slow_cold
+     - lowest
+     - 4.31
+     - 10.1
+     - 310
+     - 0.165
+     - -111.6
+   * - fast_hot
+     - highest
+     - 5.80
+     - 14.1
+     - 236
+     - 0.217
+     - -113.1
+   * - fast_hot
+     - lowest
+     - 4.60
+     - 10.9
+     - 349
+     - 0.147
+     - -111.2
+
+Together with the tuning term (-108.1 at typical) the estimate at the lowest edge is
+about -106.5 dBc/Hz at typical, against -110. With cap_rfcmim on the tank caps the
+lowest edge has a Q of 8.9 and 270 Ohm (design review), so the tank term is worse
+still. The repair is not done: the tank is still the landed one.
+
+A tank with the varactor wells off the coil ends
+------------------------------------------------
+
+One tank was tried in the scratch area and not kept. Its varactor gate sits on the
+coil end (DC vtune) and its body, source and drain on x, which returns to vss
+through 2 kOhm, so the well rests at 0 V and the gate moves from depletion into
+accumulation as vtune rises. The band switches stay at x, and an open switch's
+drain rests at 0.65 V through 200 kOhm of rhigh, which keeps it within both stress
+limits by hand calculation. Tank caps were cap_rfcmim, with 20 fF on each coil end
+and 10 fF on each x, and the kit's ddnwpsub on each well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Next step
+   * - Band caps switched differentially across the coil ends (no caps in
+       parallel with the varactor): Q 4.6 in band 11 at vtune 1.1 V (tank bench).
+     - The coil with the shunt caps resonates near 6.6 GHz, just above the band,
+       so the coil's loss is multiplied.
+     - Band caps stay in parallel with the varactor.
+   * - Well at 1.15 V with a switch between two band caps: the switch's nodes
+       swing about 0.5 V around 0 V when it is closed.
+     - The closed switch sits midway in the series branch.
+     - Well at 0 V, switches at x.
+   * - Well at 0 V, C1 = C2 = 1.5 pF, 3.45 nH coil: tank Q 8.6 to 11.2 and
+       123 to 214 Ohm at the bases (tank bench, typical), but the top bench at
+       typical did not start (0.1 mV after 50 ns at code 10000).
+     - Less resistance at the bases and the cap_rfcmim losses cut the start-up
+       gain at the highest band edge.
+     - More start-up gain: the DAC scaled up about 1.4 times, or a larger HBT.
+   * - With the kit's n-well diode on x, ngspice stopped at enable ("timestep too
+       small").
+     - At enable the base common mode dips by 0.42 V (0.24 V with C1 = C2 =
+       1.35 pF) and x follows through the coupling cap to -0.40 V, forward-biasing
+       the diode, whose model is made for reverse bias.
+     - A 20 uA emitter bleed, which keeps the HBTs on before en, halves the dip;
+       a smaller dip or a positive rest level on x is still needed.
+   * - Varactor bias resistors of 1 MOhm (tried by hand calculation).
+     - x then follows the base through the coupling cap, and the base bias
+       resistors' common-mode noise (about 8 nV/rtHz) reaches the varactor.
+     - The return must stay a few kOhm; 2 kOhm gives about 4 nV/rtHz of common-mode
+       noise and costs 5 to 10% of the tank loss.
+
 Tank Q
 ------
 

@@ -1,18 +1,25 @@
 # forgeclapp build and checks
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/forgeclapp.toml
+CONFIGS := signoff/core.toml $(CONFIG)
 
-.PHONY: all cosim sim test clean
+.PHONY: all cosim layout sim test clean
 
-all: cosim
+all: cosim layout
 
 include rtl/cosim.mk
+
+# drawn core, GDS in build/gds
+layout:
+	$(PYTHON_EXE) layout/draw.py
 
 sim: all
 	$(SIGNOFF) sim $(CONFIG) top --corner tt
 
+# every configuration runs, and a failed one fails the target at the end
 test: all
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,396 @@
+"""Layouts of the drawn core, one function a cell, written to build/gds/CELL.gds."""
+
+import os
+import sys
+from pathlib import Path
+
+# tail_dac unit and legs; design/tail_dac.sp states the same
+UNIT_WIDTH = 3.43  # um, 62 uA at vbn
+UNIT_LENGTH = 0.5
+SWITCH_RATIO = 0.75
+DUMMY_RATIO = 0.4
+LEG_UNITS = {"base": 15, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}  # units a half-leg
+
+KLAYOUT = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))
+sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
+import klayout.db as db  # noqa: E402
+
+sys.modules.setdefault("pya", db)  # the kit's PCells import pya
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+CUT = 0.19  # via side
+PAD = 0.32  # Metal1 around a contact or via, above the 0.09 um2 minimum area
+UPPER_PAD = 0.40  # Metal2 or Metal3 around a lone via, above 0.144 um2
+
+
+class Sketch:
+    """Shapes and kit devices in one cell, through a placement (um)."""
+
+    def __init__(self, layout, cell, placement=db.DCplxTrans()):
+        self.layout, self.cell, self.placement = layout, cell, placement
+
+    def moved(self, placement):
+        return Sketch(self.layout, self.cell, self.placement * placement)
+
+    def box(self, layer, x0, y0, x1, y1):
+        shape = self.placement * db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
+
+    def device(self, name, x, y, **parameters):
+        variant = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), self.placement * db.DCplxTrans(x, y)))
+
+    def contact(self, x, y):
+        """Poly contact: poly pad, cut and Metal1 pad."""
+        self.box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box(METAL1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+    def via1(self, x, y, lone=False):
+        self.box(METAL1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        self.box(VIA1, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+        if lone:
+            self.box(METAL2, x - UPPER_PAD / 2, y - UPPER_PAD / 2, x + UPPER_PAD / 2, y + UPPER_PAD / 2)
+
+    def via2(self, x, y, pad=UPPER_PAD):
+        """pad: the wire's width where the via joins wires, else a lone via's pad."""
+        self.box(METAL2, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        self.box(VIA2, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+        self.box(METAL3, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def cuts(self, layer, x0, y0, x1, y1, margin=0.1, pitch=0.45):
+        """An array of vias filling the overlap of two wide wires."""
+        columns, rows = max(1, int((x1 - x0 - 2 * margin - CUT) / pitch) + 1), max(1, int((y1 - y0 - 2 * margin - CUT) / pitch) + 1)
+        left, bottom = (x0 + x1 - (columns - 1) * pitch) / 2, (y0 + y1 - (rows - 1) * pitch) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+    def label(self, layer, text, x, y):
+        point = self.placement * db.DPoint(x, y)
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, point.x, point.y))
+
+
+def snap(value):
+    return round(value / 0.01) * 0.01
+
+
+# tail_dac: unit tile, rows up from the dummy's vbn contact at y = 0
+TILE_PITCH = 1.5
+LINE_PITCH = 0.55  # Metal2 lines between the rows
+LINE_WIDTH = 0.3
+EMITTER_WIDTH = 1.2
+SOURCE_COLUMN, DRAIN_COLUMN, GATE_CENTRE = 0.15, 1.03, 0.59  # for l = 0.5u
+SWITCH_GATE, SWITCH_DRAIN = 0.405, 0.66  # for l = 0.13u
+
+
+def unit_rows():
+    """Heights in the tile: active bottoms and tops, and the contact rows."""
+    unit, switch, dummy = UNIT_WIDTH, snap(SWITCH_RATIO * UNIT_WIDTH), snap(DUMMY_RATIO * UNIT_WIDTH)
+    rows = {"dummy": 0.40}
+    rows["dummy_top"] = rows["dummy"] + dummy
+    rows["switch_gate"] = rows["dummy_top"] + 0.55
+    rows["switch"] = rows["switch_gate"] + 0.40
+    rows["switch_top"] = rows["switch"] + switch
+    rows["unit"] = rows["switch_top"] + 0.60
+    rows["unit_top"] = rows["unit"] + unit
+    rows["unit_gate"] = rows["unit_top"] + 0.40
+    return rows, unit, switch, dummy
+
+
+def unit_tile(sketch, gate_line=None, emitter_line=None, strap=SOURCE_COLUMN):
+    """One unit: current device, its source switch and charge dummy. With no lines given it is an
+    edge dummy, every terminal on vss."""
+    rows, unit, switch, dummy = unit_rows()
+    sketch.device("nmos", 0, rows["unit"], w=f"{unit}u", l=f"{UNIT_LENGTH}u", ng=1)
+    sketch.device("nmos", 0, rows["switch"], w=f"{switch}u", l="0.13u", ng=1)
+    sketch.device("nmos", 0, rows["dummy"], w=f"{dummy}u", l=f"{UNIT_LENGTH}u", ng=1)
+
+    # unit source to switch
+    sketch.box(METAL1, 0.07, rows["switch_top"], 0.23, rows["unit"])
+
+    # switch to vss, under the Metal2 strap
+    sketch.box(METAL1, SWITCH_DRAIN - 0.125, rows["switch"], SWITCH_DRAIN + 0.125, rows["switch_top"])
+    sketch.cuts(VIA1, SWITCH_DRAIN - 0.125, rows["switch"], SWITCH_DRAIN + 0.125, rows["switch_top"], margin=0.03)
+
+    # gates on vbn, above the unit and below the dummy
+    sketch.box(POLY, 0.34, rows["unit_top"], 0.84, rows["unit_gate"])
+    sketch.contact(GATE_CENTRE, rows["unit_gate"])
+    sketch.box(POLY, 0.34, 0, 0.84, rows["dummy"])
+    sketch.contact(GATE_CENTRE, 0)
+
+    # switch gate, joined to the dummy's source and drain
+    sketch.box(POLY, 0.34, rows["switch_gate"], 0.47, rows["switch"])
+    sketch.contact(SWITCH_GATE, rows["switch_gate"])
+    sketch.box(METAL1, SWITCH_GATE - PAD / 2, rows["dummy_top"], SWITCH_GATE + PAD / 2, rows["switch_gate"])
+    sketch.box(METAL1, 0.07, rows["dummy_top"] - 0.1, 1.11, rows["dummy_top"] + 0.2)
+
+    if gate_line is None:
+        top = rows["unit_gate"] + PAD / 2
+        sketch.box(METAL1, 0.07, rows["unit_top"], 0.23, top)
+        sketch.box(METAL1, 0.95, rows["unit_top"], 1.11, top)
+        sketch.box(METAL1, 0.07, rows["unit_gate"] - PAD / 2, 1.11, top)
+        sketch.box(METAL1, 0.07, rows["switch"] + 0.5, SWITCH_DRAIN + 0.125, rows["switch"] + 0.9)
+        sketch.box(METAL1, 0.07, rows["switch_gate"] - PAD / 2, SWITCH_DRAIN + 0.125, rows["switch"] + 0.1)
+        sketch.box(METAL1, 0.07, -PAD / 2, 1.11, rows["dummy"] + 0.1)
+        return
+
+    sketch.via1(GATE_CENTRE, rows["unit_gate"])
+    sketch.via1(GATE_CENTRE, 0)
+    sketch.box(METAL1, 0.95, rows["unit_top"], 1.11, emitter_line)
+    sketch.via1(DRAIN_COLUMN, emitter_line)
+    sketch.box(METAL1, strap - 0.08, gate_line, strap + 0.08, rows["dummy"])
+    sketch.via1(strap, gate_line)
+
+
+def quads():
+    """Bits of the quads from the centre out. A quad is the four places (row 0 and 1, columns i and
+    last - i) and holds two units a side, on a checkerboard, so each bit's two half-legs share
+    one centroid. The centre quad holds bit 0 in row 0 and the base leg's odd unit pair in row 1."""
+    whole = {bit: count // 2 for bit, count in LEG_UNITS.items()}
+    odd = [bit for bit, count in LEG_UNITS.items() if count % 2]
+    assert len(odd) == 2, "two legs of odd count share the centre quad"
+    whole = {bit: count for bit, count in whole.items() if count}
+    total = sum(whole.values())
+    order, given = [], dict.fromkeys(whole, 0)
+    for place in range(total):
+        bit = max(whole, key=lambda bit: (whole[bit] * (place + 1) / total - given[bit], whole[bit]))
+        given[bit] += 1
+        order.append(bit)
+    return odd, order
+
+
+def tail_dac(layout):
+    cell = layout.create_cell("tail_dac")
+    top = Sketch(layout, cell)
+    rows, unit, switch, dummy = unit_rows()
+    (centre_row0, centre_row1), order = quads()
+    columns = 2 * (len(order) + 1)
+
+    # lines between the rows: vbn for the dummies, then the switch gates
+    gates = ["enable", 4, 3, 2, 1, 0]
+    gate_y = {bit: -LINE_PITCH * (index + 1) for index, bit in enumerate(gates)}
+    middle = -LINE_PITCH * (len(gates) + 1)
+    mirror = middle  # row 1 is row 0 mirrored about y = middle / 2
+
+    # lines above row 0 and below row 1: vbn, then the inner and outer emitter lines
+    inner = rows["unit_gate"] + 0.15 + 0.3 + EMITTER_WIDTH / 2
+    shield = inner + EMITTER_WIDTH / 2 + 0.3 + LINE_WIDTH / 2
+    outer = shield + LINE_WIDTH / 2 + 0.3 + EMITTER_WIDTH / 2
+    lines = {0: {"p": outer, "n": inner}, 1: {"p": inner, "n": outer}}
+    placements = {0: lambda x: db.DCplxTrans(1, 0, False, x, 0), 1: lambda x: db.DCplxTrans(1, 0, True, x, mirror)}
+
+    def global_y(row, y):
+        return y if row == 0 else mirror - y
+
+    # slots: (row, column) -> (bit, side); column 0 and the last are edge dummies
+    slots = {}
+    for place, bit in enumerate([None] + order):
+        left = len(order) - place
+        right = columns - 1 - left
+        for row in (0, 1):
+            for column in (left, right):
+                side = "p" if (column + row) % 2 == 0 else "n"
+                slots[row, column + 1] = (bit, side)
+    for column in (len(order), len(order) + 1):
+        slots[0, column + 1] = (centre_row0, slots[0, column + 1][1])
+        slots[1, column + 1] = (centre_row1, slots[1, column + 1][1])
+
+    count = {}
+    for row in (0, 1):
+        for column in range(columns + 2):
+            tile = top.moved(placements[row](column * TILE_PITCH))
+            if column in (0, columns + 1):
+                unit_tile(tile)
+                continue
+            bit, side = slots[row, column]
+            count[bit, side] = count.get((bit, side), 0) + 1
+            gate = gate_y["enable" if bit == "base" else bit]
+            gate_local = gate if row == 0 else mirror - gate
+            unit_tile(tile, gate_line=gate_local, emitter_line=lines[row][side],
+                      strap=SOURCE_COLUMN if row == 0 else DRAIN_COLUMN)
+    assert all(count[bit, side] == LEG_UNITS[bit] for bit in LEG_UNITS for side in "pn"), count
+
+    width = (columns + 2) * TILE_PITCH
+    array_right = width - TILE_PITCH + 1.18
+
+    # substrate ring
+    ring_left, ring_right = -0.5, array_right + 0.5
+    ring_top = global_y(0, outer) + EMITTER_WIDTH / 2 + 0.6
+    ring_bottom = global_y(1, outer) - EMITTER_WIDTH / 2 - 0.6
+    top.device("ptap1", ring_left - 1.0, ring_top, w="%.2fu" % (ring_right - ring_left + 2.0), l="1u")
+    top.device("ptap1", ring_left - 1.0, ring_bottom - 1.0, w="%.2fu" % (ring_right - ring_left + 2.0), l="1u")
+    side_height = ring_top - ring_bottom - 0.8
+    top.device("ptap1", ring_left - 1.0, ring_bottom + 0.4, w="1u", l="%.2fu" % side_height)
+    top.device("ptap1", ring_right, ring_bottom + 0.4, w="1u", l="%.2fu" % side_height)
+    for x in (ring_left - 0.92, ring_right + 0.08):
+        top.box(METAL1, x, ring_bottom - 0.5, x + 0.84, ring_top + 0.5)
+    top.label(METAL1, "vss", ring_left - 0.5, ring_top + 0.5)
+
+    # vss straps over the switches, into the ring, and vss between emp and emn, which would
+    # otherwise couple 36 fF across the tank
+    for row in (0, 1):
+        y = global_y(row, shield)
+        top.box(METAL2, ring_left - 0.92, y - LINE_WIDTH / 2, ring_right + 0.92, y + LINE_WIDTH / 2)
+        for x in (ring_left - 0.92, ring_right + 0.08):
+            top.cuts(VIA1, x, y - LINE_WIDTH / 2, x + 0.84, y + LINE_WIDTH / 2, margin=0.05)
+        y0, y1 = global_y(row, rows["switch"]), global_y(row, rows["switch_top"])
+        top.box(METAL2, ring_left - 0.92, y0, ring_right + 0.92, y1)
+        for x in (ring_left - 0.92, ring_right + 0.08):
+            top.cuts(VIA1, x, min(y0, y1), x + 0.84, max(y0, y1))
+
+    # vbn: a strap at each end, joining the four lines
+    vbn_lines = [global_y(0, rows["unit_gate"]), 0, middle, global_y(1, rows["unit_gate"])]
+    vbn_left, vbn_right = ring_left - 1.6, ring_right + 1.6
+    for y in vbn_lines:
+        top.box(METAL2, vbn_left - 0.25, y - LINE_WIDTH / 2, vbn_right + 0.25, y + LINE_WIDTH / 2)
+        for x in (vbn_left, vbn_right):
+            top.via2(x, y, pad=LINE_WIDTH)
+    for x in (vbn_left, vbn_right):
+        top.box(METAL3, x - 0.25, vbn_lines[-1] - 0.2, x + 0.25, vbn_lines[0] + 0.2)
+    top.label(METAL3, "vbn", vbn_left, 0)
+
+    # emitter lines and straps; emp's strap is the outer one on the left, emn's on the right,
+    # so both nets have the same length
+    near, far = 2.85, 5.05
+    straps = {"p": (ring_left - far, ring_right + near), "n": (ring_left - near, ring_right + far)}
+    for side, net in (("p", "emp"), ("n", "emn")):
+        left, right = straps[side]
+        ys = [global_y(0, lines[0][side]), global_y(1, lines[1][side])]
+        for y in ys:
+            top.box(METAL2, left - EMITTER_WIDTH / 2, y - EMITTER_WIDTH / 2, right + EMITTER_WIDTH / 2, y + EMITTER_WIDTH / 2)
+        for x in (left, right):
+            top.box(METAL3, x - EMITTER_WIDTH / 2, min(ys) - EMITTER_WIDTH / 2, x + EMITTER_WIDTH / 2, max(ys) + EMITTER_WIDTH / 2)
+            for y in ys:
+                top.cuts(VIA2, x - EMITTER_WIDTH / 2, y - EMITTER_WIDTH / 2, x + EMITTER_WIDTH / 2, y + EMITTER_WIDTH / 2)
+        top.label(METAL3, net, left, max(ys))
+
+    # switch-gate lines, on to the logic at the right
+    logic_left = ring_right + far + EMITTER_WIDTH / 2 + 1.5
+    top.box(METAL2, ring_right + 0.08, 1.1, logic_left, 1.9)  # logic vss
+    top.cuts(VIA1, ring_right + 0.08, 1.1, ring_right + 0.92, 1.9)
+    ends = logic(top.moved(db.DCplxTrans(logic_left, 1.0)))
+    for bit, y in gate_y.items():
+        end = logic_left + ends[bit]
+        top.box(METAL2, 0, y - LINE_WIDTH / 2, end + 0.2, y + LINE_WIDTH / 2)
+        top.via2(end, y, pad=LINE_WIDTH)
+        top.box(METAL3, end - 0.15, y, end + 0.15, 1.0 + ends["height"][bit])
+    top.label(METAL3, "enable", logic_left + ends["enable"], gate_y["enable"])
+    return cell
+
+
+# tail_dac logic: NAND and inverter a bit, NMOS row at y 0 to 1, PMOS row above
+PMOS_ROW = 3.2
+LOGIC_GAP = 2.1  # poly bars and the NAND output cross here
+OUTPUT_VIA = 1.5
+NAND_WIDTH = 1.32
+INVERTER_FINGERS = {4: 4, 3: 2, 2: 1, 1: 1, 0: 1}
+CELL_SPACE = 0.6
+
+
+def logic(sketch):
+    """Draws the five bit gates; returns where each switch-gate line and the enable line join them."""
+    ends, heights = {}, {}
+    x = 1.6
+    sketch.box(METAL2, -0.5, -0.5 - LINE_WIDTH / 2, 0, -0.5 + LINE_WIDTH / 2)  # enable
+    ends["enable"] = -0.35
+    heights["enable"] = -0.5
+    sketch.via2(-0.35, -0.5, pad=LINE_WIDTH)
+    for bit in (4, 3, 2, 1, 0):
+        fingers = INVERTER_FINGERS[bit]
+        inverter = x + NAND_WIDTH + CELL_SPACE
+
+        # NAND: PMOS in parallel, NMOS in series with enable next to vss
+        sketch.device("nmos", x, 0, w="2u", l="0.13u", ng=2)
+        sketch.device("pmos", x, PMOS_ROW, w="2u", l="0.13u", ng=2)
+        for poly in (0.34, 0.85):
+            sketch.box(POLY, x + poly, 1.0, x + poly + 0.13, PMOS_ROW)
+        sketch.via1(x + 0.15, 0.5)  # vss
+        sketch.box(METAL1, x + 0.025, 0, x + 0.275, 1.0)
+        for column in (0.15, 1.17):  # vdd
+            sketch.box(METAL1, x + column - 0.125, PMOS_ROW, x + column + 0.125, PMOS_ROW + 1.0)
+            sketch.via1(x + column, PMOS_ROW + 0.5)
+        sketch.box(POLY, x + 0.34, -0.5, x + 0.47, 0)
+        sketch.contact(x + 0.405, -0.5)
+        sketch.via1(x + 0.405, -0.5)
+        sketch.box(POLY, x + 0.85, PMOS_ROW + 1.0, x + 0.98, PMOS_ROW + 2.5)
+        sketch.contact(x + 0.915, PMOS_ROW + 2.5)
+        sketch.via1(x + 0.915, PMOS_ROW + 2.5)
+        sketch.via2(x + 0.915, PMOS_ROW + 2.5)
+        sketch.box(METAL3, x + 0.765, PMOS_ROW + 2.5, x + 1.065, PMOS_ROW + 4.0)
+        sketch.label(METAL3, f"code{bit}", x + 0.915, PMOS_ROW + 3.8)
+
+        # NAND output to the inverter's input
+        sketch.box(METAL1, x + 0.58, LOGIC_GAP, x + 0.74, PMOS_ROW)
+        sketch.box(METAL1, x + 1.09, 1.0, x + 1.25, LOGIC_GAP)
+        sketch.box(METAL1, x + 0.58, LOGIC_GAP - PAD / 2, inverter + 0.15, LOGIC_GAP + PAD / 2)
+
+        # inverter
+        sketch.device("nmos", inverter, 0, w=f"{fingers}u", l="0.13u", ng=fingers)
+        sketch.device("pmos", inverter, PMOS_ROW, w=f"{2 * fingers}u", l="0.13u", ng=fingers)
+        last = 0.34 + 0.51 * (fingers - 1)
+        for finger in range(fingers):
+            poly = inverter + 0.34 + 0.51 * finger
+            sketch.box(POLY, poly, 1.0, poly + 0.13, PMOS_ROW)
+        sketch.box(POLY, inverter + 0.15, LOGIC_GAP - 0.15, inverter + last + 0.13, LOGIC_GAP + 0.15)
+        sketch.contact(inverter + 0.15, LOGIC_GAP)
+        for column in range(fingers + 1):
+            centre = inverter + 0.15 + 0.51 * column
+            if column % 2 == 0:
+                sketch.box(METAL1, centre - 0.125, 0, centre + 0.125, 1.0)
+                sketch.via1(centre, 0.5)
+                sketch.box(METAL1, centre - 0.125, PMOS_ROW, centre + 0.125, PMOS_ROW + 2.0)
+                sketch.via1(centre, PMOS_ROW + 1.0)
+            else:
+                sketch.box(METAL1, centre - 0.08, 1.0, centre + 0.08, PMOS_ROW)
+        output = inverter + 0.66
+        if fingers > 1:
+            sketch.box(METAL1, output - 0.08, OUTPUT_VIA - PAD / 2, output + 0.51 * (fingers - 2) + 0.08, OUTPUT_VIA + PAD / 2)
+        sketch.via1(output, OUTPUT_VIA)
+        sketch.via2(output, OUTPUT_VIA)
+        ends[bit], heights[bit] = output, OUTPUT_VIA
+        x = inverter + 0.3 + 0.51 * fingers + CELL_SPACE
+
+    right = x - CELL_SPACE
+    # enable line under the NANDs
+    sketch.box(METAL2, -0.5, -0.5 - LINE_WIDTH / 2, right, -0.5 + LINE_WIDTH / 2)
+
+    # rails, wells and taps
+    sketch.box(METAL2, -0.2, 0.1, right + 1.8, 0.9)
+    sketch.box(METAL2, -0.2, PMOS_ROW + 0.1, right + 1.8, PMOS_ROW + 1.9)
+    sketch.label(METAL2, "vdd", right + 1.3, PMOS_ROW + 1.0)
+    for tap in (0.0, right + 0.6):
+        sketch.device("ptap1", tap, 0, w="1u", l="1u")
+        sketch.cuts(VIA1, tap + 0.08, 0.08, tap + 0.92, 0.92)
+        sketch.device("ntap1", tap, PMOS_ROW, w="1u", l="2u")
+        sketch.cuts(VIA1, tap + 0.08, PMOS_ROW + 0.1, tap + 0.92, PMOS_ROW + 1.9)
+    sketch.box(NWELL, -0.4, PMOS_ROW - 0.4, right + 2.0, PMOS_ROW + 2.4)
+    sketch.box(PSD, 1.6 - 0.2, PMOS_ROW - 0.3, right + 0.2, PMOS_ROW + 2.3)
+    ends["height"] = heights
+    return ends
+
+
+CELLS = {"tail_dac": tail_dac}
+
+
+def main(names):
+    folder = Path("build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names or CELLS:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = "sg13g2"
+        cell = CELLS[name](layout)
+        layout.write(str(folder / f"{name}.gds"))
+        box = cell.dbbox()
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

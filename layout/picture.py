@@ -1,0 +1,26 @@
+"""Picture of a drawn cell for the datasheet: python3 layout/picture.py CELL PNG."""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+KLAYOUT = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech")
+
+
+def main(name, output, width=1600):
+    view = lay.LayoutView()
+    view.load_layout(f"build/gds/{name}.gds")
+    view.load_layer_props(str(KLAYOUT / "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.zoom_fit()
+    box = view.box()
+    view.save_image(output, width, int(width * box.height() / box.width()))
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

@@ -17,8 +17,8 @@ def main(name, output, width=1600):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
     view.save_image(output, width, int(width * box.height() / box.width()))
 
 

@@ -1,110 +1,96 @@
 * Five-bit binary tail DAC with a fixed base leg, split into one half-leg per emitter
-.subckt tail_dac vdd vss emp emn vbn code0 code1 code2 code3 code4 enable
-* Every leg is a number of identical units (tail_unit), so the legs match by construction.
+.subckt tail_dac vdd vss emp emn vbn code0 code1 code2 code3 code4 enable unit=3.41u
+* Every leg is a number of identical units, so the legs match by construction. Units share
+* their switch in pairs (tail_pair); an odd unit has its own (tail_single).
 * Units a half-leg: base 15, bit 4 16, bit 3 8, bit 2 4, bit 1 2, bit 0 1 (92 in all).
-* The same counts and the unit's width, switch ratio and dummy ratio head layout/draw.py;
-* a rescale of the tail current is the unit's width here and there.
-* Unit: w 3.43u l 0.5u sinks 62 uA at vbn. The base leg (1.9 mA) sits below the least current
+* The same counts, the unit's width (unit), the switch ratio (0.75) and the dummy ratio (0.4)
+* head layout/draw.py; a rescale of the tail current is unit here and there.
+* Unit: w 3.41u l 0.5u sinks 62 uA at vbn. The base leg (1.9 mA) sits below the least current
 * that calibration asks for, at the lowest band edge, and full scale (5.8 mA) above the largest.
+* Every gate stays on vbn and every unit is switched in its source, because an NMOS passing
+* vbn from a 1.2 V gate would not turn on when cold.
+* Each half-leg has a charge dummy, 0.4 of its width, with its gate on vbn and its source and
+* drain on the leg's switch gate. It gives back the channel charge that the leg draws from vbn
+* as it turns on, so switching a leg moves vbn by a few mV, not 20.
 
 * base leg, 0.95 mA a side
-xbase_p01 emp vbn enable vss tail_unit
-xbase_p02 emp vbn enable vss tail_unit
-xbase_p03 emp vbn enable vss tail_unit
-xbase_p04 emp vbn enable vss tail_unit
-xbase_p05 emp vbn enable vss tail_unit
-xbase_p06 emp vbn enable vss tail_unit
-xbase_p07 emp vbn enable vss tail_unit
-xbase_p08 emp vbn enable vss tail_unit
-xbase_p09 emp vbn enable vss tail_unit
-xbase_p10 emp vbn enable vss tail_unit
-xbase_p11 emp vbn enable vss tail_unit
-xbase_p12 emp vbn enable vss tail_unit
-xbase_p13 emp vbn enable vss tail_unit
-xbase_p14 emp vbn enable vss tail_unit
-xbase_p15 emp vbn enable vss tail_unit
-xbase_n01 emn vbn enable vss tail_unit
-xbase_n02 emn vbn enable vss tail_unit
-xbase_n03 emn vbn enable vss tail_unit
-xbase_n04 emn vbn enable vss tail_unit
-xbase_n05 emn vbn enable vss tail_unit
-xbase_n06 emn vbn enable vss tail_unit
-xbase_n07 emn vbn enable vss tail_unit
-xbase_n08 emn vbn enable vss tail_unit
-xbase_n09 emn vbn enable vss tail_unit
-xbase_n10 emn vbn enable vss tail_unit
-xbase_n11 emn vbn enable vss tail_unit
-xbase_n12 emn vbn enable vss tail_unit
-xbase_n13 emn vbn enable vss tail_unit
-xbase_n14 emn vbn enable vss tail_unit
-xbase_n15 emn vbn enable vss tail_unit
+xbase_p_pair01 emp vbn enable vss tail_pair width={unit}
+xbase_p_pair02 emp vbn enable vss tail_pair width={unit}
+xbase_p_pair03 emp vbn enable vss tail_pair width={unit}
+xbase_p_pair04 emp vbn enable vss tail_pair width={unit}
+xbase_p_pair05 emp vbn enable vss tail_pair width={unit}
+xbase_p_pair06 emp vbn enable vss tail_pair width={unit}
+xbase_p_pair07 emp vbn enable vss tail_pair width={unit}
+xbase_p_single emp vbn enable vss tail_single width={unit}
+xbase_p_charge enable vbn enable vss sg13_lv_nmos w={15*0.4*unit} l=0.5u
++ as={15*0.12u*unit} ad={15*0.12u*unit} ps={15*0.8*unit} pd={15*0.8*unit}
+xbase_n_pair01 emn vbn enable vss tail_pair width={unit}
+xbase_n_pair02 emn vbn enable vss tail_pair width={unit}
+xbase_n_pair03 emn vbn enable vss tail_pair width={unit}
+xbase_n_pair04 emn vbn enable vss tail_pair width={unit}
+xbase_n_pair05 emn vbn enable vss tail_pair width={unit}
+xbase_n_pair06 emn vbn enable vss tail_pair width={unit}
+xbase_n_pair07 emn vbn enable vss tail_pair width={unit}
+xbase_n_single emn vbn enable vss tail_single width={unit}
+xbase_n_charge enable vbn enable vss sg13_lv_nmos w={15*0.4*unit} l=0.5u
++ as={15*0.12u*unit} ad={15*0.12u*unit} ps={15*0.8*unit} pd={15*0.8*unit}
 * bit 4, 1.0 mA a side
-xbit4_p01 emp vbn on4 vss tail_unit
-xbit4_p02 emp vbn on4 vss tail_unit
-xbit4_p03 emp vbn on4 vss tail_unit
-xbit4_p04 emp vbn on4 vss tail_unit
-xbit4_p05 emp vbn on4 vss tail_unit
-xbit4_p06 emp vbn on4 vss tail_unit
-xbit4_p07 emp vbn on4 vss tail_unit
-xbit4_p08 emp vbn on4 vss tail_unit
-xbit4_p09 emp vbn on4 vss tail_unit
-xbit4_p10 emp vbn on4 vss tail_unit
-xbit4_p11 emp vbn on4 vss tail_unit
-xbit4_p12 emp vbn on4 vss tail_unit
-xbit4_p13 emp vbn on4 vss tail_unit
-xbit4_p14 emp vbn on4 vss tail_unit
-xbit4_p15 emp vbn on4 vss tail_unit
-xbit4_p16 emp vbn on4 vss tail_unit
-xbit4_n01 emn vbn on4 vss tail_unit
-xbit4_n02 emn vbn on4 vss tail_unit
-xbit4_n03 emn vbn on4 vss tail_unit
-xbit4_n04 emn vbn on4 vss tail_unit
-xbit4_n05 emn vbn on4 vss tail_unit
-xbit4_n06 emn vbn on4 vss tail_unit
-xbit4_n07 emn vbn on4 vss tail_unit
-xbit4_n08 emn vbn on4 vss tail_unit
-xbit4_n09 emn vbn on4 vss tail_unit
-xbit4_n10 emn vbn on4 vss tail_unit
-xbit4_n11 emn vbn on4 vss tail_unit
-xbit4_n12 emn vbn on4 vss tail_unit
-xbit4_n13 emn vbn on4 vss tail_unit
-xbit4_n14 emn vbn on4 vss tail_unit
-xbit4_n15 emn vbn on4 vss tail_unit
-xbit4_n16 emn vbn on4 vss tail_unit
+xbit4_p_pair01 emp vbn on4 vss tail_pair width={unit}
+xbit4_p_pair02 emp vbn on4 vss tail_pair width={unit}
+xbit4_p_pair03 emp vbn on4 vss tail_pair width={unit}
+xbit4_p_pair04 emp vbn on4 vss tail_pair width={unit}
+xbit4_p_pair05 emp vbn on4 vss tail_pair width={unit}
+xbit4_p_pair06 emp vbn on4 vss tail_pair width={unit}
+xbit4_p_pair07 emp vbn on4 vss tail_pair width={unit}
+xbit4_p_pair08 emp vbn on4 vss tail_pair width={unit}
+xbit4_p_charge on4 vbn on4 vss sg13_lv_nmos w={16*0.4*unit} l=0.5u
++ as={16*0.12u*unit} ad={16*0.12u*unit} ps={16*0.8*unit} pd={16*0.8*unit}
+xbit4_n_pair01 emn vbn on4 vss tail_pair width={unit}
+xbit4_n_pair02 emn vbn on4 vss tail_pair width={unit}
+xbit4_n_pair03 emn vbn on4 vss tail_pair width={unit}
+xbit4_n_pair04 emn vbn on4 vss tail_pair width={unit}
+xbit4_n_pair05 emn vbn on4 vss tail_pair width={unit}
+xbit4_n_pair06 emn vbn on4 vss tail_pair width={unit}
+xbit4_n_pair07 emn vbn on4 vss tail_pair width={unit}
+xbit4_n_pair08 emn vbn on4 vss tail_pair width={unit}
+xbit4_n_charge on4 vbn on4 vss sg13_lv_nmos w={16*0.4*unit} l=0.5u
++ as={16*0.12u*unit} ad={16*0.12u*unit} ps={16*0.8*unit} pd={16*0.8*unit}
 * bit 3, 0.5 mA a side
-xbit3_p01 emp vbn on3 vss tail_unit
-xbit3_p02 emp vbn on3 vss tail_unit
-xbit3_p03 emp vbn on3 vss tail_unit
-xbit3_p04 emp vbn on3 vss tail_unit
-xbit3_p05 emp vbn on3 vss tail_unit
-xbit3_p06 emp vbn on3 vss tail_unit
-xbit3_p07 emp vbn on3 vss tail_unit
-xbit3_p08 emp vbn on3 vss tail_unit
-xbit3_n01 emn vbn on3 vss tail_unit
-xbit3_n02 emn vbn on3 vss tail_unit
-xbit3_n03 emn vbn on3 vss tail_unit
-xbit3_n04 emn vbn on3 vss tail_unit
-xbit3_n05 emn vbn on3 vss tail_unit
-xbit3_n06 emn vbn on3 vss tail_unit
-xbit3_n07 emn vbn on3 vss tail_unit
-xbit3_n08 emn vbn on3 vss tail_unit
+xbit3_p_pair01 emp vbn on3 vss tail_pair width={unit}
+xbit3_p_pair02 emp vbn on3 vss tail_pair width={unit}
+xbit3_p_pair03 emp vbn on3 vss tail_pair width={unit}
+xbit3_p_pair04 emp vbn on3 vss tail_pair width={unit}
+xbit3_p_charge on3 vbn on3 vss sg13_lv_nmos w={8*0.4*unit} l=0.5u
++ as={8*0.12u*unit} ad={8*0.12u*unit} ps={8*0.8*unit} pd={8*0.8*unit}
+xbit3_n_pair01 emn vbn on3 vss tail_pair width={unit}
+xbit3_n_pair02 emn vbn on3 vss tail_pair width={unit}
+xbit3_n_pair03 emn vbn on3 vss tail_pair width={unit}
+xbit3_n_pair04 emn vbn on3 vss tail_pair width={unit}
+xbit3_n_charge on3 vbn on3 vss sg13_lv_nmos w={8*0.4*unit} l=0.5u
++ as={8*0.12u*unit} ad={8*0.12u*unit} ps={8*0.8*unit} pd={8*0.8*unit}
 * bit 2, 0.25 mA a side
-xbit2_p01 emp vbn on2 vss tail_unit
-xbit2_p02 emp vbn on2 vss tail_unit
-xbit2_p03 emp vbn on2 vss tail_unit
-xbit2_p04 emp vbn on2 vss tail_unit
-xbit2_n01 emn vbn on2 vss tail_unit
-xbit2_n02 emn vbn on2 vss tail_unit
-xbit2_n03 emn vbn on2 vss tail_unit
-xbit2_n04 emn vbn on2 vss tail_unit
+xbit2_p_pair01 emp vbn on2 vss tail_pair width={unit}
+xbit2_p_pair02 emp vbn on2 vss tail_pair width={unit}
+xbit2_p_charge on2 vbn on2 vss sg13_lv_nmos w={4*0.4*unit} l=0.5u
++ as={4*0.12u*unit} ad={4*0.12u*unit} ps={4*0.8*unit} pd={4*0.8*unit}
+xbit2_n_pair01 emn vbn on2 vss tail_pair width={unit}
+xbit2_n_pair02 emn vbn on2 vss tail_pair width={unit}
+xbit2_n_charge on2 vbn on2 vss sg13_lv_nmos w={4*0.4*unit} l=0.5u
++ as={4*0.12u*unit} ad={4*0.12u*unit} ps={4*0.8*unit} pd={4*0.8*unit}
 * bit 1, 0.12 mA a side
-xbit1_p01 emp vbn on1 vss tail_unit
-xbit1_p02 emp vbn on1 vss tail_unit
-xbit1_n01 emn vbn on1 vss tail_unit
-xbit1_n02 emn vbn on1 vss tail_unit
+xbit1_p_pair01 emp vbn on1 vss tail_pair width={unit}
+xbit1_p_charge on1 vbn on1 vss sg13_lv_nmos w={2*0.4*unit} l=0.5u
++ as={2*0.12u*unit} ad={2*0.12u*unit} ps={2*0.8*unit} pd={2*0.8*unit}
+xbit1_n_pair01 emn vbn on1 vss tail_pair width={unit}
+xbit1_n_charge on1 vbn on1 vss sg13_lv_nmos w={2*0.4*unit} l=0.5u
++ as={2*0.12u*unit} ad={2*0.12u*unit} ps={2*0.8*unit} pd={2*0.8*unit}
 * bit 0, 62 uA a side
-xbit0_p01 emp vbn on0 vss tail_unit
-xbit0_n01 emn vbn on0 vss tail_unit
+xbit0_p_single emp vbn on0 vss tail_single width={unit}
+xbit0_p_charge on0 vbn on0 vss sg13_lv_nmos w={1*0.4*unit} l=0.5u
++ as={1*0.12u*unit} ad={1*0.12u*unit} ps={1*0.8*unit} pd={1*0.8*unit}
+xbit0_n_single emn vbn on0 vss tail_single width={unit}
+xbit0_n_charge on0 vbn on0 vss sg13_lv_nmos w={1*0.4*unit} l=0.5u
++ as={1*0.12u*unit} ad={1*0.12u*unit} ps={1*0.8*unit} pd={1*0.8*unit}
 
 * bit gates: code AND enable, NAND then inverter on vdd
 xnand4 off4 code4 enable vdd vss and_stage_nand
@@ -125,21 +111,23 @@ xinverter0_n on0 off0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u 
 xinverter0_p on0 off0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 .ends tail_dac
 
-* One unit: current device on vbn, its switch in the source, and its charge dummy.
-* Every gate stays on vbn and the unit is switched in its source, because an NMOS passing
-* vbn from a 1.2 V gate would not turn on when cold.
-* The charge dummy, 0.4 of the unit's width, has its gate on vbn and its source and drain
-* on the switch gate. It gives back the channel charge that the unit draws from vbn as it
-* turns on, so switching a leg moves vbn by a few mV, not 20.
-* The switch is 0.75 of the unit's width and drops 19 mV, which keeps the mirror ratio.
-.subckt tail_unit emitter vbn gate vss width=3.43u
+* Two units and their shared source switch. The switch is 0.75 of the units' width and drops
+* 19 mV, which keeps the mirror ratio.
+.subckt tail_pair emitter vbn gate vss width=3.41u
+xcurrent1 emitter vbn source vss sg13_lv_nmos w={width} l=0.5u
++ as={0.3u*width} ad={0.3u*width} ps={2*width+0.6u} pd={2*width+0.6u}
+xcurrent2 emitter vbn source vss sg13_lv_nmos w={width} l=0.5u
++ as={0.3u*width} ad={0.3u*width} ps={2*width+0.6u} pd={2*width+0.6u}
+xswitch source gate vss vss sg13_lv_nmos w={1.5*width} l=0.13u
++ as={0.45u*width} ad={0.45u*width} ps={3*width+0.6u} pd={3*width+0.6u}
+.ends tail_pair
+
+.subckt tail_single emitter vbn gate vss width=3.41u
 xcurrent emitter vbn source vss sg13_lv_nmos w={width} l=0.5u
 + as={0.3u*width} ad={0.3u*width} ps={2*width+0.6u} pd={2*width+0.6u}
 xswitch source gate vss vss sg13_lv_nmos w={0.75*width} l=0.13u
 + as={0.225u*width} ad={0.225u*width} ps={1.5*width+0.6u} pd={1.5*width+0.6u}
-xcharge gate vbn gate vss sg13_lv_nmos w={0.4*width} l=0.5u
-+ as={0.12u*width} ad={0.12u*width} ps={0.8*width+0.6u} pd={0.8*width+0.6u}
-.ends tail_unit
+.ends tail_single
 
 .subckt and_stage_nand out a b vdd vss
 xmpa out a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u

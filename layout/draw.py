@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 # tail_dac unit and legs; design/tail_dac.sp states the same
-UNIT_WIDTH = 3.43  # um, 62 uA at vbn
+UNIT_WIDTH = 3.41  # um, 62 uA at vbn
 UNIT_LENGTH = 0.5
 SWITCH_RATIO = 0.75
 DUMMY_RATIO = 0.4
@@ -38,12 +38,13 @@ class Sketch:
         return Sketch(self.layout, self.cell, self.placement * placement)
 
     def box(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = map(grid, (x0, y0, x1, y1))
         shape = self.placement * db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
         self.cell.shapes(self.layout.layer(*layer)).insert(shape)
 
     def device(self, name, x, y, **parameters):
         variant = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
-        self.cell.insert(db.DCellInstArray(variant.cell_index(), self.placement * db.DCplxTrans(x, y)))
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), self.placement * db.DCplxTrans(grid(x), grid(y))))
 
     def contact(self, x, y):
         """Poly contact: poly pad, cut and Metal1 pad."""
@@ -77,148 +78,166 @@ class Sketch:
         self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, point.x, point.y))
 
 
+def grid(value):
+    """The kit's 5 nm drawing grid."""
+    return round(value / 0.005) * 0.005
+
+
 def snap(value):
     return round(value / 0.01) * 0.01
 
 
-# tail_dac: unit tile, rows up from the dummy's vbn contact at y = 0
-TILE_PITCH = 1.5
-LINE_PITCH = 0.55  # Metal2 lines between the rows
+# tail_dac: rows of units at a 1.5 um pitch, y = 0 at the switch gate contacts
+PITCH = 1.5
+LINE_PITCH = 0.55  # Metal2 switch-gate lines between the rows
 LINE_WIDTH = 0.3
 EMITTER_WIDTH = 1.2
-SOURCE_COLUMN, DRAIN_COLUMN, GATE_CENTRE = 0.15, 1.03, 0.59  # for l = 0.5u
-SWITCH_GATE, SWITCH_DRAIN = 0.405, 0.66  # for l = 0.13u
+UNIT_GATE, UNIT_DRAIN = 0.59, 1.03  # across a unit, l = 0.5u
 
 
-def unit_rows():
-    """Heights in the tile: active bottoms and tops, and the contact rows."""
-    unit, switch, dummy = UNIT_WIDTH, snap(SWITCH_RATIO * UNIT_WIDTH), snap(DUMMY_RATIO * UNIT_WIDTH)
-    rows = {"dummy": 0.40}
-    rows["dummy_top"] = rows["dummy"] + dummy
-    rows["switch_gate"] = rows["dummy_top"] + 0.55
-    rows["switch"] = rows["switch_gate"] + 0.40
-    rows["switch_top"] = rows["switch"] + switch
-    rows["unit"] = rows["switch_top"] + 0.60
+def tile_rows():
+    """Heights in a tile and the device widths: unit, pair switch, single switch."""
+    unit = UNIT_WIDTH
+    pair, single = snap(2 * SWITCH_RATIO * unit), snap(SWITCH_RATIO * unit)
+    rows = {"switch": 0.40}
+    rows["switch_top"] = rows["switch"] + pair
+    rows["source"] = rows["switch_top"] + 0.40
+    rows["unit"] = rows["switch_top"] + 0.80
     rows["unit_top"] = rows["unit"] + unit
     rows["unit_gate"] = rows["unit_top"] + 0.40
-    return rows, unit, switch, dummy
+    return rows, unit, pair, single
 
 
-def unit_tile(sketch, gate_line=None, emitter_line=None, strap=SOURCE_COLUMN):
-    """One unit: current device, its source switch and charge dummy. With no lines given it is an
-    edge dummy, every terminal on vss."""
-    rows, unit, switch, dummy = unit_rows()
-    sketch.device("nmos", 0, rows["unit"], w=f"{unit}u", l=f"{UNIT_LENGTH}u", ng=1)
-    sketch.device("nmos", 0, rows["switch"], w=f"{switch}u", l="0.13u", ng=1)
-    sketch.device("nmos", 0, rows["dummy"], w=f"{dummy}u", l=f"{UNIT_LENGTH}u", ng=1)
+def unit_top(sketch, x, emitter_line):
+    """A unit's device, its gate contact on vbn and its drain strap."""
+    rows, unit, _, _ = tile_rows()
+    sketch.device("nmos", x, rows["unit"], w=f"{unit}u", l=f"{UNIT_LENGTH}u", ng=1)
+    sketch.box(POLY, x + 0.34, rows["unit_top"], x + 0.84, rows["unit_gate"])
+    sketch.contact(x + UNIT_GATE, rows["unit_gate"])
+    if emitter_line is not None:
+        sketch.via1(x + UNIT_GATE, rows["unit_gate"])
+        sketch.box(METAL1, x + 0.95, rows["unit_top"], x + 1.11, emitter_line)
+        sketch.via1(x + UNIT_DRAIN, emitter_line)
 
-    # unit source to switch
-    sketch.box(METAL1, 0.07, rows["switch_top"], 0.23, rows["unit"])
 
-    # switch to vss, under the Metal2 strap
-    sketch.box(METAL1, SWITCH_DRAIN - 0.125, rows["switch"], SWITCH_DRAIN + 0.125, rows["switch_top"])
-    sketch.cuts(VIA1, SWITCH_DRAIN - 0.125, rows["switch"], SWITCH_DRAIN + 0.125, rows["switch_top"], margin=0.03)
+def switch(sketch, x, width, gate, gate_line, strap):
+    """Source switch at x: left column to the units' sources, right column to vss under the
+    Metal2 strap, gate contact at y = 0 and a strap down to its switch-gate line."""
+    rows = tile_rows()[0]
+    sketch.device("nmos", x, rows["switch"], w=f"{width}u", l="0.13u", ng=1)
+    sketch.box(METAL1, x + 0.535, rows["switch"], x + 0.785, rows["switch"] + width)
+    sketch.cuts(VIA1, x + 0.535, rows["switch"], x + 0.785, rows["switch"] + width, margin=0.03)
+    sketch.box(POLY, x + 0.34, 0, x + 0.47, rows["switch"])
+    sketch.contact(x + gate, 0)
+    if gate_line is not None:
+        sketch.box(METAL1, min(strap, x + gate) - 0.08, -PAD / 2, max(strap, x + gate) + 0.08, PAD / 2)
+        sketch.box(METAL1, strap - 0.08, gate_line, strap + 0.08, 0)
+        sketch.via1(strap, gate_line)
 
-    # gates on vbn, above the unit and below the dummy
-    sketch.box(POLY, 0.34, rows["unit_top"], 0.84, rows["unit_gate"])
-    sketch.contact(GATE_CENTRE, rows["unit_gate"])
-    sketch.box(POLY, 0.34, 0, 0.84, rows["dummy"])
-    sketch.contact(GATE_CENTRE, 0)
 
-    # switch gate, joined to the dummy's source and drain
-    sketch.box(POLY, 0.34, rows["switch_gate"], 0.47, rows["switch"])
-    sketch.contact(SWITCH_GATE, rows["switch_gate"])
-    sketch.box(METAL1, SWITCH_GATE - PAD / 2, rows["dummy_top"], SWITCH_GATE + PAD / 2, rows["switch_gate"])
-    sketch.box(METAL1, 0.07, rows["dummy_top"] - 0.1, 1.11, rows["dummy_top"] + 0.2)
+def pair_tile(sketch, gate_line, emitter_line, strap):
+    """Two units of one half-leg, their sources joined over one switch of twice the width."""
+    rows, _, pair, _ = tile_rows()
+    for x in (0, PITCH):
+        unit_top(sketch, x, emitter_line)
+        sketch.box(METAL1, x + 0.07, rows["source"], x + 0.23, rows["unit"])
+    switch(sketch, 0.75, pair, 0.405, gate_line, strap)
+    sketch.box(METAL1, 0.07, rows["source"] - 0.15, PITCH + 0.23, rows["source"] + 0.15)  # source strap
+    sketch.box(METAL1, 0.82, rows["switch_top"], 0.98, rows["source"])
 
+
+def single_tile(sketch, gate_line=None, emitter_line=None, strap=0.405):
+    """One unit over its own switch. With no lines given it is an edge dummy on vss."""
+    rows, _, _, single = tile_rows()
+    unit_top(sketch, 0, emitter_line)
+    switch(sketch, 0, single, 0.405, gate_line, strap)
+    sketch.box(METAL1, 0.07, rows["switch"] + single, 0.23, rows["unit"])
     if gate_line is None:
         top = rows["unit_gate"] + PAD / 2
         sketch.box(METAL1, 0.07, rows["unit_top"], 0.23, top)
         sketch.box(METAL1, 0.95, rows["unit_top"], 1.11, top)
         sketch.box(METAL1, 0.07, rows["unit_gate"] - PAD / 2, 1.11, top)
-        sketch.box(METAL1, 0.07, rows["switch"] + 0.5, SWITCH_DRAIN + 0.125, rows["switch"] + 0.9)
-        sketch.box(METAL1, 0.07, rows["switch_gate"] - PAD / 2, SWITCH_DRAIN + 0.125, rows["switch"] + 0.1)
-        sketch.box(METAL1, 0.07, -PAD / 2, 1.11, rows["dummy"] + 0.1)
-        return
-
-    sketch.via1(GATE_CENTRE, rows["unit_gate"])
-    sketch.via1(GATE_CENTRE, 0)
-    sketch.box(METAL1, 0.95, rows["unit_top"], 1.11, emitter_line)
-    sketch.via1(DRAIN_COLUMN, emitter_line)
-    sketch.box(METAL1, strap - 0.08, gate_line, strap + 0.08, rows["dummy"])
-    sketch.via1(strap, gate_line)
+        sketch.box(METAL1, 0.07, rows["switch"] + 0.5, 0.785, rows["switch"] + 0.9)
+        sketch.box(METAL1, 0.07, -PAD / 2, 0.785, rows["switch"] + 0.1)
 
 
-def quads():
-    """Bits of the quads from the centre out. A quad is the four places (row 0 and 1, columns i and
-    last - i) and holds two units a side, on a checkerboard, so each bit's two half-legs share
-    one centroid. The centre quad holds bit 0 in row 0 and the base leg's odd unit pair in row 1."""
-    whole = {bit: count // 2 for bit, count in LEG_UNITS.items()}
-    odd = [bit for bit, count in LEG_UNITS.items() if count % 2]
-    assert len(odd) == 2, "two legs of odd count share the centre quad"
-    whole = {bit: count for bit, count in whole.items() if count}
+def arrangement():
+    """{(row, place): (bit, side, kind)} over the pair places 0 .. 2q-1 and the two single places
+    between them. Pairs go in quads: the pair places i and 2q-1-i of both rows hold two pairs a
+    side of one bit, on a checkerboard, so each bit's two half-legs share one centroid. The two
+    legs with an odd number of pairs share the centre quad, one a row, and the two legs with an
+    odd unit take the single places, one a row."""
+    pairs = {bit: count // 2 for bit, count in LEG_UNITS.items()}
+    odd_pairs = [bit for bit, count in pairs.items() if count % 2]
+    singles = [bit for bit, count in LEG_UNITS.items() if count % 2]
+    assert len(odd_pairs) == 2 and len(singles) == 2, "the centre takes two odd pairs and two odd units"
+    whole = {bit: count // 2 for bit, count in pairs.items() if count // 2}
     total = sum(whole.values())
     order, given = [], dict.fromkeys(whole, 0)
     for place in range(total):
         bit = max(whole, key=lambda bit: (whole[bit] * (place + 1) / total - given[bit], whole[bit]))
         given[bit] += 1
         order.append(bit)
-    return odd, order
+
+    quads = total + 1
+    slots = {}
+    for distance, bit in enumerate([None] + order):
+        left, right = quads - 1 - distance, quads + distance
+        for row in (0, 1):
+            for place in (left, right):
+                side = "p" if (place + row) % 2 == 0 else "n"
+                slots[row, place] = (bit if bit is not None else odd_pairs[row], side, "pair")
+    for row in (0, 1):
+        for index, side in enumerate(("p", "n") if row == 0 else ("n", "p")):
+            slots[row, ("single", index)] = (singles[row], side, "single")
+    return quads, slots
 
 
 def tail_dac(layout):
     cell = layout.create_cell("tail_dac")
     top = Sketch(layout, cell)
-    rows, unit, switch, dummy = unit_rows()
-    (centre_row0, centre_row1), order = quads()
-    columns = 2 * (len(order) + 1)
+    rows, unit, pair, single = tile_rows()
+    quads, slots = arrangement()
 
-    # lines between the rows: vbn for the dummies, then the switch gates
+    # switch-gate lines between the rows; row 1 is row 0 mirrored about y = middle / 2
     gates = ["enable", 4, 3, 2, 1, 0]
     gate_y = {bit: -LINE_PITCH * (index + 1) for index, bit in enumerate(gates)}
     middle = -LINE_PITCH * (len(gates) + 1)
-    mirror = middle  # row 1 is row 0 mirrored about y = middle / 2
+    placements = {0: lambda x: db.DCplxTrans(1, 0, False, x, 0), 1: lambda x: db.DCplxTrans(1, 0, True, x, middle)}
+    straps = {"pair": (0.45, 1.90), "single": (0.405, 1.10)}  # row 0, row 1: apart between the rows
 
-    # lines above row 0 and below row 1: vbn, then the inner and outer emitter lines
+    def global_y(row, y):
+        return y if row == 0 else middle - y
+
+    # lines above row 0 and below row 1: vbn, then the inner and outer emitter lines with vss
+    # between them, which would otherwise couple 36 fF across the tank
     inner = rows["unit_gate"] + 0.15 + 0.3 + EMITTER_WIDTH / 2
     shield = inner + EMITTER_WIDTH / 2 + 0.3 + LINE_WIDTH / 2
     outer = shield + LINE_WIDTH / 2 + 0.3 + EMITTER_WIDTH / 2
     lines = {0: {"p": outer, "n": inner}, 1: {"p": inner, "n": outer}}
-    placements = {0: lambda x: db.DCplxTrans(1, 0, False, x, 0), 1: lambda x: db.DCplxTrans(1, 0, True, x, mirror)}
 
-    def global_y(row, y):
-        return y if row == 0 else mirror - y
-
-    # slots: (row, column) -> (bit, side); column 0 and the last are edge dummies
-    slots = {}
-    for place, bit in enumerate([None] + order):
-        left = len(order) - place
-        right = columns - 1 - left
+    # places left to right: edge dummy, pairs, two singles, pairs, edge dummy
+    columns = [("edge",)] + [("pair", place) for place in range(quads)] + [("single", 0), ("single", 1)]
+    columns += [("pair", place) for place in range(quads, 2 * quads)] + [("edge",)]
+    count, x = {}, 0.0
+    for column in columns:
         for row in (0, 1):
-            for column in (left, right):
-                side = "p" if (column + row) % 2 == 0 else "n"
-                slots[row, column + 1] = (bit, side)
-    for column in (len(order), len(order) + 1):
-        slots[0, column + 1] = (centre_row0, slots[0, column + 1][1])
-        slots[1, column + 1] = (centre_row1, slots[1, column + 1][1])
-
-    count = {}
-    for row in (0, 1):
-        for column in range(columns + 2):
-            tile = top.moved(placements[row](column * TILE_PITCH))
-            if column in (0, columns + 1):
-                unit_tile(tile)
+            tile = top.moved(placements[row](x))
+            if column[0] == "edge":
+                single_tile(tile)
                 continue
-            bit, side = slots[row, column]
-            count[bit, side] = count.get((bit, side), 0) + 1
+            bit, side, kind = slots[row, column[1] if column[0] == "pair" else column]
             gate = gate_y["enable" if bit == "base" else bit]
-            gate_local = gate if row == 0 else mirror - gate
-            unit_tile(tile, gate_line=gate_local, emitter_line=lines[row][side],
-                      strap=SOURCE_COLUMN if row == 0 else DRAIN_COLUMN)
+            gate_local = gate if row == 0 else middle - gate
+            strap = straps[kind][row]
+            if kind == "pair":
+                pair_tile(tile, gate_local, lines[row][side], strap)
+            else:
+                single_tile(tile, gate_local, lines[row][side], strap)
+            count[bit, side] = count.get((bit, side), 0) + (2 if kind == "pair" else 1)
+        x += 2 * PITCH if column[0] == "pair" else PITCH
     assert all(count[bit, side] == LEG_UNITS[bit] for bit in LEG_UNITS for side in "pn"), count
-
-    width = (columns + 2) * TILE_PITCH
-    array_right = width - TILE_PITCH + 1.18
+    array_right = x - PITCH + 1.18
 
     # substrate ring
     ring_left, ring_right = -0.5, array_right + 0.5
@@ -233,35 +252,35 @@ def tail_dac(layout):
         top.box(METAL1, x, ring_bottom - 0.5, x + 0.84, ring_top + 0.5)
     top.label(METAL1, "vss", ring_left - 0.5, ring_top + 0.5)
 
-    # vss straps over the switches, into the ring, and vss between emp and emn, which would
-    # otherwise couple 36 fF across the tank
+    # vss straps over the switches and between the emitter lines, into the ring
     for row in (0, 1):
+        y0, y1 = global_y(row, rows["switch"]), global_y(row, rows["switch_top"])
+        top.box(METAL2, ring_left - 0.92, y0, ring_right + 0.92, y1)
         y = global_y(row, shield)
         top.box(METAL2, ring_left - 0.92, y - LINE_WIDTH / 2, ring_right + 0.92, y + LINE_WIDTH / 2)
         for x in (ring_left - 0.92, ring_right + 0.08):
-            top.cuts(VIA1, x, y - LINE_WIDTH / 2, x + 0.84, y + LINE_WIDTH / 2, margin=0.05)
-        y0, y1 = global_y(row, rows["switch"]), global_y(row, rows["switch_top"])
-        top.box(METAL2, ring_left - 0.92, y0, ring_right + 0.92, y1)
-        for x in (ring_left - 0.92, ring_right + 0.08):
             top.cuts(VIA1, x, min(y0, y1), x + 0.84, max(y0, y1))
+            top.cuts(VIA1, x, y - LINE_WIDTH / 2, x + 0.84, y + LINE_WIDTH / 2, margin=0.05)
 
-    # vbn: a strap at each end, joining the four lines
-    vbn_lines = [global_y(0, rows["unit_gate"]), 0, middle, global_y(1, rows["unit_gate"])]
+    # vbn: a strap at each end of the two lines, and a line out to the charge dummies
+    vbn_lines = [global_y(0, rows["unit_gate"]), global_y(1, rows["unit_gate"])]
     vbn_left, vbn_right = ring_left - 1.6, ring_right + 1.6
+    dummy_vbn = middle - 0.55
     for y in vbn_lines:
         top.box(METAL2, vbn_left - 0.25, y - LINE_WIDTH / 2, vbn_right + 0.25, y + LINE_WIDTH / 2)
         for x in (vbn_left, vbn_right):
             top.via2(x, y, pad=LINE_WIDTH)
     for x in (vbn_left, vbn_right):
         top.box(METAL3, x - 0.25, vbn_lines[-1] - 0.2, x + 0.25, vbn_lines[0] + 0.2)
+    top.via2(vbn_right, dummy_vbn, pad=LINE_WIDTH)
     top.label(METAL3, "vbn", vbn_left, 0)
 
     # emitter lines and straps; emp's strap is the outer one on the left, emn's on the right,
     # so both nets have the same length
     near, far = 2.85, 5.05
-    straps = {"p": (ring_left - far, ring_right + near), "n": (ring_left - near, ring_right + far)}
+    emitter_straps = {"p": (ring_left - far, ring_right + near), "n": (ring_left - near, ring_right + far)}
     for side, net in (("p", "emp"), ("n", "emn")):
-        left, right = straps[side]
+        left, right = emitter_straps[side]
         ys = [global_y(0, lines[0][side]), global_y(1, lines[1][side])]
         for y in ys:
             top.box(METAL2, left - EMITTER_WIDTH / 2, y - EMITTER_WIDTH / 2, right + EMITTER_WIDTH / 2, y + EMITTER_WIDTH / 2)
@@ -271,18 +290,46 @@ def tail_dac(layout):
                 top.cuts(VIA2, x - EMITTER_WIDTH / 2, y - EMITTER_WIDTH / 2, x + EMITTER_WIDTH / 2, y + EMITTER_WIDTH / 2)
         top.label(METAL3, net, left, max(ys))
 
-    # switch-gate lines, on to the logic at the right
-    logic_left = ring_right + far + EMITTER_WIDTH / 2 + 1.5
-    top.box(METAL2, ring_right + 0.08, 1.1, logic_left, 1.9)  # logic vss
-    top.cuts(VIA1, ring_right + 0.08, 1.1, ring_right + 0.92, 1.9)
+    # logic to the right, its switch-gate outputs on Metal3 down through the lines to the
+    # charge dummies below them
+    logic_left = ring_right + far + EMITTER_WIDTH / 2 + 3.0
+    top.box(METAL2, ring_right + 0.08, 1.1, logic_left, 1.9)  # logic vss, into the upper strap
     ends = logic(top.moved(db.DCplxTrans(logic_left, 1.0)))
+    dummy_top = dummy_vbn - 0.45
+    last = max(ends[bit] for bit in gates) + 2.5
+    top.box(METAL2, vbn_right - 0.15, dummy_vbn - LINE_WIDTH / 2, logic_left + last, dummy_vbn + LINE_WIDTH / 2)
     for bit, y in gate_y.items():
         end = logic_left + ends[bit]
         top.box(METAL2, 0, y - LINE_WIDTH / 2, end + 0.2, y + LINE_WIDTH / 2)
         top.via2(end, y, pad=LINE_WIDTH)
-        top.box(METAL3, end - 0.15, y, end + 0.15, 1.0 + ends["height"][bit])
+        bottom = charge_dummy(top, end, dummy_top, dummy_vbn, LEG_UNITS["base" if bit == "enable" else bit])
+        top.box(METAL3, end - 0.15, bottom, end + 0.15, 1.0 + ends["height"][bit])
     top.label(METAL3, "enable", logic_left + ends["enable"], gate_y["enable"])
     return cell
+
+
+def charge_dummy(sketch, x, top, vbn, units):
+    """The charge dummies of one bit's two half-legs as one device centred on x, its top at top:
+    gates on the vbn line above, sources and drains joined below; returns the join's centre."""
+    width = 2 * units * DUMMY_RATIO * UNIT_WIDTH
+    fingers = max(1, round(width / 11))
+    finger = round(width / fingers / 0.01) * 0.01
+    left = snap(x - (0.3 + 0.88 * fingers) / 2)
+    bottom = top - finger
+    sketch.device("nmos", left, bottom, w=f"{finger * fingers:.2f}u", l=f"{UNIT_LENGTH}u", ng=fingers)
+    for finger_index in range(fingers):
+        centre = left + UNIT_GATE + 0.88 * finger_index
+        sketch.box(POLY, centre - 0.25, top, centre + 0.25, vbn + 0.15)
+        sketch.contact(centre, vbn)
+        sketch.via1(centre, vbn)
+    join = bottom - 0.5
+    for column in range(fingers + 1):
+        centre = left + 0.15 + 0.88 * column
+        sketch.box(METAL1, centre - 0.08, join, centre + 0.08, bottom)
+    sketch.box(METAL1, left + 0.07, join - PAD / 2, left + 0.23 + 0.88 * fingers, join + PAD / 2)
+    sketch.via1(x, join)
+    sketch.via2(x, join)
+    return join
 
 
 # tail_dac logic: NAND and inverter a bit, NMOS row at y 0 to 1, PMOS row above

@@ -14,6 +14,10 @@ def main(name, output, width=1600):
     view.load_layout(f"build/gds/{name}.gds")
     view.load_layer_props(str(KLAYOUT / "sg13g2.lyp"))
     view.max_hier()
+    # device names and the thermal marker hide the wiring
+    for layer in view.each_layer():
+        if layer.source_layer in (51, 63):
+            layer.visible = False
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")

@@ -91,7 +91,8 @@ def snap(value):
 PITCH = 1.5
 LINE_PITCH = 0.55  # Metal2 switch-gate lines between the rows
 LINE_WIDTH = 0.3
-EMITTER_WIDTH = 1.2
+EMITTER_WIDTH = 1.0
+EMITTER_SPACE = 0.8  # from the lines beside, for less load on the emitters
 UNIT_GATE, UNIT_DRAIN = 0.59, 1.03  # across a unit, l = 0.5u
 
 
@@ -108,16 +109,19 @@ def tile_rows():
     return rows, unit, pair, single
 
 
-def unit_top(sketch, x, emitter_line):
-    """A unit's device, its gate contact on vbn and its drain strap."""
+def unit_top(sketch, x, emitter_line, flipped=False):
+    """A unit's device, its gate contact on vbn and its drain strap. A flipped unit has its
+    drain on the left."""
     rows, unit, _, _ = tile_rows()
-    sketch.device("nmos", x, rows["unit"], w=f"{unit}u", l=f"{UNIT_LENGTH}u", ng=1)
-    sketch.box(POLY, x + 0.34, rows["unit_top"], x + 0.84, rows["unit_gate"])
-    sketch.contact(x + UNIT_GATE, rows["unit_gate"])
+    placement = db.DCplxTrans(1, 180, True, x + 1.18, 0) if flipped else db.DCplxTrans(x, 0)
+    unit_sketch = sketch.moved(placement)
+    unit_sketch.device("nmos", 0, rows["unit"], w=f"{unit}u", l=f"{UNIT_LENGTH}u", ng=1)
+    unit_sketch.box(POLY, 0.34, rows["unit_top"], 0.84, rows["unit_gate"])
+    unit_sketch.contact(UNIT_GATE, rows["unit_gate"])
     if emitter_line is not None:
-        sketch.via1(x + UNIT_GATE, rows["unit_gate"])
-        sketch.box(METAL1, x + 0.95, rows["unit_top"], x + 1.11, emitter_line)
-        sketch.via1(x + UNIT_DRAIN, emitter_line)
+        unit_sketch.via1(UNIT_GATE, rows["unit_gate"])
+        unit_sketch.box(METAL1, 0.95, rows["unit_top"], 1.11, emitter_line)
+        unit_sketch.via1(UNIT_DRAIN, emitter_line)
 
 
 def switch(sketch, x, width, gate, gate_line, strap):
@@ -138,11 +142,14 @@ def switch(sketch, x, width, gate, gate_line, strap):
 def pair_tile(sketch, gate_line, emitter_line, strap):
     """Two units of one half-leg, their sources joined over one switch of twice the width."""
     rows, _, pair, _ = tile_rows()
-    for x in (0, PITCH):
-        unit_top(sketch, x, emitter_line)
-        sketch.box(METAL1, x + 0.07, rows["source"], x + 0.23, rows["unit"])
+    # the second unit is flipped, so drains face drains and each emitter sees less of the sources;
+    # every pair has one unit each way
+    unit_top(sketch, 0, emitter_line)
+    unit_top(sketch, PITCH, emitter_line, flipped=True)
+    for x in (0.07, PITCH + 0.95):
+        sketch.box(METAL1, x, rows["source"], x + 0.16, rows["unit"])
     switch(sketch, 0.75, pair, 0.405, gate_line, strap)
-    sketch.box(METAL1, 0.07, rows["source"] - 0.15, PITCH + 0.23, rows["source"] + 0.15)  # source strap
+    sketch.box(METAL1, 0.07, rows["source"] - 0.15, PITCH + 1.11, rows["source"] + 0.15)  # source strap
     sketch.box(METAL1, 0.82, rows["switch_top"], 0.98, rows["source"])
 
 
@@ -211,9 +218,9 @@ def tail_dac(layout):
 
     # lines above row 0 and below row 1: vbn, then the inner and outer emitter lines with vss
     # between them, which would otherwise couple 36 fF across the tank
-    inner = rows["unit_gate"] + 0.15 + 0.3 + EMITTER_WIDTH / 2
-    shield = inner + EMITTER_WIDTH / 2 + 0.3 + LINE_WIDTH / 2
-    outer = shield + LINE_WIDTH / 2 + 0.3 + EMITTER_WIDTH / 2
+    inner = rows["unit_gate"] + 0.15 + EMITTER_SPACE + EMITTER_WIDTH / 2
+    shield = inner + EMITTER_WIDTH / 2 + EMITTER_SPACE + LINE_WIDTH / 2
+    outer = shield + LINE_WIDTH / 2 + EMITTER_SPACE + EMITTER_WIDTH / 2
     lines = {0: {"p": outer, "n": inner}, 1: {"p": inner, "n": outer}}
 
     # places left to right: edge dummy, pairs, two singles, pairs, edge dummy

@@ -52,11 +52,9 @@ class Sketch:
         self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         self.box(METAL1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
-    def via1(self, x, y, lone=False):
+    def via1(self, x, y):
         self.box(METAL1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         self.box(VIA1, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-        if lone:
-            self.box(METAL2, x - UPPER_PAD / 2, y - UPPER_PAD / 2, x + UPPER_PAD / 2, y + UPPER_PAD / 2)
 
     def via2(self, x, y, pad=UPPER_PAD):
         """pad: the wire's width where the via joins wires, else a lone via's pad."""
@@ -217,7 +215,7 @@ def tail_dac(layout):
         return y if row == 0 else middle - y
 
     # lines above row 0 and below row 1: vbn, then the inner and outer emitter lines with vss
-    # between them, which would otherwise couple 36 fF across the tank
+    # between them, against coupling across the tank (36 fF with 0.3 um spaces and no vss)
     inner = rows["unit_gate"] + 0.15 + EMITTER_SPACE + EMITTER_WIDTH / 2
     shield = inner + EMITTER_WIDTH / 2 + EMITTER_SPACE + LINE_WIDTH / 2
     outer = shield + LINE_WIDTH / 2 + EMITTER_SPACE + EMITTER_WIDTH / 2

@@ -80,7 +80,8 @@ on the list in `signoff/pending`, which CI prints.
 | command | what it does |
 |---|---|
 | `make sim` | builds the logic for co-simulation and simulates the whole IP at typical from enable (band 00, vtune 0.1 V, code 10000), printing the frequency `f_ghz`, the base swing `swing_vppd` and the LO swing `lo_vppd` |
-| `make test` | builds everything from source and runs `signoff run signoff/forgeclapp.toml`, every bench at every corner |
+| `make layout` | draws the DAC with `layout/draw.py` into `build/gds/tail_dac.gds` |
+| `make test` | builds everything from source, then runs `signoff run` on `signoff/core.toml` (the drawn DAC: DRC, LVS, its own bench) and on `signoff/forgeclapp.toml` (every bench at every corner, with the DAC extracted) |
 | `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 50 CPU minutes) |
 
 `.ci/run` installs what the checks use and calls `make test`.
@@ -92,6 +93,7 @@ on the list in `signoff/pending`, which CI prints.
 | design/ | one subcircuit a file; `forgeclapp.sp` is the top level and `cal_logic.sp` holds the co-simulation bridges |
 | rtl/ | `cal_sar.sv`, its co-simulation wrapper and the build of its Verilator library |
 | bench/ | ngspice decks: top, tune, cal, tank and the block benches |
-| signoff/ | the configuration, the specification's locked limits and the pending list |
+| signoff/ | the configurations (forgeclapp.toml for the whole IP, core.toml for the drawn cells), the specification's locked limits and the pending list |
+| layout/ | the klayout.db script that draws the core's cells, and the script of the layout picture |
 | tests/ | planted faults (faults/) and test decks (cases/) |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, the drawn DAC and its picture (plots/) |

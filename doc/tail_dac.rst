@@ -3,7 +3,7 @@ Tail DAC
 
 The tail DAC sinks the core's tail current from the two emitters, emp and emn. It
 is built from 92 identical NMOS units (w 3.41 um, l 0.5 um), each mirroring vbn
-into 62 uA. A leg is a number of units on each emitter: the fixed base leg has 15
+into 64 uA. A leg is a number of units on each emitter: the fixed base leg has 15
 a side and bits 0 to 4 have 1, 2, 4, 8 and 16. Every unit's gate stays on vbn and
 the unit is switched in its source by an NMOS to vss, driven from the 1.2 V logic
 through a NAND (code and enable) and an inverter. Two units of one half-leg share

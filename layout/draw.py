@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 # tail_dac unit and legs; design/tail_dac.sp states the same
-UNIT_WIDTH = 3.41  # um, 62 uA at vbn
+UNIT_WIDTH = 3.41  # um, 64 uA at vbn
 UNIT_LENGTH = 0.5
 SWITCH_RATIO = 0.75
 DUMMY_RATIO = 0.4

@@ -4,6 +4,7 @@ tail_dac: tail current at each of the 32 codes, emitters at 0.4 V
 .param vdd=1.5 vdd_logic=1.2
 .csparam logic_high = {vdd_logic}
 
+* stimulus
 * supplies
 vcc vcc 0 {vdd}
 vdd vdd_source 0 {vdd_logic}
@@ -32,8 +33,11 @@ renable enable_source enable 1k
 vemp emp 0 0.4
 vemn emn 0 0.4
 
+* device under test
 xdut vdd 0 emp emn vbn code0 code1 code2 code3 code4 enable tail_dac
 
+* probes: each code at its operating point, which is safe here because the DAC holds
+* no latch
 .control
 let current = vector(32)
 let plus = vector(32)
@@ -59,11 +63,11 @@ while code < 32
   let plus[code] = -i(vemp)
   let minus[code] = -i(vemn)
   let current[code] = plus[code] + minus[code]
-  destroy op1
+  destroy all
   let code = code + 1
 end
 
-* probes
+* figures
 let steps = current[1,31] - current[0,30]
 let lsb = (current[31] - current[0]) / 31
 let min_step_lsb = vecmin(steps) / lsb

@@ -130,3 +130,45 @@ code  schematic    extracted
 30    5.740        5.741
 31    5.867        5.868
 ====  ===========  =========
+
+In the whole circuit
+--------------------
+
+``signoff/forgeclapp.toml`` gives tail_dac its layout, so every bench there
+simulates the extracted DAC. Against the schematic with estimated wires (commit
+337164b), the extracted DAC at tt (``signoff sim signoff/forgeclapp.toml top
+--corner tt``, commit 479040c) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, 337164b
+     - Extracted DAC
+   * - t90_ns
+     - 20.29
+     - 22.10
+   * - swing_vppd
+     - 0.664
+     - 0.618
+   * - lo_vppd
+     - 0.438
+     - 0.437
+   * - f_ghz
+     - 5.627
+     - 5.621
+   * - vbn_dip_mv
+     - 9.0
+     - 9.7
+
+The extra load on the emitters (58 fF of wiring a side against the 15 fF
+estimate) costs 7% of swing at the first code, which calibration makes up, and
+1.8 ns of start-up. At slow_cold, t90 is 25.2 ns (top bench, commit 97d39b6,
+same layout), as with the schematic. One calibration run at tt without mismatch
+(``signoff sim signoff/forgeclapp.toml cal --corner tt --samples 0``) ended at
+0.785 and 0.795 Vppd in 20.3 and 21.5 cycles, at codes 9 and 22.
+
+The extracted DAC has 199 devices against 66 in the old schematic, so the
+whole-circuit benches run longer: top took 118 s of CPU against 66 s for the
+schematic at the same time, and that calibration run 24 CPU minutes against
+about 14.

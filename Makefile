@@ -29,6 +29,7 @@ cal-late: cosim
 	echo 'set num_threads=1' >> build/cal_late/.spiceinit
 	sed 's|\$$ROOT|$(CURDIR)|g' design/cal_logic.sp > build/cal_late/cal_logic.sp
 	sed -e 's|\.\./design/cal_logic\.sp|cal_logic.sp|' -e 's|\.\./design/|$(CURDIR)/design/|' \
+		-e 's|^\.include cal_circuit\.sp|.include $(CURDIR)/bench/cal_circuit.sp|' \
 		bench/cal_late.sp > build/cal_late/cal_late.sp
 	cd build/cal_late && PDK=ihp-sg13g2 $(NGSPICE) -b cal_late.sp > run.log 2>&1 || (tail -20 run.log; false)
 	for figure in $(CAL_LATE_FIGURES); do \

@@ -16,54 +16,12 @@
 .param vdd=1.5 vdd_logic=1.2
 .option method=gear
 
-* supplies
-vcc vcc_source 0 {vdd}
-rcc vcc_source vcc 0.1
-vdd vdd_source 0 {vdd_logic}
-rdd vdd_source vdd 0.1
-
+* stimulus and device under test: band 00, vtune 0.1 V
+.param vtune_level=0.1 band_time=1
+.include cal_circuit.sp
 * late reference: 0 until 100 ns, then 20 uA within 1 ns, 1 MOhm of source resistance
 iref vcc iref pwl(0 0 100n 0 101n 20u)
 rref vcc iref 1meg
-
-* vtune through the loop filter, 0.1 V: band 00 top
-vtune vtune_source 0 0.1
-rtune vtune_source vtune 1k
-ctune vtune 0 20p
-
-* logic inputs through 1 kOhm, 100 ps edges
-ven en_source 0 pulse(0 {vdd_logic} 5n 100p 100p 1 2)
-ren en_source en 1k
-vclk clk_source 0 pulse(0 {vdd_logic} 10n 100p 100p 9.9n 20n)
-rclk clk_source clk 50
-vlow low 0 0
-vhigh high 0 {vdd_logic}
-rband0 low band0 1k
-rband1 low band1 1k
-rcal_en high cal_en 1k
-rcode0 low code_in0 1k
-rcode1 low code_in1 1k
-rcode2 low code_in2 1k
-rcode3 low code_in3 1k
-rcode4 low code_in4 1k
-
-xdut vcc vdd 0 en band0 band1 vtune iref clk cal_en code_in0 code_in1 code_in2 code_in3 code_in4
-+ lo_p lo_n cal_done code_out0 code_out1 code_out2 code_out3 code_out4 forgeclapp
-
-* kick at enable, 1 ns of 20 uA into one tank node
-ikick 0 xdut.bp pulse(0 20u 5n 100p 100p 1n 1)
-
-* LO load: mixer port
-cload_p lo_p 0 100f
-cload_n lo_n 0 100f
-rload lo_p lo_n 1k
-* logic output loads
-cdone cal_done 0 20f
-ccode0 code_out0 0 20f
-ccode1 code_out1 0 20f
-ccode2 code_out2 0 20f
-ccode3 code_out3 0 20f
-ccode4 code_out4 0 20f
 
 .control
 save v(xdut.bp) v(xdut.bn) v(xdut.bias_ok) v(xdut.vbn) v(cal_done) v(vdd)

@@ -1,0 +1,77 @@
+* forgeclapp cal, lowest band edge: vtune 1.1 V, band 00 from enable at 5 ns and 11 from 20 ns.
+* The search starts at 50 ns, so the band change restarts it.
+* bench/cal.sh includes it after the models, the cells, forgeclapp.sp and cal_logic.sp.
+.param vtune_level=1.1 band_time=20n
+.csparam band_time={band_time}
+.option method=gear
+
+* stimulus and device under test
+.include cal_circuit.sp
+* reference, 20 uA with 1 MOhm of source resistance
+iref vcc iref 20u
+rref vcc iref 1meg
+
+.control
+save v(xdut.bp) v(xdut.bn) v(lo_p) v(lo_n) v(cal_done) i(vcc) i(vdd)
+save v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(vdd) v(xdut.vbn)
+* the search ends about 430 ns after the band change; window 10 to 30 ns after that
+let window_from = band_time + 440n
+let stop = band_time + 460n
+tran 4p $&stop 0 4p
+let base = v(xdut.bp) - v(xdut.bn)
+let lo = v(lo_p) - v(lo_n)
+let supply = -(i(vcc) + i(vdd))
+let code = (v(code_out0) + 2 * v(code_out1) + 4 * v(code_out2) + 8 * v(code_out3) + 16 * v(code_out4)) / v(vdd)
+
+* -1 marks a meas that failed
+let vbn = -1
+let done = -1
+let swing = -1
+let lo_swing = -1
+let supply_avg = -1
+let code_final = -1
+* mismatch sample: the mirror's gate before enable
+meas tran vbn find v(xdut.vbn) at=4n
+meas tran done when v(cal_done)=0.6 rise=1
+meas tran swing pp base from=$&window_from to=$&stop
+meas tran lo_swing pp lo from=$&window_from to=$&stop
+meas tran supply_avg avg supply from=$&window_from to=$&stop
+meas tran code_final find code at=$&stop
+
+if vbn < 0
+  echo "cal: vbn not measured"
+else
+  let vbn_mv = vbn * 1e3
+  echo "vbn_mv = $&vbn_mv"
+end
+if done < 0
+  echo "cal: cal_done never rose"
+else
+  let cycles = (done - band_time) / 20n
+  echo "cycles = $&cycles"
+  * Without the restart the search would end 19.5 cycles after the band change.
+  if cycles < 20
+    echo "cal: the band change did not restart the search"
+  end
+end
+let measured = 1
+if done < 0 or done > window_from
+  echo "cal: the swing window does not follow cal_done"
+  let measured = 0
+end
+if swing < 0 or lo_swing < 0 or supply_avg < 0 or code_final < 0
+  echo "cal: swing, current or code not measured"
+  let measured = 0
+end
+if measured > 0
+  let itotal_ma = supply_avg * 1e3
+  let final_code = floor(code_final + 0.5)
+  echo "swing_vppd = $&swing"
+  echo "lo_vppd = $&lo_swing"
+  echo "itotal_ma = $&itotal_ma"
+  echo "final_code = $&final_code"
+end
+rusage all
+* Quit here, because batch mode otherwise runs the transient a second time.
+quit
+.endc

@@ -13,6 +13,7 @@ rref vcc iref 1meg
 save v(xdut.bp) v(xdut.bn) v(lo_p) v(lo_n) v(cal_done) i(vcc) i(vdd)
 save v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(vdd) v(xdut.vbn)
 * the search ends about 405 ns after enable; window 10 to 30 ns after that
+* The 4 ps cap holds the figures: with 6 ps the high edge ends one code higher.
 tran 4p 440n 0 4p
 let base = v(xdut.bp) - v(xdut.bn)
 let lo = v(lo_p) - v(lo_n)
@@ -63,6 +64,7 @@ if measured > 0
   echo "itotal_ma = $&itotal_ma"
   echo "final_code = $&final_code"
 end
+* simulator statistics
 rusage all
 * Quit here, because batch mode otherwise runs the transient a second time.
 quit

@@ -17,6 +17,7 @@ save v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(vdd) v(x
 * the search ends about 430 ns after the band change; window 10 to 30 ns after that
 let window_from = band_time + 440n
 let stop = band_time + 460n
+* The 4 ps cap holds the figures: with 6 ps the high edge ends one code higher.
 tran 4p $&stop 0 4p
 let base = v(xdut.bp) - v(xdut.bn)
 let lo = v(lo_p) - v(lo_n)
@@ -71,6 +72,7 @@ if measured > 0
   echo "itotal_ma = $&itotal_ma"
   echo "final_code = $&final_code"
 end
+* simulator statistics
 rusage all
 * Quit here, because batch mode otherwise runs the transient a second time.
 quit

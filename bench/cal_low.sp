@@ -1,5 +1,5 @@
 * forgeclapp cal, lowest band edge: vtune 1.1 V, band 00 from enable at 5 ns and 11 from 20 ns.
-* The search starts at 50 ns, so the band change restarts it.
+* The search starts at the 50 ns clock edge and sees the band change at 70 ns, so it restarts.
 * bench/cal.sh includes it after the models, the cells, forgeclapp.sp and cal_logic.sp.
 .param vtune_level=1.1 band_time=20n
 .csparam band_time={band_time}

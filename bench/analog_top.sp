@@ -3,7 +3,6 @@
 xbias vcc vdd 0 iref en enable vbn vbias vvar bias_ok bias
 xdac vdd 0 emp emn vbn code0 code1 code2 code3 code4 enable tail_dac
 xcore vcc vdd 0 bp bn cp cn emp emn vbias vvar band0 band1 clapp_core
-xwells xcore.xp xcore.xn xcore.db0_p xcore.db0_n xcore.db1_p xcore.db1_n 0 varactor_wells
 xcoil cp cn ct coil
 xrtune vtune ct 0 rppd w=2u l=0.4u
 xdetector vcc 0 bp bn vbn det rep peak_detector

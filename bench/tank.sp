@@ -2,7 +2,6 @@
 .include ../design/clapp_core.sp
 .include ../design/coil.sp
 .include ../design/tail_dac.sp
-.include wells.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -24,7 +23,6 @@ rband1 band_source band1 1k
 vlow low 0 0
 
 xcore vcc vdd 0 bp bn cp cn emp emn vbias vvar band0 band1 clapp_core
-xwells xcore.xp xcore.xn xcore.db0_p xcore.db0_n xcore.db1_p xcore.db1_n 0 varactor_wells
 xcoil cp cn ct coil
 * Tail off: the HBTs carry no current, so this is the tank and the feedback caps alone.
 * The series branch resonates first, near 5 GHz; the oscillation mode is the parallel

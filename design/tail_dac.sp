@@ -1,38 +1,41 @@
 * Five-bit binary tail DAC with a fixed base leg, split into one half-leg per emitter
-.subckt tail_dac vdd vss emp emn vbn code0 code1 code2 code3 code4 enable unit=5.2u
+.subckt tail_dac vdd vss emp emn vbn code0 code1 code2 code3 code4 enable unit=3.41u
 * Every leg is a number of identical units, so the legs match by construction. Units share
 * their switch in pairs (tail_pair), which keeps the devices that the whole-circuit benches
 * simulate to about 200; an odd unit has its own (tail_single).
-* Units a half-leg: base 11, bit 4 16, bit 3 8, bit 2 4, bit 1 2, bit 0 1 (84 in all).
+* Units a half-leg: base 15, bit 4 16, bit 3 8, bit 2 4, bit 1 2, bit 0 1 (92 in all).
 * The same counts, the unit's width (unit), the switch ratio (0.75) and the dummy ratio (0.4)
 * head layout/draw.py; a rescale of the tail current is unit here and there.
-* Unit: w 5.2u l 0.5u sinks 97 uA at vbn. The base leg (2.1 mA) sits below the least current
-* that calibration asks for, at the lowest band edge, and full scale (8.2 mA) above the largest.
-* The first code (10000, 5.2 mA) sets the start-up at the highest band edge.
+* Unit: w 3.41u l 0.5u sinks 64 uA at vbn. The base leg (1.9 mA) sits below the least current
+* that calibration asks for, at the lowest band edge, and full scale (5.9 mA) above the largest.
 * Every gate stays on vbn and every unit is switched in its source, because an NMOS passing
 * vbn from a 1.2 V gate would not turn on when cold.
 * Each half-leg has a charge dummy, 0.4 of its width, with its gate on vbn and its source and
 * drain on the leg's switch gate. It gives back the channel charge that the leg draws from vbn
 * as it turns on, so switching a leg moves vbn by a few mV, not 20.
 
-* base leg, 1.07 mA a side
+* base leg, 0.96 mA a side
 xbase_p_pair01 emp vbn enable vss tail_pair width={unit}
 xbase_p_pair02 emp vbn enable vss tail_pair width={unit}
 xbase_p_pair03 emp vbn enable vss tail_pair width={unit}
 xbase_p_pair04 emp vbn enable vss tail_pair width={unit}
 xbase_p_pair05 emp vbn enable vss tail_pair width={unit}
+xbase_p_pair06 emp vbn enable vss tail_pair width={unit}
+xbase_p_pair07 emp vbn enable vss tail_pair width={unit}
 xbase_p_single emp vbn enable vss tail_single width={unit}
-xbase_p_charge enable vbn enable vss sg13_lv_nmos w={11*0.4*unit} l=0.5u
-+ as={11*0.12u*unit} ad={11*0.12u*unit} ps={11*0.8*unit} pd={11*0.8*unit}
+xbase_p_charge enable vbn enable vss sg13_lv_nmos w={15*0.4*unit} l=0.5u
++ as={15*0.12u*unit} ad={15*0.12u*unit} ps={15*0.8*unit} pd={15*0.8*unit}
 xbase_n_pair01 emn vbn enable vss tail_pair width={unit}
 xbase_n_pair02 emn vbn enable vss tail_pair width={unit}
 xbase_n_pair03 emn vbn enable vss tail_pair width={unit}
 xbase_n_pair04 emn vbn enable vss tail_pair width={unit}
 xbase_n_pair05 emn vbn enable vss tail_pair width={unit}
+xbase_n_pair06 emn vbn enable vss tail_pair width={unit}
+xbase_n_pair07 emn vbn enable vss tail_pair width={unit}
 xbase_n_single emn vbn enable vss tail_single width={unit}
-xbase_n_charge enable vbn enable vss sg13_lv_nmos w={11*0.4*unit} l=0.5u
-+ as={11*0.12u*unit} ad={11*0.12u*unit} ps={11*0.8*unit} pd={11*0.8*unit}
-* bit 4, 1.55 mA a side
+xbase_n_charge enable vbn enable vss sg13_lv_nmos w={15*0.4*unit} l=0.5u
++ as={15*0.12u*unit} ad={15*0.12u*unit} ps={15*0.8*unit} pd={15*0.8*unit}
+* bit 4, 1.02 mA a side
 xbit4_p_pair01 emp vbn on4 vss tail_pair width={unit}
 xbit4_p_pair02 emp vbn on4 vss tail_pair width={unit}
 xbit4_p_pair03 emp vbn on4 vss tail_pair width={unit}
@@ -53,7 +56,7 @@ xbit4_n_pair07 emn vbn on4 vss tail_pair width={unit}
 xbit4_n_pair08 emn vbn on4 vss tail_pair width={unit}
 xbit4_n_charge on4 vbn on4 vss sg13_lv_nmos w={16*0.4*unit} l=0.5u
 + as={16*0.12u*unit} ad={16*0.12u*unit} ps={16*0.8*unit} pd={16*0.8*unit}
-* bit 3, 0.78 mA a side
+* bit 3, 0.51 mA a side
 xbit3_p_pair01 emp vbn on3 vss tail_pair width={unit}
 xbit3_p_pair02 emp vbn on3 vss tail_pair width={unit}
 xbit3_p_pair03 emp vbn on3 vss tail_pair width={unit}
@@ -66,7 +69,7 @@ xbit3_n_pair03 emn vbn on3 vss tail_pair width={unit}
 xbit3_n_pair04 emn vbn on3 vss tail_pair width={unit}
 xbit3_n_charge on3 vbn on3 vss sg13_lv_nmos w={8*0.4*unit} l=0.5u
 + as={8*0.12u*unit} ad={8*0.12u*unit} ps={8*0.8*unit} pd={8*0.8*unit}
-* bit 2, 0.39 mA a side
+* bit 2, 0.26 mA a side
 xbit2_p_pair01 emp vbn on2 vss tail_pair width={unit}
 xbit2_p_pair02 emp vbn on2 vss tail_pair width={unit}
 xbit2_p_charge on2 vbn on2 vss sg13_lv_nmos w={4*0.4*unit} l=0.5u
@@ -75,14 +78,14 @@ xbit2_n_pair01 emn vbn on2 vss tail_pair width={unit}
 xbit2_n_pair02 emn vbn on2 vss tail_pair width={unit}
 xbit2_n_charge on2 vbn on2 vss sg13_lv_nmos w={4*0.4*unit} l=0.5u
 + as={4*0.12u*unit} ad={4*0.12u*unit} ps={4*0.8*unit} pd={4*0.8*unit}
-* bit 1, 0.19 mA a side
+* bit 1, 0.13 mA a side
 xbit1_p_pair01 emp vbn on1 vss tail_pair width={unit}
 xbit1_p_charge on1 vbn on1 vss sg13_lv_nmos w={2*0.4*unit} l=0.5u
 + as={2*0.12u*unit} ad={2*0.12u*unit} ps={2*0.8*unit} pd={2*0.8*unit}
 xbit1_n_pair01 emn vbn on1 vss tail_pair width={unit}
 xbit1_n_charge on1 vbn on1 vss sg13_lv_nmos w={2*0.4*unit} l=0.5u
 + as={2*0.12u*unit} ad={2*0.12u*unit} ps={2*0.8*unit} pd={2*0.8*unit}
-* bit 0, 97 uA a side
+* bit 0, 64 uA a side
 xbit0_p_single emp vbn on0 vss tail_single width={unit}
 xbit0_p_charge on0 vbn on0 vss sg13_lv_nmos w={1*0.4*unit} l=0.5u
 + as={1*0.12u*unit} ad={1*0.12u*unit} ps={1*0.8*unit} pd={1*0.8*unit}

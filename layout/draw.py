@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 # tail_dac unit and legs; design/tail_dac.sp states the same
-UNIT_WIDTH = 5.2  # um, 97 uA at vbn
+UNIT_WIDTH = 3.41  # um, 64 uA at vbn
 UNIT_LENGTH = 0.5
 SWITCH_RATIO = 0.75
 DUMMY_RATIO = 0.4
-LEG_UNITS = {"base": 11, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}  # units a half-leg
+LEG_UNITS = {"base": 15, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}  # units a half-leg
 
 KLAYOUT = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))

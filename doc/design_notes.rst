@@ -275,16 +275,66 @@ about -106.5 dBc/Hz at typical, against -110. With cap_rfcmim on the tank caps t
 lowest edge has a Q of 8.9 and 270 Ohm (design review), so the tank term is worse
 still. The repair is not done: the tank is still the landed one.
 
-A tank with the varactor wells off the coil ends
-------------------------------------------------
+The repaired tank, not kept yet
+-------------------------------
 
-One tank was tried in the scratch area and not kept. Its varactor gate sits on the
-coil end (DC vtune) and its body, source and drain on x, which returns to vss
-through 2 kOhm, so the well rests at 0 V and the gate moves from depletion into
-accumulation as vtune rises. The band switches stay at x, and an open switch's
-drain rests at 0.65 V through 200 kOhm of rhigh, which keeps it within both stress
-limits by hand calculation. Tank caps were cap_rfcmim, with 20 fF on each coil end
-and 10 fF on each x, and the kit's ddnwpsub on each well.
+A repaired tank was built and simulated (commit a18297d, with the DAC of commit
+9751462) and then taken back out (commit 91bb047), because it overdrives the lowest
+band at the search's first code and ngspice stops there. Its netlist stays in the
+history for the next attempt. The design:
+
+- Varactor gate on the coil end (DC vtune), body, source and drain on x, and x at
+  vvar (0.15 V) through 2 kOhm of rppd. The well never sees the coil end's swing;
+  x swings about 0.27 V either way at 1.0 Vppd. The gate moves from depletion into
+  accumulation as vtune rises, so the frequency still falls as vtune rises.
+- Each band step is a fixed cap and a varactor switched together (band0: 0.13 pF and
+  15 um, band1: 0.27 pF and 40 um), so every band keeps about the same vtune range
+  (9 to 10% in the tank bench) instead of 10% at the top and 5% at the bottom.
+- An open band node rests at 0.8 V through 200 kOhm of rhigh, fed through a PMOS
+  that the band bit opens, so that a closed switch puts no current into vvar's
+  250 kOhm filter.
+- cap_rfcmim for C1, C2, the coupling caps and the fixed cap, 20 fF on each coil end
+  and 10 fF on each x, the kit's ddnwpsub on every varactor well in the benches.
+- C1 = C2 = 0.8 pF, a 4.71 nH coil (Q 15 at 5 GHz), Nx 12, a 20 uA emitter bleed,
+  and the DAC at a 5.2 um unit with an 11-unit base leg (2.28 mA, 5.59 mA at code
+  10000, 8.70 mA full scale at tt, drawn clean in commit 2880300 of its own branch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (typical unless named)
+     - Landed tank
+     - Repaired tank
+   * - tank bench, highest and lowest edge (GHz)
+     - 5.61, 4.45
+     - 5.61, 4.45
+   * - tank Q, highest and lowest edge
+     - 13.6, 10.5
+     - 11.0, 9.2
+   * - resistance at the bases, highest and lowest edge (Ohm)
+     - 217, 329
+     - 178, 339
+   * - t90 from enable at code 10000, tt and slow_cold (ns)
+     - 20.3, 25.2
+     - 22.0, 20.4
+   * - steepest large-signal slope (GHz/V)
+     - 0.94
+     - 0.84
+   * - common-mode noise across the varactors at 1 MHz (nV/rtHz)
+     - 5.89
+     - 3.90
+   * - tuning term at 1 MHz (dBc/Hz, limit -114)
+     - -108.1
+     - -112.7
+   * - most forward tank junction at 1.0 Vppd (V, limit 0.3)
+     - 0.73
+     - not run
+   * - largest tank oxide or junction voltage at 1.0 Vppd (V, limit 1.5)
+     - 1.82
+     - not run
+
+Figures are from ``signoff sim signoff/forgeclapp.toml BENCH --corner C`` on the two
+commits, schematic. The stress bench was not run on the repaired tank.
 
 .. list-table::
    :header-rows: 1
@@ -293,33 +343,61 @@ and 10 fF on each x, and the kit's ddnwpsub on each well.
    * - What failed
      - Cause
      - Next step
-   * - Band caps switched differentially across the coil ends (no caps in
-       parallel with the varactor): Q 4.6 in band 11 at vtune 1.1 V (tank bench).
+   * - The tune bench stopped with "timestep too small" in a core HBT at band 10
+       and 11, vtune 1.1 V (tune, tt). A deck of the analog blocks at band 11,
+       vtune 1.1 V, code 10000 showed 1.52 Vppd at the bases, the bases at 1.9 V
+       (0.4 V above the collectors) and x at -0.25 V before it stopped; with Nx 8
+       the LO buffer's HBT stopped instead, its base 0.9 V above its collector.
+     - With cap_rfcmim the highest edge has 178 Ohm at the bases against 339 at
+       the lowest, so the first code, which must start the highest edge within
+       30 ns, is 2.3 times what the lowest edge needs for 0.8 Vppd.
+     - The first code has to depend on the band: a DAC whose unit current the
+       band bits scale, or a search that starts lower in the low bands. Either
+       changes the plan, so it goes to a fresh review first.
+   * - The first repaired tank (C1 = C2 = 1.5 pF, 3.45 nH, Nx 8) did not start at
+       the highest edge (0.1 mV after 50 ns at code 10000, top, tt).
+     - 123 Ohm at the bases: the varactor wells and the open band switches load
+       x, and cap_rfcmim adds its bottom-plate loss.
+     - Smaller C1 and C2 (0.8 pF), Nx 12 and a larger DAC. A transient of the
+       analog blocks that reads the growth rate between 12 and 21 ns picked the
+       sizes; the small-signal resistance at the bases with the tail on did not
+       track the growth.
+   * - Band caps switched differentially across the coil ends: Q 4.6 in band 11 at
+       vtune 1.1 V (tank bench).
      - The coil with the shunt caps resonates near 6.6 GHz, just above the band,
        so the coil's loss is multiplied.
      - Band caps stay in parallel with the varactor.
    * - Well at 1.15 V with a switch between two band caps: the switch's nodes
        swing about 0.5 V around 0 V when it is closed.
      - The closed switch sits midway in the series branch.
-     - Well at 0 V, switches at x.
-   * - Well at 0 V, C1 = C2 = 1.5 pF, 3.45 nH coil: tank Q 8.6 to 11.2 and
-       123 to 214 Ohm at the bases (tank bench, typical), but the top bench at
-       typical did not start (0.1 mV after 50 ns at code 10000).
-     - Less resistance at the bases and the cap_rfcmim losses cut the start-up
-       gain at the highest band edge.
-     - More start-up gain: the DAC scaled up about 1.4 times, or a larger HBT.
-   * - With the kit's n-well diode on x, ngspice stopped at enable ("timestep too
-       small").
-     - At enable the base common mode dips by 0.42 V (0.24 V with C1 = C2 =
-       1.35 pF) and x follows through the coupling cap to -0.40 V, forward-biasing
-       the diode, whose model is made for reverse bias.
-     - A 20 uA emitter bleed, which keeps the HBTs on before en, halves the dip;
-       a smaller dip or a positive rest level on x is still needed.
-   * - Varactor bias resistors of 1 MOhm (tried by hand calculation).
+     - Well at vvar, switches at x.
+   * - With x at 0 V and the kit's n-well diode on x, ngspice stopped at enable.
+     - At enable the base common mode dips by 0.42 V and x follows through the
+       coupling cap to -0.40 V, forward-biasing the diode, whose model is made
+       for reverse bias. The tail's turn-on pulls the emitters down by 0.7 V
+       before the HBTs conduct, and C1 drags the bases along.
+     - x at vvar (0.15 V) and a 20 uA emitter bleed, which keeps the HBTs on
+       before en: x then stays above -0.1 V at enable.
+   * - With the band switches' rest level fed from a divider, bands 01 to 11 tuned
+       the wrong way at low vtune (tuning_noise scan, tt).
+     - A closed switch passed its rest current into vvar's 250 kOhm filter and
+       lifted vvar by several hundred mV.
+     - A PMOS that the band bit opens cuts the rest path of a closed switch.
+   * - Varactor bias resistors of 1 MOhm (hand calculation).
      - x then follows the base through the coupling cap, and the base bias
        resistors' common-mode noise (about 8 nV/rtHz) reaches the varactor.
-     - The return must stay a few kOhm; 2 kOhm gives about 4 nV/rtHz of common-mode
-       noise and costs 5 to 10% of the tank loss.
+     - The return stays a few kOhm; 2 kOhm gives 3.9 nV/rtHz in all.
+   * - The open band switches take the top edge's resistance at the bases from
+       about 300 to 180 Ohm (tank bench, tt, with and without switches).
+     - The off switches and their drains load the branch.
+     - Open: smaller switches cost Q at the lowest edge, where the phase-noise
+       estimate is already short.
+
+The tank term at the lowest edge is no better in the repaired tank (Q 9.2 and 339
+Ohm give about -110.2 dBc/Hz at 0.64 Vppd, F = 3), because the realistic capacitor
+and well models cost more Q than the repair won back. The start-up gain ties the
+resistance at the highest edge to the first code, so more signal power at the
+lowest edge also needs the band-dependent first code.
 
 Tank Q
 ------

@@ -151,3 +151,78 @@ Second reading of the plan
      - The followers are AC-coupled and biased from taps of one matched rppd divider
        on vcc, so the threshold is a resistor ratio times vcc.
      - peak detector block bench and ``cal_swing`` at every corner.
+
+Review of the first circuit as built
+------------------------------------
+
+The first complete circuit was reviewed by reading its netlists, benches and logic
+and by probing its waveforms at typical, and the repair plan was read once more.
+The tank findings are handled here; V6 to V8 belong to the logic and are not
+started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The vvar decap had its gate on vcc and its drain on vvar, so vvar saw about
+       81 fF and 12.5 nV/rtHz at 1 MHz.
+     - blocking
+     - Fixed: 250 kOhm of rhigh and 40 pF of MIM to vss, a 16 kHz corner.
+     - ``tuning_noise`` bench: 5.89 nV/rtHz across the varactors at 1 MHz at
+       typical. The review's 11 nV/rtHz held about 4 from the bench's own vtune
+       resistor, which the noise bench leaves out.
+   * - V2
+     - Tuning slope times the noise at the varactors gives about -103 dBc/Hz at
+       1 MHz.
+     - blocking
+     - Not fixed in the landed tank. The repaired tank (design notes) gives
+       -112.7 dBc/Hz with each band step a fixed cap and a switched varactor and
+       a 2 kOhm varactor return; it is not kept yet.
+     - Project row ``tuning_noise``, at most -114 dBc/Hz at every corner:
+       -108.1 at typical on the landed tank, on the pending list.
+   * - V3
+     - The varactor n-wells sit on the coil ends and are forward-biased by the
+       swing.
+     - blocking
+     - Not fixed in the landed tank. The repaired tank puts the wells on x at
+       vvar; it is not kept yet.
+     - Project row ``junction_forward`` (stress bench, at least 1.0 Vppd, both
+       vtune ends of the highest and lowest band): 0.73 V at typical against
+       0.3, on the pending list.
+   * - V4
+     - Open band-switch drains held at vdd reach 1.75 V against a 0 V gate; the
+       varactor oxide reaches 1.44 V at 1.2 Vppd.
+     - serious
+     - Not fixed in the landed tank. The repaired tank rests open drains at 0.8 V
+       through a PMOS the band bit opens; it is not kept yet.
+     - Project row ``oxide_stress`` (stress bench): 1.82 V at typical against 1.5,
+       on the pending list.
+   * - V5
+     - The tank caps are bare cap_cmim.
+     - blocking at extraction
+     - Not in the landed tank. The repaired tank uses cap_rfcmim with route
+       estimates and n-well diodes; its bands sit where the landed ones do.
+     - ``tank_q`` and the coverage rows; not rerun with cap_rfcmim on the landed
+       tank.
+   * - V9
+     - bias_ok compares 20 uA with 18 uA; one part in 300 never calibrates.
+     - serious
+     - See the bias block in the design notes.
+     - Project row on the bias bench's margin, sampled, and ``make
+       bias-mismatch``.
+   * - V10
+     - The tank's own Leeson term at the lowest edge is about -111 dBc/Hz at
+       0.64 Vppd, leaving no room for tuning noise.
+     - blocking
+     - Not fixed. The estimate at every edge and corner is in the design notes
+       (-111.2 to -113.7 dBc/Hz for the tank term with bare cap_cmim, F = 3). More
+       signal power at the lowest edge needs a first code that depends on the
+       band, which changes the plan and goes to a fresh review.
+     - Recorded estimate in the design notes; ``phase_noise`` waits for the
+       model.

@@ -24,21 +24,28 @@ xrv_bottom vvar vss vss rppd w=0.5u l=19.5u
 * 40 pF of gate against vcc, which the divider follows anyway: a 440 kHz corner
 xdv vvar vcc vcc vcc sg13_lv_pmos w=160u l=20u ng=16 as=48p ad=48p ps=328u pd=328u
 
-* Bias good: 20 uA from the filtered vbn against 18 uA from the unfiltered master.
-* bias_ok rises only once vbn is within about 2% of its final value, so a late
-* reference cannot start the search on a starved tail.
-xmfast pfast iref vss vss sg13_lv_nmos w=0.9u l=0.5u as=0.27p ad=0.27p ps=2.4u pd=2.4u
-xmpdiode pfast pfast vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmpmirror okn pfast vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmslow okn vbn vss vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* keeps bias_ok low with no reference
-xmweak okn vss vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.9u pd=0.9u
-xi1n ok1 okn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xi1p ok1 okn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xi2n ok2 ok1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xi2p ok2 ok1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xi3n bias_ok ok2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xi3p bias_ok ok2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Bias good: bias_ok rises once the reference is present and vbn has settled.
+* settled: the filtered vbn against the unfiltered master, the master's side at 0.925 of
+* the width, so compare falls with vbn about 3.5% below its final value. The 8 um devices
+* keep the margin's mismatch near 0.07 uA against about 1 uA.
+xfast_mirror source_gate iref vss vss sg13_lv_nmos w=3.7u l=8u as=1.11p ad=1.11p ps=8.0u pd=8.0u ; 0.925 of the slow side: 10.5 uA
+xsource_diode source_gate source_gate vdd vdd sg13_lv_pmos w=12u l=4u as=3.6p ad=3.6p ps=24.6u pd=24.6u ; source_gate 0.57 V, 0.43 V at slow_cold
+xsource_mirror compare source_gate vdd vdd sg13_lv_pmos w=12u l=4u as=3.6p ad=3.6p ps=24.6u pd=24.6u ; 1:1, 10.5 uA into compare
+xslow_mirror compare vbn vss vss sg13_lv_nmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 11.5 uA when settled: compare 0.26 V
+xsettled_n settled compare vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xsettled_p settled compare vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* present: a third of the fast branch against a fixed 1.3 uA, so present trips near 37% of
+* the reference. The settled side alone would rise with no reference: the source's 1 MOhm
+* still gives 1 uA, and both sides then carry it in the same ratio.
+xpresent_mirror present source_gate vdd vdd sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 3.5 uA: present 1.09 V, 0.12 V with no reference
+xpresent_sink present vdd vss vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.9u pd=0.9u ; 1.1 to 1.5 uA over the corners
+* bias_ok: settled and present
+xnand_settled_n ok_bar settled nand_mid vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnand_present_n nand_mid present vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnand_settled_p ok_bar settled vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnand_present_p ok_bar present vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xoutput_n bias_ok ok_bar vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xoutput_p bias_ok ok_bar vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * enable driver, about 0.4 pF of switch gates
 xe1n enb en vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u

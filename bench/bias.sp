@@ -9,7 +9,7 @@
 .option method=gear reltol=1e-4
 
 * Stimulus
-* supplies; each block's logic supply through its own meter
+* supplies; each instance's logic supply through its own meter
 vcc vcc_source 0 {vdd}
 rcc vcc_source vcc 0.1
 vdd vdd_source 0 {vdd_logic}
@@ -49,7 +49,7 @@ cload_ok bias_ok 0 10f
 cload_ok_none ok_none 0 10f
 
 * Probes
-.save v(bias_ok) v(ok_none) v(vbn) v(iref) v(xdut.compare) v(xdut.present) v(xnone.present) v(xnone.compare) i(vmeter)
+.save v(bias_ok) v(ok_none) v(vbn) v(xdut.present) v(xnone.present) i(vmeter)
 
 .control
 tran 2n 11u 0 2n

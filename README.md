@@ -82,6 +82,8 @@ on the list in `signoff/pending`, which CI prints.
 | `make sim` | builds the logic for co-simulation and simulates the whole IP at typical from enable (band 00, vtune 0.1 V, code 10000), printing the frequency `f_ghz`, the base swing `swing_vppd` and the LO swing `lo_vppd` |
 | `make test` | builds everything from source and runs `signoff run signoff/forgeclapp.toml`, every bench at every corner |
 | `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 50 CPU minutes) |
+| `make bias-mismatch` | outside CI: the bias bench with 200 fixed-seed mismatch samples at each corner, printing the mean, sigma and mean over sigma of bias_ok's current margin (about 30 CPU minutes) |
+| `make crossings` | outside CI: the block benches at the crossings (slow and cold at high supply, fast and hot at low supply, passives against transistors), results in build/crossings/ (about 13 CPU minutes without the tank) |
 
 `.ci/run` installs what the checks use and calls `make test`.
 

@@ -68,8 +68,8 @@ ccode4 code_out4 0 20f
 .control
 save v(xdut.bp) v(xdut.bn) v(xdut.bias_ok) v(xdut.vbn) v(cal_done) v(vdd)
 save v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4)
-* bias_ok near 2.0 us, then about 21 cycles of search
-tran 4p 4.6u 0 4p
+* bias_ok near 2.4 us, then 96 cycles of settling and about 21 of search
+tran 4p 5.2u 0 4p
 let base = v(xdut.bp) - v(xdut.bn)
 let code = (v(code_out0) + 2 * v(code_out1) + 4 * v(code_out2) + 8 * v(code_out3) + 16 * v(code_out4)) / v(vdd)
 
@@ -83,7 +83,7 @@ meas tran bias_ok_t when v(xdut.bias_ok)=$&half rise=1
 let done_t = -1
 meas tran done_t when v(cal_done)=$&half rise=1
 let vbn_final = -1
-meas tran vbn_final find v(xdut.vbn) at=4.6u
+meas tran vbn_final find v(xdut.vbn) at=5.19u
 
 if bias_ok_t < 0
   echo "cal_late: bias_ok never rose"

@@ -83,6 +83,8 @@ on the list in `signoff/pending`, which CI prints.
 | `make layout` | draws the DAC with `layout/draw.py` into `build/gds/tail_dac.gds` |
 | `make test` | builds everything from source, then runs `signoff run` on `signoff/core.toml` (the drawn DAC: DRC, LVS, its own bench) and on `signoff/forgeclapp.toml` (every bench at every corner, with the DAC extracted) |
 | `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 50 CPU minutes) |
+| `make bias-mismatch` | outside CI: the bias bench with 200 fixed-seed mismatch samples at each corner, printing the mean, sigma and mean over sigma of bias_ok's current margin (about 30 CPU minutes) |
+| `make crossings` | outside CI: the block benches at the crossings (slow and cold at high supply, fast and hot at low supply, passives against transistors), results in build/crossings/ (about 13 CPU minutes without the tank) |
 
 `.ci/run` installs what the checks use and calls `make test`.
 

@@ -187,3 +187,25 @@ crossings: crossings-config
 		cp build/crossings/$$bench/spec/values.csv build/crossings/$$bench.values.csv 2>/dev/null || true; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi
+
+# Calibration over mismatch at slow_cold, run by hand: fixed-seed samples of the cal
+# bench, each sample two ngspice runs one after the other. Prints the spread of
+# swing_vppd over both band edges.
+CAL_SAMPLES ?= 10
+CAL_JOBS ?= 5
+
+.PHONY: cal-mismatch
+cal-mismatch: cosim
+	rm -rf build/cal_mismatch
+	mkdir -p build/cal_mismatch
+	$(SIGNOFF) sim $(CONFIG) cal --corner slow_cold --samples $(CAL_SAMPLES) -j $(CAL_JOBS) \
+		--out build/cal_mismatch/run > build/cal_mismatch/run.log 2>&1 \
+		|| { tail -5 build/cal_mismatch/run.log; echo "cal-mismatch: a run failed"; exit 1; }
+	cat build/cal_mismatch/run/spec/cal/slow_cold_sample_*/run.log \
+	| awk -v samples=$(CAL_SAMPLES) \
+		'$$1 == "swing_vppd" && $$2 == "=" { n++; sum += $$3; squares += $$3 * $$3; \
+			if (n == 1 || $$3 < low) low = $$3; if (n == 1 || $$3 > high) high = $$3 } \
+		END { \
+			if (n != 2 * samples) { printf "cal-mismatch: %d of %d swings printed\n", n, 2 * samples; exit 1 } \
+			mean = sum / n; sigma = sqrt((squares - n * mean * mean) / (n - 1)); \
+			printf "slow_cold: %d samples, swing_vppd %.3f to %.3f V, mean %.3f V, sigma %.4f V\n", samples, low, high, mean, sigma }'

@@ -51,9 +51,13 @@ Late reference
 
 The 40-cycle calibration assumes that iref is present before en, as the plan
 says. When iref comes later, the search waits for bias_ok and then 96 more cycles,
-so it ends about 4.3 us after a reference that arrives 100 ns after en (``make
-cal-late`` at tt, above). That run is a make target outside CI, because it takes
-about 50 minutes of CPU.
+so it ends about 4.6 us after a reference that arrives 100 ns after en (``make
+cal-late`` at tt with the bias block of commit 276cb0c: bias_ok at 2356 ns, cal_done
+at 4690 ns, 116.7 cycles later, code 20, 0.783 Vppd, vbn 544.8 mV at cal_done). That
+run is a make target outside CI, because it takes about 63 minutes of CPU. Its
+``vbn_final_mv`` figure did not print in that run, because the measure sat at the
+end time; the deck now runs to 5.2 us and measures at 5.19 us, and it has not been
+rerun since.
 
 Failures and fixes
 ------------------
@@ -158,6 +162,113 @@ Failures and fixes
      - The Verilator library keeps its output state in one shared array.
      - One logic instance a deck and one transient a deck, except the tune bench,
        whose code_in4 rises in every run so that the code is sent again.
+   * - bias_ok never rose in 1 of 300 mismatch samples at tt.
+     - The 20 uA against 18 uA comparison used 0.5 um2 devices: sigma over mean
+       of the margin 0.31 (bias bench, 30 samples, tt).
+     - 8 um long matched devices at a 0.925 ratio: mean over sigma 13.0, 14.5 and
+       11.1 at tt, slow_cold and fast_hot over 200 samples (``make
+       bias-mismatch``, commit 276cb0c).
+   * - The first long-device bias_ok rose with no reference.
+     - The reference source's 1 MOhm still gives 1 uA, and the long devices carry
+       12 to 16% of their normal current in the same ratio, which beat the
+       0.55 uA pull-up.
+     - A reference-present detector (a third of the fast branch against a fixed
+       1.3 uA) ANDed into bias_ok.
+   * - The first long-device bias_ok rose with vbn 10% low.
+     - A 30 uA branch into an 8u/4u PMOS load pushed the fast NMOS close to
+       triode.
+     - 10 uA branches and 12u/4u PMOS loads: bias_ok now rises with vbn 3.4 to
+       3.5% low (bias bench, every corner), against 4.3 to 5.0% before.
+   * - The cal bench took about 14 CPU minutes a sample in one 990 ns run, and on
+       a busy machine no run finished within signoff's time-out.
+     - One run held both band edges, each needing the whole 430 ns search at
+       4 ps.
+     - ``bench/cal.sh`` runs one deck for each edge, one after the other, and
+       the lowest edge's band changes 20 ns after enable, so the band change
+       still restarts the search.
+   * - A 6 ps step cap ended the highest edge one code higher (+22 mV) and saved
+       5%; 8 ps was slower.
+     - XSPICE sets trtol to 1, and gear's damping of the swing depends on the
+       step.
+     - The step cap stays at 4 ps.
+   * - Repeating the old bit-0 device as the DAC unit left bit 4 4.3% low.
+     - The old wide-finger legs carried more current per um.
+     - A 3.41 um unit with a 15-unit base leg: base, LSB and full scale within 2%
+       (DAC bench, tt).
+   * - A switch and charge dummy for every DAC unit gave 326 extracted devices,
+       and top took 140 s of CPU against 56 s.
+     - Device count.
+     - Units share a switch in pairs and each bit has one dummy device: 199
+       extracted devices.
+   * - In the first DAC layout emp and emn coupled by 36 fF, and each emitter
+       carried 93 fF (top swing at tt 0.592 Vppd against 0.664).
+     - 1.2 um Metal2 lines 0.3 um apart, drains facing sources.
+     - A vss line between the emitter lines, 0.8 um spaces and the second unit of
+       each pair flipped: 58 fF and 6 fF (extraction).
+   * - DRC failed on M2.b, off-grid shapes, Via1 size and spacing, Gat.d and Cnt.f
+       in the first DAC layout.
+     - Wide via2 pads on narrow lines, shapes off the 5 nm grid, a poly bar at the
+       dummies' active edge.
+     - Pads as wide as the line, every shape snapped to 5 nm, a poly contact on
+       each dummy finger.
+   * - The unit DAC netlist (182 devices) took a calibration run from about 6.3 to
+       about 8.3 CPU minutes at typical (cal bench, three samples, a busy
+       machine).
+     - The whole-circuit benches simulate every unit and its switch.
+     - See the pending list and the CPU section below.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossings that the
+specification's ranges allow: slow and cold at high supply (ss, -40 C, 1.57 V and
+1.26 V, passives wcs), fast and hot at low supply (ff, 85 C, 1.43 V and 1.14 V,
+passives bcs), and passives against transistors (ss with bcs and ff with wcs, each
+at its process corner's own supply and temperature). It was run for the
+comparator, the peak detector, the LO buffer and the bias block on commit b723d68
+(schematic, 750 s of CPU). Every row was met. The tank has not been run there yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss, cold, high supply
+     - ff, hot, low supply
+     - ss with bcs
+     - ff with wcs
+   * - comparator_resolve (at most 5 ns)
+     - 0.988
+     - 0.814
+     - 1.384
+     - 0.680
+   * - comparator_wrong_decisions (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator_resolve_crossings, vdd_logic 1.14 V (at most 10 ns)
+     - 1.391
+     - 0.814
+     - 1.384
+     - 0.817
+   * - detector_threshold (0.775 to 0.874 V)
+     - 0.861
+     - 0.785
+     - 0.783
+     - 0.864
+   * - LO swing at 5, 4.45 and 5.7 GHz (at least 0.3 V)
+     - 0.529, 0.547, 0.507
+     - 0.426, 0.439, 0.409
+     - 0.468, 0.482, 0.450
+     - 0.472, 0.488, 0.452
+   * - bias_ok_margin, sigma over mean of 30 (at most 0.2)
+     - 0.066
+     - 0.079
+     - 0.060
+     - 0.089
+
+The detector threshold holds with little room at the passives crossings, 8 mV
+above its minimum and 10 mV below its maximum, without mismatch.
 
 Tank repair, first steps
 ------------------------

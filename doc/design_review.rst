@@ -213,9 +213,13 @@ started.
    * - V9
      - bias_ok compares 20 uA with 18 uA; one part in 300 never calibrates.
      - serious
-     - See the bias block in the design notes.
-     - Project row on the bias bench's margin, sampled, and ``make
-       bias-mismatch``.
+     - Fixed: 8 um long matched devices at a 0.925 ratio, and a reference-present
+       detector ANDed in, so bias_ok still stays low with no reference; it rises
+       with vbn 3.4 to 3.5% low.
+     - ``make bias-mismatch``, 200 samples a corner: mean over sigma of the margin
+       13.0 (tt), 14.5 (slow_cold), 11.1 (fast_hot); project row
+       ``bias_ok_margin``, sigma over mean of 30 samples at most 0.2 at every
+       corner.
    * - V10
      - The tank's own Leeson term at the lowest edge is about -111 dBc/Hz at
        0.64 Vppd, leaving no room for tuning noise.

@@ -56,13 +56,13 @@ in-phase mode) are in `signoff/forgeclapp.toml`. Open items are listed in
 
 | pin | kind | range | function |
 |---|---|---|---|
-| vcc | supply | 1.43 to 1.57 V | core, buffer, detector, bias |
+| vcc | supply | 1.43 to 1.57 V | core, buffer, detector, bias; up at least 50 us before en, because the varactor bias settles with a 10 us time constant |
 | vdd | supply | 1.14 to 1.26 V | comparator, calibration logic, logic drivers |
 | vss | ground | 0 V | |
 | en | input, vdd CMOS | | enables the tail and the buffer; with the reference present, its rise starts the calibration |
 | band0, band1 | input, vdd CMOS | | band select, 00 is the highest band; a change while en is high restarts the calibration |
 | vtune | analog input | 0.1 to 1.1 V | fine tune, into the coil's centre tap through 50 Ohm; the frequency falls as vtune rises |
-| iref | current input | 20 uA sunk | reference for every mirror; present before en for the 40-cycle calibration, otherwise the search waits about 2.3 us after it |
+| iref | current input | 20 uA sunk | reference for every mirror; present before en for the 40-cycle calibration, otherwise cal_done comes about 4.6 us after it (`make cal-late`) |
 | clk | input, vdd CMOS | 50 MHz | calibration and comparator clock |
 | cal_en | input, vdd CMOS | | 1: the search sets the code; 0: code_in sets it |
 | code_in0 to code_in4 | input, vdd CMOS | | manual tail code |
@@ -81,8 +81,9 @@ on the list in `signoff/pending`, which CI prints.
 |---|---|
 | `make sim` | builds the logic for co-simulation and simulates the whole IP at typical from enable (band 00, vtune 0.1 V, code 10000), printing the frequency `f_ghz`, the base swing `swing_vppd` and the LO swing `lo_vppd` |
 | `make layout` | draws the DAC with `layout/draw.py` into `build/gds/tail_dac.gds` |
-| `make test` | builds everything from source, then runs `signoff run` on `signoff/core.toml` (the drawn DAC: DRC, LVS, its own bench) and on `signoff/forgeclapp.toml` (every bench at every corner, with the DAC extracted) |
-| `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 50 CPU minutes) |
+| `make test` | builds everything from source, then runs `signoff run` on `signoff/core.toml` (the drawn DAC: DRC, LVS, its own bench, its layout fault) and on `signoff/forgeclapp.toml` (every bench at every corner, schematic) |
+| `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 63 CPU minutes) |
+| `make cal-mismatch` | outside CI: the cal bench with 10 fixed-seed mismatch samples at slow_cold, printing the spread of the calibrated swing (about 170 CPU minutes) |
 | `make bias-mismatch` | outside CI: the bias bench with 200 fixed-seed mismatch samples at each corner, printing the mean, sigma and mean over sigma of bias_ok's current margin (about 30 CPU minutes) |
 | `make crossings` | outside CI: the block benches at the crossings (slow and cold at high supply, fast and hot at low supply, passives against transistors), results in build/crossings/ (about 13 CPU minutes without the tank) |
 
@@ -94,7 +95,7 @@ on the list in `signoff/pending`, which CI prints.
 |---|---|
 | design/ | one subcircuit a file; `forgeclapp.sp` is the top level and `cal_logic.sp` holds the co-simulation bridges |
 | rtl/ | `cal_sar.sv`, its co-simulation wrapper and the build of its Verilator library |
-| bench/ | ngspice decks: top, tune, cal, tank and the block benches |
+| bench/ | ngspice decks: top, tune, tank, stress, tuning_noise and the block benches; `cal.sh` runs `cal_high.sp` and `cal_low.sp`, both built on `cal_circuit.sp`, which `cal_late.sp` shares |
 | signoff/ | the configurations (forgeclapp.toml for the whole IP, core.toml for the drawn cells), the specification's locked limits and the pending list |
 | layout/ | the klayout.db script that draws the core's cells, and the script of the layout picture |
 | tests/ | planted faults (faults/) and test decks (cases/) |

@@ -1,95 +1,100 @@
 * Five-bit binary tail DAC with a fixed base leg, split into one half-leg per emitter
 .subckt tail_dac vdd vss emp emn vbn code0 code1 code2 code3 code4 enable unit=3.41u
-* Every leg is a number of identical units, so the legs match by construction. Units share
-* their switch in pairs (tail_pair), which keeps the devices that the whole-circuit benches
-* simulate to about 200; an odd unit has its own (tail_single).
+* Every leg is a number of identical units, so the legs match by construction. The layout
+* joins the sources of all of a half-leg's units and their switches, so its units are one
+* device here and its switch segments one switch (ng = segments: the units go in pairs over
+* one segment of 1.5 units' width, an odd unit over one of 0.75).
+* The units are m copies of one unit, not ng fingers: the kit's model gives a device of 15
+* fingers 10 fF less drain capacitance than 15 units, which are drawn apart, not sharing drains.
 * Units a half-leg: base 15, bit 4 16, bit 3 8, bit 2 4, bit 1 2, bit 0 1 (92 in all).
 * The same counts, the unit's width (unit), the switch ratio (0.75) and the dummy ratio (0.4)
 * head layout/draw.py; a rescale of the tail current is unit here and there.
 * Unit: w 3.41u l 0.5u sinks 64 uA at vbn. The base leg (1.9 mA) sits below the least current
 * that calibration asks for, at the lowest band edge, and full scale (5.9 mA) above the largest.
-* Every gate stays on vbn and every unit is switched in its source, because an NMOS passing
-* vbn from a 1.2 V gate would not turn on when cold.
+* Every gate stays on vbn and every leg is switched in its source, because an NMOS passing
+* vbn from a 1.2 V gate would not turn on when cold. The switch is 0.75 of its units' width
+* and drops 19 mV, which keeps the mirror ratio.
 * Each half-leg has a charge dummy, 0.4 of its width, with its gate on vbn and its source and
 * drain on the leg's switch gate. It gives back the channel charge that the leg draws from vbn
 * as it turns on, so switching a leg moves vbn by a few mV, not 20.
+* Junctions: 0.3 um of diffusion beside each unit or switch finger.
 
-* base leg, 0.96 mA a side
-xbase_p_pair01 emp vbn enable vss tail_pair width={unit}
-xbase_p_pair02 emp vbn enable vss tail_pair width={unit}
-xbase_p_pair03 emp vbn enable vss tail_pair width={unit}
-xbase_p_pair04 emp vbn enable vss tail_pair width={unit}
-xbase_p_pair05 emp vbn enable vss tail_pair width={unit}
-xbase_p_pair06 emp vbn enable vss tail_pair width={unit}
-xbase_p_pair07 emp vbn enable vss tail_pair width={unit}
-xbase_p_single emp vbn enable vss tail_single width={unit}
+* base leg, 0.96 mA a side: 15 units, 7 pair segments and one single
+xbase_p_current emp vbn source_base_p vss sg13_lv_nmos w={unit} l=0.5u m=15
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbase_p_switch source_base_p enable vss vss sg13_lv_nmos w={15*0.75*unit} l=0.13u ng=8
++ as={15*0.225u*unit} ad={15*0.225u*unit} ps={15*1.5*unit+8*0.6u} pd={15*1.5*unit+8*0.6u}
 xbase_p_charge enable vbn enable vss sg13_lv_nmos w={15*0.4*unit} l=0.5u
 + as={15*0.12u*unit} ad={15*0.12u*unit} ps={15*0.8*unit} pd={15*0.8*unit}
-xbase_n_pair01 emn vbn enable vss tail_pair width={unit}
-xbase_n_pair02 emn vbn enable vss tail_pair width={unit}
-xbase_n_pair03 emn vbn enable vss tail_pair width={unit}
-xbase_n_pair04 emn vbn enable vss tail_pair width={unit}
-xbase_n_pair05 emn vbn enable vss tail_pair width={unit}
-xbase_n_pair06 emn vbn enable vss tail_pair width={unit}
-xbase_n_pair07 emn vbn enable vss tail_pair width={unit}
-xbase_n_single emn vbn enable vss tail_single width={unit}
+xbase_n_current emn vbn source_base_n vss sg13_lv_nmos w={unit} l=0.5u m=15
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbase_n_switch source_base_n enable vss vss sg13_lv_nmos w={15*0.75*unit} l=0.13u ng=8
++ as={15*0.225u*unit} ad={15*0.225u*unit} ps={15*1.5*unit+8*0.6u} pd={15*1.5*unit+8*0.6u}
 xbase_n_charge enable vbn enable vss sg13_lv_nmos w={15*0.4*unit} l=0.5u
 + as={15*0.12u*unit} ad={15*0.12u*unit} ps={15*0.8*unit} pd={15*0.8*unit}
-* bit 4, 1.02 mA a side
-xbit4_p_pair01 emp vbn on4 vss tail_pair width={unit}
-xbit4_p_pair02 emp vbn on4 vss tail_pair width={unit}
-xbit4_p_pair03 emp vbn on4 vss tail_pair width={unit}
-xbit4_p_pair04 emp vbn on4 vss tail_pair width={unit}
-xbit4_p_pair05 emp vbn on4 vss tail_pair width={unit}
-xbit4_p_pair06 emp vbn on4 vss tail_pair width={unit}
-xbit4_p_pair07 emp vbn on4 vss tail_pair width={unit}
-xbit4_p_pair08 emp vbn on4 vss tail_pair width={unit}
+* bit 4, 1.02 mA a side: 16 units, 8 segments
+xbit4_p_current emp vbn source_bit4_p vss sg13_lv_nmos w={unit} l=0.5u m=16
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbit4_p_switch source_bit4_p on4 vss vss sg13_lv_nmos w={16*0.75*unit} l=0.13u ng=8
++ as={16*0.225u*unit} ad={16*0.225u*unit} ps={16*1.5*unit+8*0.6u} pd={16*1.5*unit+8*0.6u}
 xbit4_p_charge on4 vbn on4 vss sg13_lv_nmos w={16*0.4*unit} l=0.5u
 + as={16*0.12u*unit} ad={16*0.12u*unit} ps={16*0.8*unit} pd={16*0.8*unit}
-xbit4_n_pair01 emn vbn on4 vss tail_pair width={unit}
-xbit4_n_pair02 emn vbn on4 vss tail_pair width={unit}
-xbit4_n_pair03 emn vbn on4 vss tail_pair width={unit}
-xbit4_n_pair04 emn vbn on4 vss tail_pair width={unit}
-xbit4_n_pair05 emn vbn on4 vss tail_pair width={unit}
-xbit4_n_pair06 emn vbn on4 vss tail_pair width={unit}
-xbit4_n_pair07 emn vbn on4 vss tail_pair width={unit}
-xbit4_n_pair08 emn vbn on4 vss tail_pair width={unit}
+xbit4_n_current emn vbn source_bit4_n vss sg13_lv_nmos w={unit} l=0.5u m=16
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbit4_n_switch source_bit4_n on4 vss vss sg13_lv_nmos w={16*0.75*unit} l=0.13u ng=8
++ as={16*0.225u*unit} ad={16*0.225u*unit} ps={16*1.5*unit+8*0.6u} pd={16*1.5*unit+8*0.6u}
 xbit4_n_charge on4 vbn on4 vss sg13_lv_nmos w={16*0.4*unit} l=0.5u
 + as={16*0.12u*unit} ad={16*0.12u*unit} ps={16*0.8*unit} pd={16*0.8*unit}
-* bit 3, 0.51 mA a side
-xbit3_p_pair01 emp vbn on3 vss tail_pair width={unit}
-xbit3_p_pair02 emp vbn on3 vss tail_pair width={unit}
-xbit3_p_pair03 emp vbn on3 vss tail_pair width={unit}
-xbit3_p_pair04 emp vbn on3 vss tail_pair width={unit}
+* bit 3, 0.51 mA a side: 8 units, 4 segments
+xbit3_p_current emp vbn source_bit3_p vss sg13_lv_nmos w={unit} l=0.5u m=8
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbit3_p_switch source_bit3_p on3 vss vss sg13_lv_nmos w={8*0.75*unit} l=0.13u ng=4
++ as={8*0.225u*unit} ad={8*0.225u*unit} ps={8*1.5*unit+4*0.6u} pd={8*1.5*unit+4*0.6u}
 xbit3_p_charge on3 vbn on3 vss sg13_lv_nmos w={8*0.4*unit} l=0.5u
 + as={8*0.12u*unit} ad={8*0.12u*unit} ps={8*0.8*unit} pd={8*0.8*unit}
-xbit3_n_pair01 emn vbn on3 vss tail_pair width={unit}
-xbit3_n_pair02 emn vbn on3 vss tail_pair width={unit}
-xbit3_n_pair03 emn vbn on3 vss tail_pair width={unit}
-xbit3_n_pair04 emn vbn on3 vss tail_pair width={unit}
+xbit3_n_current emn vbn source_bit3_n vss sg13_lv_nmos w={unit} l=0.5u m=8
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbit3_n_switch source_bit3_n on3 vss vss sg13_lv_nmos w={8*0.75*unit} l=0.13u ng=4
++ as={8*0.225u*unit} ad={8*0.225u*unit} ps={8*1.5*unit+4*0.6u} pd={8*1.5*unit+4*0.6u}
 xbit3_n_charge on3 vbn on3 vss sg13_lv_nmos w={8*0.4*unit} l=0.5u
 + as={8*0.12u*unit} ad={8*0.12u*unit} ps={8*0.8*unit} pd={8*0.8*unit}
-* bit 2, 0.26 mA a side
-xbit2_p_pair01 emp vbn on2 vss tail_pair width={unit}
-xbit2_p_pair02 emp vbn on2 vss tail_pair width={unit}
+* bit 2, 0.26 mA a side: 4 units, 2 segments
+xbit2_p_current emp vbn source_bit2_p vss sg13_lv_nmos w={unit} l=0.5u m=4
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbit2_p_switch source_bit2_p on2 vss vss sg13_lv_nmos w={4*0.75*unit} l=0.13u ng=2
++ as={4*0.225u*unit} ad={4*0.225u*unit} ps={4*1.5*unit+2*0.6u} pd={4*1.5*unit+2*0.6u}
 xbit2_p_charge on2 vbn on2 vss sg13_lv_nmos w={4*0.4*unit} l=0.5u
 + as={4*0.12u*unit} ad={4*0.12u*unit} ps={4*0.8*unit} pd={4*0.8*unit}
-xbit2_n_pair01 emn vbn on2 vss tail_pair width={unit}
-xbit2_n_pair02 emn vbn on2 vss tail_pair width={unit}
+xbit2_n_current emn vbn source_bit2_n vss sg13_lv_nmos w={unit} l=0.5u m=4
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbit2_n_switch source_bit2_n on2 vss vss sg13_lv_nmos w={4*0.75*unit} l=0.13u ng=2
++ as={4*0.225u*unit} ad={4*0.225u*unit} ps={4*1.5*unit+2*0.6u} pd={4*1.5*unit+2*0.6u}
 xbit2_n_charge on2 vbn on2 vss sg13_lv_nmos w={4*0.4*unit} l=0.5u
 + as={4*0.12u*unit} ad={4*0.12u*unit} ps={4*0.8*unit} pd={4*0.8*unit}
-* bit 1, 0.13 mA a side
-xbit1_p_pair01 emp vbn on1 vss tail_pair width={unit}
+* bit 1, 0.13 mA a side: 2 units, 1 segment
+xbit1_p_current emp vbn source_bit1_p vss sg13_lv_nmos w={unit} l=0.5u m=2
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbit1_p_switch source_bit1_p on1 vss vss sg13_lv_nmos w={2*0.75*unit} l=0.13u ng=1
++ as={2*0.225u*unit} ad={2*0.225u*unit} ps={2*1.5*unit+1*0.6u} pd={2*1.5*unit+1*0.6u}
 xbit1_p_charge on1 vbn on1 vss sg13_lv_nmos w={2*0.4*unit} l=0.5u
 + as={2*0.12u*unit} ad={2*0.12u*unit} ps={2*0.8*unit} pd={2*0.8*unit}
-xbit1_n_pair01 emn vbn on1 vss tail_pair width={unit}
+xbit1_n_current emn vbn source_bit1_n vss sg13_lv_nmos w={unit} l=0.5u m=2
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbit1_n_switch source_bit1_n on1 vss vss sg13_lv_nmos w={2*0.75*unit} l=0.13u ng=1
++ as={2*0.225u*unit} ad={2*0.225u*unit} ps={2*1.5*unit+1*0.6u} pd={2*1.5*unit+1*0.6u}
 xbit1_n_charge on1 vbn on1 vss sg13_lv_nmos w={2*0.4*unit} l=0.5u
 + as={2*0.12u*unit} ad={2*0.12u*unit} ps={2*0.8*unit} pd={2*0.8*unit}
-* bit 0, 64 uA a side
-xbit0_p_single emp vbn on0 vss tail_single width={unit}
+* bit 0, 64 uA a side: 1 unit over a single segment
+xbit0_p_current emp vbn source_bit0_p vss sg13_lv_nmos w={unit} l=0.5u m=1
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbit0_p_switch source_bit0_p on0 vss vss sg13_lv_nmos w={1*0.75*unit} l=0.13u ng=1
++ as={1*0.225u*unit} ad={1*0.225u*unit} ps={1*1.5*unit+1*0.6u} pd={1*1.5*unit+1*0.6u}
 xbit0_p_charge on0 vbn on0 vss sg13_lv_nmos w={1*0.4*unit} l=0.5u
 + as={1*0.12u*unit} ad={1*0.12u*unit} ps={1*0.8*unit} pd={1*0.8*unit}
-xbit0_n_single emn vbn on0 vss tail_single width={unit}
+xbit0_n_current emn vbn source_bit0_n vss sg13_lv_nmos w={unit} l=0.5u m=1
++ as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
+xbit0_n_switch source_bit0_n on0 vss vss sg13_lv_nmos w={1*0.75*unit} l=0.13u ng=1
++ as={1*0.225u*unit} ad={1*0.225u*unit} ps={1*1.5*unit+1*0.6u} pd={1*1.5*unit+1*0.6u}
 xbit0_n_charge on0 vbn on0 vss sg13_lv_nmos w={1*0.4*unit} l=0.5u
 + as={1*0.12u*unit} ad={1*0.12u*unit} ps={1*0.8*unit} pd={1*0.8*unit}
 
@@ -111,24 +116,6 @@ xinverter1_p on1 off1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u 
 xinverter0_n on0 off0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinverter0_p on0 off0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 .ends tail_dac
-
-* Two units and their shared source switch. The switch is 0.75 of the units' width and drops
-* 19 mV, which keeps the mirror ratio.
-.subckt tail_pair emitter vbn gate vss width=3.41u
-xcurrent1 emitter vbn source vss sg13_lv_nmos w={width} l=0.5u
-+ as={0.3u*width} ad={0.3u*width} ps={2*width+0.6u} pd={2*width+0.6u}
-xcurrent2 emitter vbn source vss sg13_lv_nmos w={width} l=0.5u
-+ as={0.3u*width} ad={0.3u*width} ps={2*width+0.6u} pd={2*width+0.6u}
-xswitch source gate vss vss sg13_lv_nmos w={1.5*width} l=0.13u
-+ as={0.45u*width} ad={0.45u*width} ps={3*width+0.6u} pd={3*width+0.6u}
-.ends tail_pair
-
-.subckt tail_single emitter vbn gate vss width=3.41u
-xcurrent emitter vbn source vss sg13_lv_nmos w={width} l=0.5u
-+ as={0.3u*width} ad={0.3u*width} ps={2*width+0.6u} pd={2*width+0.6u}
-xswitch source gate vss vss sg13_lv_nmos w={0.75*width} l=0.13u
-+ as={0.225u*width} ad={0.225u*width} ps={1.5*width+0.6u} pd={1.5*width+0.6u}
-.ends tail_single
 
 .subckt and_stage_nand out a b vdd vss
 xmpa out a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -92,6 +92,9 @@ LINE_WIDTH = 0.3
 EMITTER_WIDTH = 1.0
 EMITTER_SPACE = 0.8  # from the lines beside, for less load on the emitters
 UNIT_GATE, UNIT_DRAIN = 0.59, 1.03  # across a unit, l = 0.5u
+SOURCE_SPACE = 0.3  # source lines above the switches' vss strap, a wide wire
+SOURCE_PITCH = 0.51  # source lines at least space
+SOURCE_STRAP_NEAR, SOURCE_STRAP_PITCH = 0.45, 0.6  # Metal3 straps from the centre
 
 
 def tile_rows():
@@ -137,7 +140,13 @@ def switch(sketch, x, width, gate, gate_line, strap):
         sketch.via1(strap, gate_line)
 
 
-def pair_tile(sketch, gate_line, emitter_line, strap):
+def source_via(sketch, source_line):
+    """The tile's sources onto its half-leg's source line, through the left unit's source."""
+    if source_line is not None:
+        sketch.via1(0.15, source_line)
+
+
+def pair_tile(sketch, gate_line, emitter_line, strap, source_line=None):
     """Two units of one half-leg, their sources joined over one switch of twice the width."""
     rows, _, pair, _ = tile_rows()
     # the second unit is flipped, so drains face drains and each emitter sees less of the sources;
@@ -149,14 +158,16 @@ def pair_tile(sketch, gate_line, emitter_line, strap):
     switch(sketch, 0.75, pair, 0.405, gate_line, strap)
     sketch.box(METAL1, 0.07, rows["source"] - 0.15, PITCH + 1.11, rows["source"] + 0.15)  # source strap
     sketch.box(METAL1, 0.82, rows["switch_top"], 0.98, rows["source"])
+    source_via(sketch, source_line)
 
 
-def single_tile(sketch, gate_line=None, emitter_line=None, strap=0.405):
+def single_tile(sketch, gate_line=None, emitter_line=None, strap=0.405, source_line=None):
     """One unit over its own switch. With no lines given it is an edge dummy on vss."""
     rows, _, _, single = tile_rows()
     unit_top(sketch, 0, emitter_line)
     switch(sketch, 0, single, 0.405, gate_line, strap)
     sketch.box(METAL1, 0.07, rows["switch"] + single, 0.23, rows["unit"])
+    source_via(sketch, source_line)
     if gate_line is None:
         top = rows["unit_gate"] + PAD / 2
         sketch.box(METAL1, 0.07, rows["unit_top"], 0.23, top)
@@ -224,25 +235,55 @@ def tail_dac(layout):
     # places left to right: edge dummy, pairs, two singles, pairs, edge dummy
     columns = [("edge",)] + [("pair", place) for place in range(quads)] + [("single", 0), ("single", 1)]
     columns += [("pair", place) for place in range(quads, 2 * quads)] + [("edge",)]
-    count, x = {}, 0.0
+    tiles, x = [], 0.0
     for column in columns:
         for row in (0, 1):
-            tile = top.moved(placements[row](x))
-            if column[0] == "edge":
-                single_tile(tile)
-                continue
-            bit, side, kind = slots[row, column[1] if column[0] == "pair" else column]
-            gate = gate_y["enable" if bit == "base" else bit]
-            gate_local = gate if row == 0 else middle - gate
-            strap = straps[kind][row]
-            if kind == "pair":
-                pair_tile(tile, gate_local, lines[row][side], strap)
-            else:
-                single_tile(tile, gate_local, lines[row][side], strap)
-            count[bit, side] = count.get((bit, side), 0) + (2 if kind == "pair" else 1)
+            tiles.append((row, x, None if column[0] == "edge" else slots[row, column[1] if column[0] == "pair" else column]))
         x += 2 * PITCH if column[0] == "pair" else PITCH
+    array_right, centre = x - PITCH + 1.18, x / 2
+
+    # source lines: every half-leg of more than one tile joins its tiles' sources, so that its
+    # units and its switches each merge into one device; a line a half-leg in each row, over the
+    # units, and a Metal3 strap across the rows beside the centre, emp's left and emn's right
+    joined = [(bit, side) for bit in LEG_UNITS for side in "pn"
+              if sum(1 for _, _, slot in tiles if slot and slot[:2] == (bit, side)) > 1]
+    lowest = rows["switch_top"] + SOURCE_SPACE + LINE_WIDTH / 2
+    source_lines = {half: lowest + SOURCE_PITCH * index for index, half in enumerate(joined)}
+    assert source_lines[joined[-1]] + LINE_WIDTH / 2 + 0.21 <= rows["unit_gate"] - LINE_WIDTH / 2, "source lines under vbn"
+    source_straps = {}
+    for index, bit in enumerate(dict.fromkeys(bit for bit, _ in joined)):
+        offset = SOURCE_STRAP_NEAR + SOURCE_STRAP_PITCH * index
+        source_straps[bit, "p"], source_straps[bit, "n"] = centre - offset, centre + offset
+
+    count = {}
+    for row, x, slot in tiles:
+        tile = top.moved(placements[row](x))
+        if slot is None:
+            single_tile(tile)
+            continue
+        bit, side, kind = slot
+        gate = gate_y["enable" if bit == "base" else bit]
+        gate_local = gate if row == 0 else middle - gate
+        strap = straps[kind][row]
+        source_line = source_lines.get((bit, side))
+        if kind == "pair":
+            pair_tile(tile, gate_local, lines[row][side], strap, source_line)
+        else:
+            single_tile(tile, gate_local, lines[row][side], strap, source_line)
+        count[bit, side] = count.get((bit, side), 0) + (2 if kind == "pair" else 1)
     assert all(count[bit, side] == LEG_UNITS[bit] for bit in LEG_UNITS for side in "pn"), count
-    array_right = x - PITCH + 1.18
+
+    for half, y in source_lines.items():
+        ends = []
+        for row in (0, 1):
+            xs = [x + 0.15 for tile_row, x, slot in tiles if tile_row == row and slot and slot[:2] == half]
+            xs.append(source_straps[half])
+            y_row = global_y(row, y)
+            top.box(METAL2, min(xs) - LINE_WIDTH / 2, y_row - LINE_WIDTH / 2, max(xs) + LINE_WIDTH / 2, y_row + LINE_WIDTH / 2)
+            top.via2(source_straps[half], y_row, pad=LINE_WIDTH)
+            ends.append(y_row)
+        strap_x = source_straps[half]
+        top.box(METAL3, strap_x - LINE_WIDTH / 2, min(ends) - LINE_WIDTH / 2, strap_x + LINE_WIDTH / 2, max(ends) + LINE_WIDTH / 2)
 
     # substrate ring
     ring_left, ring_right = -0.5, array_right + 0.5

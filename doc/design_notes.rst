@@ -212,10 +212,21 @@ Failures and fixes
      - Pads as wide as the line, every shape snapped to 5 nm, a poly contact on
        each dummy finger.
    * - The unit DAC netlist (182 devices) took a calibration run from about 6.3 to
-       about 8.3 CPU minutes at typical (cal bench, three samples, a busy
+       about 8.3 CPU minutes at typical, 8.8 at slow_cold (cal bench, a busy
        machine).
      - The whole-circuit benches simulate every unit and its switch.
-     - See the pending list and the CPU section below.
+     - Each half-leg's pair sources are strapped in the layout, so its units and
+       its switch segments merge in LVS, and the schematic has one current device
+       and one switch a half-leg (66 devices). top at typical went from 98 to
+       58 s of CPU with the same figures.
+   * - With the merged current devices written as ng fingers, the top bench read
+       5% more swing.
+     - The kit's model gives a 15-finger device about 10 fF less drain
+       capacitance than 15 separate units, and the units are drawn separately.
+     - The current devices are written with m, which keeps the emitter load
+       within 0.02%. Copies made with m share one mismatch draw, so the tail's
+       mismatch in the whole-circuit benches is that of one unit, larger than the
+       drawn half-leg's: pessimistic.
 
 Crossings
 ---------

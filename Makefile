@@ -201,7 +201,7 @@ cal-mismatch: cosim
 	$(SIGNOFF) sim $(CONFIG) cal --corner slow_cold --samples $(CAL_SAMPLES) -j $(CAL_JOBS) \
 		--out build/cal_mismatch/run > build/cal_mismatch/run.log 2>&1 \
 		|| { tail -5 build/cal_mismatch/run.log; echo "cal-mismatch: a run failed"; exit 1; }
-	cat build/cal_mismatch/run/spec/cal/slow_cold_sample_*/run.log \
+	cat build/cal_mismatch/run/spec/cal/slow_cold_sample_*/command.log \
 	| awk -v samples=$(CAL_SAMPLES) \
 		'$$1 == "swing_vppd" && $$2 == "=" { n++; sum += $$3; squares += $$3 * $$3; \
 			if (n == 1 || $$3 < low) low = $$3; if (n == 1 || $$3 > high) high = $$3 } \

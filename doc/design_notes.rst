@@ -281,6 +281,36 @@ comparator, the peak detector, the LO buffer and the bias block on commit b723d6
 The detector threshold holds with little room at the passives crossings, 8 mV
 above its minimum and 10 mV below its maximum, without mismatch.
 
+Calibration over mismatch
+-------------------------
+
+``make cal-mismatch`` runs the cal bench with 10 fixed-seed mismatch samples at
+slow_cold. On commit 4ea0d7c (schematic, the DAC then written as units in pairs,
+each unit with its own mismatch draw) both band edges of all 10 samples met their
+rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range over 10 samples and both edges
+     - Limit
+   * - base swing after calibration
+     - 0.702 to 0.777 Vppd (mean 0.746, sigma 0.020)
+     - 0.64 to 0.96
+   * - cycles from enable or the band change to cal_done
+     - 20.26 to 21.51
+     - at most 40
+   * - LO swing after calibration
+     - 0.441 to 0.525 Vppd
+     - at least 0.3
+   * - final code, highest and lowest edge
+     - 21 to 27, 8 to 11
+     -
+
+The awk that prints the spread read the wrong log in that run; it was fixed and the
+figures above were taken from the same run's logs by hand.
+
 Tank repair, first steps
 ------------------------
 

@@ -449,7 +449,9 @@ history for the next attempt. The design:
   and 10 fF on each x, the kit's ddnwpsub on every varactor well in the benches.
 - C1 = C2 = 0.8 pF, a 4.71 nH coil (Q 15 at 5 GHz), Nx 12, a 20 uA emitter bleed,
   and the DAC at a 5.2 um unit with an 11-unit base leg (2.28 mA, 5.59 mA at code
-  10000, 8.70 mA full scale at tt, drawn clean in commit 2880300 of its own branch).
+  10000, 8.70 mA full scale at tt). That DAC was drawn clean once as well: at that
+  size the base and bit-4 charge dummies need fingers as tall as the room down to
+  the substrate ring (about 18 um), or they overlap and fail CntB and M1.c1.
 
 .. list-table::
    :header-rows: 1

@@ -635,31 +635,44 @@ row.
 CPU time
 --------
 
-Each bench at typical, timed with ``/usr/bin/time signoff sim signoff/forgeclapp.toml
-BENCH --corner tt`` on this 8-core machine (user time of the tool and its
-simulators; the comparator runs its two rows at once). The calibration figure is
-the CPU time of one sample's ngspice process in the whole run.
+CPU times of single runs, from the runs named beside them on this 8-core machine,
+usually with other simulations running (user time of ngspice, or of the whole
+``signoff sim`` where it says so).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU time at typical
+     - CPU time a run
+     - Source
    * - top
-     - 58 s
+     - 58 to 62 s (whole ``signoff sim``)
+     - tt, commit fdbdbb3
    * - tune
-     - 292 s
-   * - cal
-     - about 14 min a sample (three samples a corner)
-   * - comparator
-     - 21 s
-   * - peak_detector
-     - 39 s
-   * - tank
-     - 1.4 s
+     - about 5 min (eight transients in one run)
+     - tt, earlier runs
+   * - cal, each band edge
+     - 323 to 432 s (mean 354 s at tt, 402 s at slow_cold, 369 s at fast_hot)
+     - the 18 cal runs of the CI run below
+   * - stress
+     - about 165 s (four to eight transients)
+     - tt, commit 91bb047
+   * - tuning_noise
+     - about 100 s (44 .ac, six .noise, four transients)
+     - tt, commit ce847bb
+   * - bias
+     - 2.9 s a mismatch sample, 90 samples in CI
+     - helper run on commit 276cb0c
+   * - comparator, peak_detector, tank
+     - 21 s, 39 s, 1.4 s
+     - tt, earlier runs
+   * - DAC bench (core.toml)
+     - 1.5 to 4.4 s
+     - three corners, the DAC's own runs
 
-The whole ``signoff run`` took 25.5 minutes of wall time and 130 CPU minutes on 8
-cores, of which the nine calibration runs take about 125. ``.ci/run`` on a clean
-clone of commit 6529924, with an empty HOME, took 27.1 minutes of wall time and
-138 CPU minutes, and ended ``SIGNOFF OPEN`` with every failure on the pending list.
-A 2-core machine would need over an hour.
+``.ci/run`` on a clean clone of commit e1d2900, with an empty HOME, took 24.9
+minutes of wall time and 158 CPU minutes (9494 s user, 38 s system), of which the 18
+cal runs took 112.5. It ended ``SIGNOFF PASS`` for core.toml and ``SIGNOFF OPEN``
+for forgeclapp.toml with every failure on the pending list. The longest ngspice runs
+were the cal runs, at most 7.2 CPU minutes; the tune bench's runs take about 5. A
+2-core machine would need about 80 minutes.

@@ -13,16 +13,23 @@ sed "s|\$ROOT|$root|g" design/cal_logic.sp > "$SIGNOFF_DIR/cal_logic.sp"
 # figures that each edge deck must print
 figures="vbn_mv cycles swing_vppd lo_vppd itotal_ma final_code"
 failed=0
+# Highest edge: band 00, vtune 0.1 V, search from enable at 5 ns, done near 405 ns.
+# Lowest edge: vtune 1.1 V, band 00 at enable and 11 from 20 ns; the search starts at the
+# 50 ns clock edge, sees the band change at 70 ns and restarts, done near 450 ns.
+edge_high="vtune_level=0.1 band_time=1 start=5n window_from=420n stop=440n restart=0"
+edge_low="vtune_level=1.1 band_time=20n start=20n window_from=460n stop=480n restart=1"
 for edge in high low; do
     deck=$SIGNOFF_DIR/cal_$edge.sp
     log=$SIGNOFF_DIR/cal_$edge.log
+    parameters=edge_$edge
     cat > "$deck" <<DECK
 * forgeclapp cal, $edge band edge
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/design/forgeclapp.sp
 .include $SIGNOFF_DIR/cal_logic.sp
-.include $root/bench/cal_$edge.sp
+.param ${!parameters}
+.include $root/bench/cal_edge.sp
 .end
 DECK
     start=$(date +%s)

@@ -1,8 +1,12 @@
-* forgeclapp cal, lowest band edge: vtune 1.1 V, band 00 from enable at 5 ns and 11 from 20 ns.
-* The search starts at the 50 ns clock edge and sees the band change at 70 ns, so it restarts.
-* bench/cal.sh includes it after the models, the cells, forgeclapp.sp and cal_logic.sp.
-.param vtune_level=1.1 band_time=20n
-.csparam band_time={band_time}
+* forgeclapp cal, one band edge; bench/cal.sh sets the edge's parameters and includes it after
+* the models, the cells, forgeclapp.sp and cal_logic.sp.
+* vtune_level, band_time: the stimulus (band goes from 00 to 11 at band_time)
+* start: what the cycles count from; window_from, stop: the swing window, 10 to 30 ns after
+* cal_done; restart: 1 where the band change must restart the search
+.csparam start={start}
+.csparam window_from={window_from}
+.csparam stop={stop}
+.csparam restart={restart}
 .option method=gear
 
 * stimulus and device under test
@@ -14,9 +18,6 @@ rref vcc iref 1meg
 .control
 save v(xdut.bp) v(xdut.bn) v(lo_p) v(lo_n) v(cal_done) i(vcc) i(vdd)
 save v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(vdd) v(xdut.vbn)
-* the search ends about 430 ns after the band change; window 10 to 30 ns after that
-let window_from = band_time + 440n
-let stop = band_time + 460n
 * The 4 ps cap holds the figures: with 6 ps the high edge ends one code higher.
 tran 4p $&stop 0 4p
 let base = v(xdut.bp) - v(xdut.bn)
@@ -48,10 +49,10 @@ end
 if done < 0
   echo "cal: cal_done never rose"
 else
-  let cycles = (done - band_time) / 20n
+  let cycles = (done - start) / 20n
   echo "cycles = $&cycles"
   * Without the restart the search would end 19.5 cycles after the band change.
-  if cycles < 20
+  if restart > 0 and cycles < 20
     echo "cal: the band change did not restart the search"
   end
 end

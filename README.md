@@ -112,7 +112,7 @@ on the list in `signoff/pending`, which CI prints.
 |---|---|
 | design/ | one subcircuit a file; `forgeclapp.sp` is the top level and `cal_logic.sp` holds the co-simulation bridges |
 | rtl/ | `cal_sar.sv`, its co-simulation wrapper and the build of its Verilator library |
-| bench/ | ngspice decks: top, tune, tank, stress, tuning_noise and the block benches; `cal.sh` runs `cal_high.sp` and `cal_low.sp`, both built on `cal_circuit.sp`, which `cal_late.sp` shares |
+| bench/ | ngspice decks: top, tune, tank, stress, tuning_noise and the block benches; `cal.sh` runs `cal_edge.sp` once for each band edge, built on `cal_circuit.sp`, which `cal_late.sp` shares |
 | signoff/ | the configurations (forgeclapp.toml for the whole IP, core.toml for the drawn cells), the specification's locked limits and the pending list |
 | layout/ | the klayout.db script that draws the core's cells, and the script of the layout picture |
 | tests/ | planted faults (faults/) and test decks (cases/) |

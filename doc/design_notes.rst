@@ -653,7 +653,7 @@ usually with other simulations running (user time of ngspice, or of the whole
      - tt, earlier runs
    * - cal, each band edge
      - 323 to 432 s (mean 354 s at tt, 402 s at slow_cold, 369 s at fast_hot)
-     - the 18 cal runs of the CI run below
+     - the 18 cal runs of the CI run on commit e1d2900
    * - stress
      - about 165 s (four to eight transients)
      - tt, commit 91bb047
@@ -670,9 +670,10 @@ usually with other simulations running (user time of ngspice, or of the whole
      - 1.5 to 4.4 s
      - three corners, the DAC's own runs
 
-``.ci/run`` on a clean clone of commit e1d2900, with an empty HOME, took 24.9
-minutes of wall time and 158 CPU minutes (9494 s user, 38 s system), of which the 18
-cal runs took 112.5. It ended ``SIGNOFF PASS`` for core.toml and ``SIGNOFF OPEN``
-for forgeclapp.toml with every failure on the pending list. The longest ngspice runs
-were the cal runs, at most 7.2 CPU minutes; the tune bench's runs take about 5. A
+``.ci/run`` on a clean clone of commit 5c75dbd, with an empty HOME, took 24.1
+minutes of wall time and 152 CPU minutes (9098 s user, 36 s system), of which the 18
+cal runs took 108. It ended ``SIGNOFF PASS`` for core.toml and ``SIGNOFF OPEN`` for
+forgeclapp.toml with every failure on the pending list, and the same table to the
+digit as the run on commit e1d2900 (24.9 minutes, 158 CPU minutes). The longest
+ngspice runs were the cal runs, at most 6.7 CPU minutes there (7.2 on e1d2900); the tune bench's runs take about 5. A
 2-core machine would need about 80 minutes.

@@ -23,8 +23,8 @@ mixer's LO port.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit e1d2900,
-with an empty HOME: `signoff run` of `signoff/core.toml` (SIGNOFF PASS) and of
+Every figure below comes from one `.ci/run` on a clean clone of commit 5c75dbd,
+with an empty HOME (an earlier run on e1d2900 gave the same table to the digit): `signoff run` of `signoff/core.toml` (SIGNOFF PASS) and of
 `signoff/forgeclapp.toml` (SIGNOFF OPEN, every failure on the pending list). The
 whole-circuit benches simulate the schematic (hand-written netlists with estimated
 wire loads); only the tail DAC is drawn, and it is judged extracted in its own

@@ -3,6 +3,16 @@
 xbias vcc vdd 0 iref en enable vbn vbias vvar bias_ok bias
 xdac vdd 0 emp emn vbn code0 code1 code2 code3 code4 enable tail_dac
 xcore vcc vdd 0 bp bn cp cn emp emn vbias vvar band0 band1 clapp_core
+xwells xcore.xp xcore.xn xcore.db0_p xcore.db0_n xcore.db1_p xcore.db1_n 0 varactor_wells
+xcore_wires xcore.xp xcore.xn 0 clapp_core_wires
+* wire estimate between the cells: 100 um base runs to the detector and buffer, 100 um
+* emitter runs to the DAC, 200 um coil ends
+cwire_bp bp 0 10f
+cwire_bn bn 0 10f
+cwire_emp emp 0 10f
+cwire_emn emn 0 10f
+cwire_cp cp 0 20f
+cwire_cn cn 0 20f
 xcoil cp cn ct coil
 xrtune vtune ct 0 rppd w=2u l=0.4u
 xdetector vcc 0 bp bn vbn det rep peak_detector

@@ -1,5 +1,6 @@
 * forgeclapp cal benches: supplies, vtune, clock and logic inputs, the whole circuit and its loads
 * The deck sets vtune_level and band_time (band goes from 00 to 11), and gives iref.
+.include wells.sp
 
 * supplies
 vcc vcc_source 0 {vdd}
@@ -31,6 +32,7 @@ rcode4 low code_in4 1k
 
 xdut vcc vdd 0 en band0 band1 vtune iref clk cal_en code_in0 code_in1 code_in2 code_in3 code_in4
 + lo_p lo_n cal_done code_out0 code_out1 code_out2 code_out3 code_out4 forgeclapp
+xwells xdut.xcore.xp xdut.xcore.xn xdut.xcore.db0_p xdut.xcore.db0_n xdut.xcore.db1_p xdut.xcore.db1_n 0 varactor_wells
 
 * kick at enable, 1 ns of 20 uA into one tank node
 ikick 0 xdut.bp pulse(0 20u 5n 100p 100p 1n 1)

@@ -3,6 +3,7 @@
 .include ../design/bias.sp
 .include ../design/tail_dac.sp
 .include ../design/clapp_core.sp
+.include ../design/clapp_core_wires.sp
 .include ../design/coil.sp
 .include ../design/peak_detector.sp
 .include ../design/comparator.sp

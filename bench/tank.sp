@@ -1,7 +1,9 @@
 * forgeclapp tank: differential impedance at the bases with the tail off, Q at both band edges
 .include ../design/clapp_core.sp
+.include ../design/clapp_core_wires.sp
 .include ../design/coil.sp
 .include ../design/tail_dac.sp
+.include wells.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -23,6 +25,16 @@ rband1 band_source band1 1k
 vlow low 0 0
 
 xcore vcc vdd 0 bp bn cp cn emp emn vbias vvar band0 band1 clapp_core
+xwells xcore.xp xcore.xn xcore.db0_p xcore.db0_n xcore.db1_p xcore.db1_n 0 varactor_wells
+xcore_wires xcore.xp xcore.xn 0 clapp_core_wires
+* wire estimate between the cells: 100 um base runs to the detector and buffer, 100 um
+* emitter runs to the DAC, 200 um coil ends
+cwire_bp bp 0 10f
+cwire_bn bn 0 10f
+cwire_emp emp 0 10f
+cwire_emn emn 0 10f
+cwire_cp cp 0 20f
+cwire_cn cn 0 20f
 xcoil cp cn ct coil
 * Tail off: the HBTs carry no current, so this is the tank and the feedback caps alone.
 * The series branch resonates first, near 5 GHz; the oscillation mode is the parallel

@@ -3,11 +3,13 @@
 .include ../design/bias.sp
 .include ../design/tail_dac.sp
 .include ../design/clapp_core.sp
+.include ../design/clapp_core_wires.sp
 .include ../design/coil.sp
 .include ../design/peak_detector.sp
 .include ../design/comparator.sp
 .include ../design/logic_driver.sp
 .include ../design/lo_buffer.sp
+.include wells.sp
 .include ../design/cal_logic.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
@@ -55,6 +57,7 @@ rcode4 code4_source code_in4 1k
 
 xdut vcc vdd 0 en band0 band1 vtune iref clk cal_en code_in0 code_in1 code_in2 code_in3 code_in4
 + lo_p lo_n cal_done code_out0 code_out1 code_out2 code_out3 code_out4 forgeclapp
+xwells xdut.xcore.xp xdut.xcore.xn xdut.xcore.db0_p xdut.xcore.db0_n xdut.xcore.db1_p xdut.xcore.db1_n 0 varactor_wells
 
 * kick at enable, 1 ns of 200 uA into one tank node: a fast start, since only frequency is read here
 ikick 0 xdut.bp pulse(0 200u 1n 100p 100p 1n 1)

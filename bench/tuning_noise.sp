@@ -2,9 +2,11 @@
 .include ../design/bias.sp
 .include ../design/tail_dac.sp
 .include ../design/clapp_core.sp
+.include ../design/clapp_core_wires.sp
 .include ../design/coil.sp
 .include ../design/peak_detector.sp
 .include ../design/lo_buffer.sp
+.include wells.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ

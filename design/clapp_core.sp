@@ -2,59 +2,74 @@
 .subckt clapp_core vcc vdd vss bp bn cp cn emp emn vbias vvar band0 band1
 
 * oscillator pair; Nx 8: low base resistance, peaks under 3.5 mA an emitter unit
-xq_p vcc bp emp vss npn13G2 Nx=8
-xq_n vcc bn emn vss npn13G2 Nx=8
+xq_p vcc bp emp vss npn13G2 Nx=12
+xq_n vcc bn emn vss npn13G2 Nx=12
 
-* C1, base to emitter, 1.35 pF
-xc1_p bp emp cap_cmim w=30u l=30u
-xc1_n bn emn cap_cmim w=30u l=30u
-* C2, emitter to ground, 1.35 pF: start-up gain above 2.2 at the highest band edge
-xc2_p emp vss cap_cmim w=30u l=30u
-xc2_n emn vss cap_cmim w=30u l=30u
+* C1, base to emitter, 0.8 pF; bottom plate on the emitter, the quieter node
+xc1_p bp emp vss cap_rfcmim w=23u l=23u
+xc1_n bn emn vss cap_rfcmim w=23u l=23u
+* C2, emitter to ground, 0.8 pF: start-up gain at the highest band edge
+xc2_p emp vss vss cap_rfcmim w=23u l=23u
+xc2_n emn vss vss cap_rfcmim w=23u l=23u
 
-* base bias, 8 kOhm: keeps the tank Q above 10 at the lowest band edge when cold
+* Emitter bleed, 32 kOhm: 20 uA keeps each HBT on before en, so the tail's turn-on moves the
+* emitters by tens of mV instead of 0.7 V and drags the bases and x down far less.
+xbleed_p emp vss vss rppd w=0.5u l=60u
+xbleed_n emn vss vss rppd w=0.5u l=60u
+
+* base bias, 8 kOhm to vbias (vcc less 50 mV)
 xrb_p vbias bp vss rppd w=0.5u l=14.8u
 xrb_n vbias bn vss rppd w=0.5u l=14.8u
 
-* coupling caps, 6.0 pF, large against the varactor
-xcc_p bp xp cap_cmim w=63.2u l=63.2u
-xcc_n bn xn cap_cmim w=63.2u l=63.2u
+* coupling caps, 6.0 pF, large against the varactor; bottom plate on x
+xcc_p bp xp vss cap_rfcmim w=63.2u l=63.2u
+xcc_n bn xn vss cap_rfcmim w=63.2u l=63.2u
 
-* Varactors: PMOS with body, source and drain on the coil end (its own n-well), gate on x.
-* x sits at vvar near ground, so vtune 0.1 to 1.1 V sweeps the gate from depletion into
-* inversion and the frequency falls as vtune rises.
-xvar_p cp xp cp cp sg13_lv_pmos w=50u l=0.5u ng=10 as=15p ad=15p ps=102u pd=102u
-xvar_n cn xn cn cn sg13_lv_pmos w=50u l=0.5u ng=10 as=15p ad=15p ps=102u pd=102u
-* fixed part of the series capacitance, 0.3 pF
-xcf_p xp cp cap_cmim w=14.1u l=14.1u
-xcf_n xn cn cap_cmim w=14.1u l=14.1u
-* varactor bias, 6.5 kOhm: tank loss against the noise that this resistor puts on the varactor
-xrv_p vvar xp vss rppd w=0.5u l=12.2u
-xrv_n vvar xn vss rppd w=0.5u l=12.2u
+* Varactors: PMOS with the gate on the coil end (DC vtune) and body, source and drain on x.
+* x sits at vvar, 0.15 V, so the n-well stays reverse-biased under the swing at x (about
+* 0.27 V either way at 1.0 Vppd). vtune 0.1 to 1.1 V moves the gate from depletion into
+* accumulation, so the frequency falls as vtune rises.
+xvar_p xp cp xp xp sg13_lv_pmos w=65u l=0.5u ng=13 as=19.5p ad=19.5p ps=130u pd=130u
+xvar_n xn cn xn xn sg13_lv_pmos w=65u l=0.5u ng=13 as=19.5p ad=19.5p ps=130u pd=130u
+* fixed part of the series capacitance, 0.16 pF; bottom plate on x
+xcf_p cp xp vss cap_rfcmim w=10.4u l=10.4u
+xcf_n cn xn vss cap_rfcmim w=10.4u l=10.4u
+* Varactor bias, 2 kOhm from vvar: about 4 nV/rtHz of common-mode noise on the varactors at
+* 1 MHz for about 5% of the tank loss. Above a few kOhm x follows the base's bias noise
+* through the coupling cap, so a larger value does not help.
+xrx_p vvar xp vss rppd w=0.5u l=3.76u
+xrx_n vvar xn vss rppd w=0.5u l=3.76u
 
-* band bank in parallel with the varactor, 00 highest band
-* band0: 0.19 pF
-xcb0_p cp db0_p cap_cmim w=11.3u l=11.3u
-xcb0_n cn db0_n cap_cmim w=11.3u l=11.3u
-* band1: 0.38 pF
-xcb1_p cp db1_p cap_cmim w=15.9u l=15.9u
-xcb1_n cn db1_n cap_cmim w=15.9u l=15.9u
-* Switches sit at x, whose DC level is vvar near ground, so a 1.2 V gate turns them on hard.
-* 13 Ohm (band0) and 6.5 Ohm (band1) on: switch Q about 13. Wider ones cost start-up
-* gain at the highest band edge, where they are open.
-xsb0_p db0_p band0 xp vss sg13_lv_nmos w=52u l=0.13u ng=10 as=15.1p ad=15.1p ps=108u pd=108u
-xsb0_n db0_n band0 xn vss sg13_lv_nmos w=52u l=0.13u ng=10 as=15.1p ad=15.1p ps=108u pd=108u
-xsb1_p db1_p band1 xp vss sg13_lv_nmos w=104u l=0.13u ng=20 as=30.2p ad=30.2p ps=212u pd=212u
-xsb1_n db1_n band1 xn vss sg13_lv_nmos w=104u l=0.13u ng=20 as=30.2p ad=30.2p ps=212u pd=212u
-* Weak pull-ups hold an open switch's drain at vdd, so that the RF swing never turns it on.
-xpb0_p db0_p band0 vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xpb0_n db0_n band0 vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xpb1_p db1_p band1 vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xpb1_n db1_n band1 vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* Band bank in parallel with the varactor, 00 highest band. Each step is a fixed cap and a
+* varactor, so every band keeps about the same vtune range (9 to 10%).
+* band0: 0.13 pF and a 15 um varactor
+xcb0_p cp db0_p cap_cmim w=9.5u l=9.5u
+xcb0_n cn db0_n cap_cmim w=9.5u l=9.5u
+xvb0_p db0_p cp db0_p db0_p sg13_lv_pmos w=15u l=0.5u ng=3 as=4.5p ad=4.5p ps=30u pd=30u
+xvb0_n db0_n cn db0_n db0_n sg13_lv_pmos w=15u l=0.5u ng=3 as=4.5p ad=4.5p ps=30u pd=30u
+* band1: 0.27 pF and a 40 um varactor
+xcb1_p cp db1_p cap_cmim w=13.5u l=13.5u
+xcb1_n cn db1_n cap_cmim w=13.5u l=13.5u
+xvb1_p db1_p cp db1_p db1_p sg13_lv_pmos w=40u l=0.5u ng=8 as=12p ad=12p ps=80u pd=80u
+xvb1_n db1_n cn db1_n db1_n sg13_lv_pmos w=40u l=0.5u ng=8 as=12p ad=12p ps=80u pd=80u
+* Switches from the band node to x, at 0.15 V, so a 1.2 V gate turns them on hard.
+* 13 Ohm (band0) and 6.5 Ohm (band1) on.
+xsb0_p db0_p band0 xp vss sg13_lv_nmos w=52u l=0.13u ng=10 as=15.6p ad=15.6p ps=104u pd=104u
+xsb0_n db0_n band0 xn vss sg13_lv_nmos w=52u l=0.13u ng=10 as=15.6p ad=15.6p ps=104u pd=104u
+xsb1_p db1_p band1 xp vss sg13_lv_nmos w=104u l=0.13u ng=20 as=31.2p ad=31.2p ps=208u pd=208u
+xsb1_n db1_n band1 xn vss sg13_lv_nmos w=104u l=0.13u ng=20 as=31.2p ad=31.2p ps=208u pd=208u
+* An open band node rests at 0.8 V through 200 kOhm. The coil end swings it about 0.65 V
+* either way at 1.0 Vppd, so its junctions stay reverse-biased and its oxides under 1.5 V.
+* Held at vdd it would reach 1.9 V. A PMOS gated by the band bit cuts the rest path of a
+* closed switch, because vvar's 250 kOhm filter cannot take its current.
+xrestsw0 rest0 band0 rest vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xrestsw1 rest1 band1 rest vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpull0_p db0_p rest0 vss rhigh w=0.5u l=73.3u
+xpull0_n db0_n rest0 vss rhigh w=0.5u l=73.3u
+xpull1_p db1_p rest1 vss rhigh w=0.5u l=73.3u
+xpull1_n db1_n rest1 vss rhigh w=0.5u l=73.3u
+* rest level, 0.67 of vdd at 5 uA
+xrest_top vdd rest vss rhigh w=0.5u l=29.3u
+xrest_bottom rest vss vss rhigh w=0.5u l=58.7u
 
-* wire estimate, 100 um base and emitter runs
-cwire_bp bp vss 10f
-cwire_bn bn vss 10f
-cwire_emp emp vss 10f
-cwire_emn emn vss 10f
 .ends clapp_core

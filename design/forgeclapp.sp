@@ -9,6 +9,7 @@ xdac vdd vss emp emn vbn code_out0 code_out1 code_out2 code_out3 code_out4 enabl
 
 * tank
 xcore vcc vdd vss bp bn cp cn emp emn vbias vvar band0 band1 clapp_core
+xcore_wires xcore.xp xcore.xn vss clapp_core_wires
 xcoil cp cn ct coil
 * 50 Ohm from vtune to the centre tap. It adds loss to the in-phase mode only, which
 * matters when a loop filter grounds vtune at RF.
@@ -30,7 +31,15 @@ xdone_driver vdd vss done_raw cal_done logic_driver
 * LO output
 xbuffer vcc vss bp bn lo_p lo_n vbn enable lo_buffer
 
-* wire estimate, 200 um vtune and code routes
+* wire estimate between the cells: 100 um base runs to the detector and buffer, 100 um
+* emitter runs to the DAC, 200 um coil ends
+cwire_bp bp vss 10f
+cwire_bn bn vss 10f
+cwire_emp emp vss 10f
+cwire_emn emn vss 10f
+cwire_cp cp vss 20f
+cwire_cn cn vss 20f
+* 200 um vtune and code routes
 cwire_ct ct vss 20f
 cwire_code4 code_out4 vss 20f
 cwire_code3 code_out3 vss 20f

@@ -1,7 +1,7 @@
 * The analog blocks of forgeclapp.sp without the logic: the tail code is held at the DAC pins
 * (code0 to code4) by the bench. The bench drives vcc, vdd, iref, en, vtune, band0 and band1.
 xbias vcc vdd 0 iref en enable vbn vbias vvar bias_ok bias
-xdac vdd 0 emp emn vbn code0 code1 code2 code3 code4 enable tail_dac
+xdac vdd 0 emp emn vbn code0 code1 code2 code3 code4 enable band0 band1 tail_dac
 xcore vcc vdd 0 bp bn cp cn emp emn vbias vvar band0 band1 clapp_core
 xwells xcore.xp xcore.xn xcore.db0_p xcore.db0_n xcore.db1_p xcore.db1_n 0 varactor_wells
 xcore_wires xcore.xp xcore.xn 0 clapp_core_wires

@@ -51,151 +51,209 @@ ikick 0 bp pulse(0 200u 1n 100p 100p 1n 1)
 
 .control
 save v(bp) v(bn) v(cp) v(cn) v(vdd) v(band0) v(band1) v(xcore.xp) v(xcore.xn)
-save v(xcore.db0_p) v(xcore.db0_n) v(xcore.db1_p) v(xcore.db1_n)
+save v(xcore.db0_p) v(xcore.db0_n) v(xcore.db1_p) v(xcore.db1_n) v(xcore.rest0) v(xcore.rest1)
 let swing_worst = 10
 let junction_worst = -10
 let oxide_worst = 0
-let guess = vector(4)
-* first codes: 1.0 Vppd needs more current in band 00 and at the low vtune end
-let guess[0] = 28
-let guess[1] = 20
-let guess[2] = 24
+* conditions: band 00 and 11 at both vtune ends, code raised to 1.0 Vppd, then the first
+* code (10000) at band 00, vtune 1.1 V, which the search holds for its first trial
+let bands = vector(5) * 0
+let bands[2] = 3
+let bands[3] = 3
+let tunes = vector(5) * 0
+let tunes[0] = 0.1
+let tunes[1] = 1.1
+let tunes[2] = 0.1
+let tunes[3] = 1.1
+let tunes[4] = 1.1
+* first tries, a little below 1.0 Vppd
+let guess = vector(5) * 0
+let guess[0] = 26
+let guess[1] = 5
+let guess[2] = 20
 let guess[3] = 12
+let guess[4] = 16
+* tail current: 2.2 mA plus 0.129 mA a step, and the band leg's 1.29 mA in band 00
+let lsb_ma = 0.129
 let condition = 0
-foreach band 0 3
-  foreach tune 0.1 1.1
-    if $band = 3
-      alter rband0_low = 1e9
-      alter rband0_high = 1k
-      alter rband1_low = 1e9
-      alter rband1_high = 1k
+while condition < 5
+  let band = bands[condition]
+  let tune = tunes[condition]
+  if band = 3
+    alter rband0_low = 1e9
+    alter rband0_high = 1k
+    alter rband1_low = 1e9
+    alter rband1_high = 1k
+  else
+    alter rband0_low = 1k
+    alter rband0_high = 1e9
+    alter rband1_low = 1k
+    alter rband1_high = 1e9
+  end
+  alter vtune dc = $&tune
+  let floor_ma = 2.2
+  if band = 0
+    let floor_ma = 3.49
+  end
+  let code = guess[condition]
+  let below = -1
+  let tries = 0
+  let swing = 0
+  let last_try = 4
+  if condition = 4
+    let last_try = 1
+  end
+  while tries < last_try
+    * code pins
+    let rest = code
+    if rest >= 16
+      alter rcode4_low = 1e9
+      alter rcode4_high = 1k
+      let rest = rest - 16
+    else
+      alter rcode4_low = 1k
+      alter rcode4_high = 1e9
     end
-    alter vtune dc = $tune
-    let code = guess[condition]
-    let swing = 0
-    let tries = 0
-    while tries < 3
-      * code pins
-      let rest = code
-      if rest >= 16
-        alter rcode4_low = 1e9
-        alter rcode4_high = 1k
-        let rest = rest - 16
-      else
-        alter rcode4_low = 1k
-        alter rcode4_high = 1e9
-      end
-      if rest >= 8
-        alter rcode3_low = 1e9
-        alter rcode3_high = 1k
-        let rest = rest - 8
-      else
-        alter rcode3_low = 1k
-        alter rcode3_high = 1e9
-      end
-      if rest >= 4
-        alter rcode2_low = 1e9
-        alter rcode2_high = 1k
-        let rest = rest - 4
-      else
-        alter rcode2_low = 1k
-        alter rcode2_high = 1e9
-      end
-      if rest >= 2
-        alter rcode1_low = 1e9
-        alter rcode1_high = 1k
-        let rest = rest - 2
-      else
-        alter rcode1_low = 1k
-        alter rcode1_high = 1e9
-      end
-      if rest >= 1
-        alter rcode0_low = 1e9
-        alter rcode0_high = 1k
-      else
-        alter rcode0_low = 1k
-        alter rcode0_high = 1e9
-      end
+    if rest >= 8
+      alter rcode3_low = 1e9
+      alter rcode3_high = 1k
+      let rest = rest - 8
+    else
+      alter rcode3_low = 1k
+      alter rcode3_high = 1e9
+    end
+    if rest >= 4
+      alter rcode2_low = 1e9
+      alter rcode2_high = 1k
+      let rest = rest - 4
+    else
+      alter rcode2_low = 1k
+      alter rcode2_high = 1e9
+    end
+    if rest >= 2
+      alter rcode1_low = 1e9
+      alter rcode1_high = 1k
+      let rest = rest - 2
+    else
+      alter rcode1_low = 1k
+      alter rcode1_high = 1e9
+    end
+    if rest >= 1
+      alter rcode0_low = 1e9
+      alter rcode0_high = 1k
+    else
+      alter rcode0_low = 1k
+      alter rcode0_high = 1e9
+    end
 
-      tran 2p 35n 0 2p
-      let base = v(bp) - v(bn)
-      let swing = 0
-      meas tran swing pp base from=30n to=35n
-      if swing >= 1.0 or code >= 31
+    tran 2p 45n 0 2p
+    let wave = v(bp) - v(bn)
+    meas tran swing pp wave from=40n to=45n
+    let tries = tries + 1
+    if tries >= last_try
+      break
+    end
+    * next code for 1.03 Vppd, with the swing taken as proportional to the tail current
+    let wanted_ma = (floor_ma + lsb_ma * code) * 1.03 / swing
+    let next = ceil((wanted_ma - floor_ma) / lsb_ma)
+    if swing >= 1.0
+      if next >= code or next <= below
         break
       end
-      * tail current grows about linearly with the swing here: 2.0 mA plus 0.13 mA a step
-      let wanted = (2.0 + 0.13 * code) * 1.05 / swing
-      let step = ceil((wanted - 2.0) / 0.13) - code
-      if step < 2
-        let step = 2
+      let code = next
+    else
+      if code >= 31
+        break
       end
-      let code = code + step
+      let below = code
+      if next <= code
+        let next = code + 1
+      end
+      let code = next
       if code > 31
         let code = 31
       end
-      destroy
-      let tries = tries + 1
     end
+    destroy
+  end
 
-    * junctions to the substrate on tank nodes: n-wells (coil ends) and n+ (switches)
-    let junction = -10
-    foreach node cp cn xcore.xp xcore.xn xcore.db0_p xcore.db0_n xcore.db1_p xcore.db1_n
-      let lowest = 10
-      meas tran lowest min v($node) from=30n to=35n
-      if -lowest > junction
-        let junction = -lowest
-      end
+  * junctions to the substrate on tank nodes: varactor n-wells and switch n+ on x and on
+  * the band nodes
+  let junction = -10
+  foreach node xcore.xp xcore.xn xcore.db0_p xcore.db0_n xcore.db1_p xcore.db1_n
+    let lowest = 10
+    meas tran lowest min v($node) from=40n to=45n
+    if -lowest > junction
+      let junction = -lowest
     end
-    * p+ drains of the pull-ups in their n-well at vdd
-    foreach node xcore.db0_p xcore.db0_n xcore.db1_p xcore.db1_n
-      let over = v($node) - v(vdd)
-      let highest = -10
-      meas tran highest max over from=30n to=35n
-      if highest > junction
-        let junction = highest
-      end
+  end
+  * p+ drains of the rest switches in their n-well at vdd
+  foreach node xcore.rest0 xcore.rest1
+    let over = v($node) - v(vdd)
+    let highest = -10
+    meas tran highest max over from=40n to=45n
+    if highest > junction
+      let junction = highest
     end
+  end
 
-    * thin oxides and junctions: varactor gate to body, switch gate, drain and source,
-    * pull-up gate and drain against vdd
-    let oxide = 0
-    let across = vector(12)
-    let pair_0 = abs(v(xcore.xp) - v(cp))
-    let pair_1 = abs(v(xcore.xn) - v(cn))
-    let pair_2 = abs(v(band0) - v(xcore.db0_p))
-    let pair_3 = abs(v(band0) - v(xcore.xp))
-    let pair_4 = abs(v(xcore.db0_p) - v(xcore.xp))
-    let pair_5 = abs(v(band1) - v(xcore.db1_p))
-    let pair_6 = abs(v(band1) - v(xcore.xp))
-    let pair_7 = abs(v(xcore.db1_p) - v(xcore.xp))
-    let pair_8 = abs(v(vdd) - v(xcore.db0_p))
-    let pair_9 = abs(v(vdd) - v(xcore.db1_p))
-    let pair_10 = abs(v(xcore.db0_p))
-    let pair_11 = abs(v(xcore.db1_p))
-    foreach pair pair_0 pair_1 pair_2 pair_3 pair_4 pair_5 pair_6 pair_7 pair_8 pair_9 pair_10 pair_11
-      let highest = 0
-      meas tran highest max $pair from=30n to=35n
-      if highest > oxide
-        let oxide = highest
-      end
+  * thin oxides and junctions: varactor gate to well, band switch gate to drain and source,
+  * switch drain to source, diffusions to the substrate, rest switch gate and drain
+  let oxide = 0
+  let pair_0 = abs(v(cp) - v(xcore.xp))
+  let pair_1 = abs(v(cn) - v(xcore.xn))
+  let pair_2 = abs(v(cp) - v(xcore.db0_p))
+  let pair_3 = abs(v(cn) - v(xcore.db0_n))
+  let pair_4 = abs(v(cp) - v(xcore.db1_p))
+  let pair_5 = abs(v(cn) - v(xcore.db1_n))
+  let pair_6 = abs(v(band0) - v(xcore.db0_p))
+  let pair_7 = abs(v(band0) - v(xcore.db0_n))
+  let pair_8 = abs(v(band1) - v(xcore.db1_p))
+  let pair_9 = abs(v(band1) - v(xcore.db1_n))
+  let pair_10 = abs(v(band0) - v(xcore.xp))
+  let pair_11 = abs(v(band0) - v(xcore.xn))
+  let pair_12 = abs(v(band1) - v(xcore.xp))
+  let pair_13 = abs(v(band1) - v(xcore.xn))
+  let pair_14 = abs(v(xcore.db0_p) - v(xcore.xp))
+  let pair_15 = abs(v(xcore.db0_n) - v(xcore.xn))
+  let pair_16 = abs(v(xcore.db1_p) - v(xcore.xp))
+  let pair_17 = abs(v(xcore.db1_n) - v(xcore.xn))
+  let pair_18 = abs(v(xcore.db0_p))
+  let pair_19 = abs(v(xcore.db0_n))
+  let pair_20 = abs(v(xcore.db1_p))
+  let pair_21 = abs(v(xcore.db1_n))
+  let pair_22 = abs(v(xcore.xp))
+  let pair_23 = abs(v(xcore.xn))
+  let pair_24 = abs(v(band0) - v(xcore.rest0))
+  let pair_25 = abs(v(band1) - v(xcore.rest1))
+  let pair_26 = abs(v(vdd) - v(xcore.rest0))
+  let pair_27 = abs(v(vdd) - v(xcore.rest1))
+  foreach pair pair_0 pair_1 pair_2 pair_3 pair_4 pair_5 pair_6 pair_7 pair_8 pair_9 pair_10 pair_11 pair_12 pair_13 pair_14 pair_15 pair_16 pair_17 pair_18 pair_19 pair_20 pair_21 pair_22 pair_23 pair_24 pair_25 pair_26 pair_27
+    let highest = 0
+    meas tran highest max $pair from=40n to=45n
+    if highest > oxide
+      let oxide = highest
     end
+  end
 
-    echo "band $band vtune $tune code $&code: swing_vppd = $&swing"
-    echo "band $band vtune $tune: junction_v = $&junction"
-    echo "band $band vtune $tune: oxide_v = $&oxide"
+  if condition = 4
+    echo "first code, band 0 vtune 1.1: first_code_vppd = $&swing"
+  else
+    echo "band $&band vtune $&tune code $&code: swing_vppd = $&swing"
     if swing < swing_worst
       let swing_worst = swing
     end
-    if junction > junction_worst
-      let junction_worst = junction
-    end
-    if oxide > oxide_worst
-      let oxide_worst = oxide
-    end
-    destroy
-    let condition = condition + 1
   end
+  echo "band $&band vtune $&tune: junction_v = $&junction"
+  echo "band $&band vtune $&tune: oxide_v = $&oxide"
+  if junction > junction_worst
+    let junction_worst = junction
+  end
+  if oxide > oxide_worst
+    let oxide_worst = oxide
+  end
+  destroy
+  let condition = condition + 1
 end
 echo "swing_vppd = $&swing_worst"
 echo "junction_forward_v = $&junction_worst"

@@ -28,13 +28,17 @@ rcode2 code2_source code2 1k
 rcode3 code3_source code3 1k
 rcode4 code4_source code4 1k
 renable enable_source enable 1k
+* band 00, band leg on
+vband band_source 0 0
+rband0 band_source band0 1k
+rband1 band_source band1 1k
 
 * emitters held at the lowest level they reach, slow and cold
 vemp emp 0 0.4
 vemn emn 0 0.4
 
 * device under test
-xdut vdd 0 emp emn vbn code0 code1 code2 code3 code4 enable tail_dac
+xdut vdd 0 emp emn vbn code0 code1 code2 code3 code4 enable band0 band1 tail_dac
 
 * probes: each code at its operating point, which is safe here because the DAC holds
 * no latch

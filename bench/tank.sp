@@ -39,7 +39,7 @@ xcoil cp cn ct coil
 * Tail off: the HBTs carry no current, so this is the tank and the feedback caps alone.
 * The series branch resonates first, near 5 GHz; the oscillation mode is the parallel
 * resonance above it, where the phase falls through zero.
-xdac vdd 0 emp emn vbn low low low low low low tail_dac
+xdac vdd 0 emp emn vbn low low low low low low low low tail_dac
 rvbn vbn 0 100k
 
 iprobe bn bp dc 0 ac 1

@@ -50,6 +50,16 @@ iprobe bn bp dc 0 ac 0
 * Probes
 * common-mode voltage across the two varactors, gate (x) to body (coil end)
 bcommon common 0 v = (v(xcore.xp) - v(cp) + v(xcore.xn) - v(cn)) / 2
+* the same across the band varactors, band node to coil end; an open band's varactors tune
+* too, and their band nodes carry the rest path's noise
+bband0 band0_common 0 v = (v(xcore.db0_p) - v(cp) + v(xcore.db0_n) - v(cn)) / 2
+bband1 band1_common 0 v = (v(xcore.db1_p) - v(cp) + v(xcore.db1_n) - v(cn)) / 2
+* current into the band nodes, which moves an open band node by a few 100 mV, for the
+* frequency's sensitivity to it
+iinject0_p 0 xcore.db0_p dc 0
+iinject0_n 0 xcore.db0_n dc 0
+iinject1_p 0 xcore.db1_p dc 0
+iinject1_n 0 xcore.db1_n dc 0
 
 .control
 let vtune_list = vector(11) * 0.1 + 0.1
@@ -144,7 +154,9 @@ if first > 7
 end
 * IP's own noise across the varactors at 1 MHz, tail off, in the middle of each of the three
 * steps. It runs before the transients, whose last state stops the .noise operating point.
-let vn_step = vector(3)
+let vn_step = vector(3) * 0
+let vn_band0_step = vector(3) * 0
+let vn_band1_step = vector(3) * 0
 let j = 0
 while j < 3
   let tune = vtune_list[first + j] + 0.05
@@ -152,10 +164,16 @@ while j < 3
   noise v(common) vtune lin 1 1e6 1e6
   let vn_step[j] = noise1.onoise_spectrum
   destroy all
+  noise v(band0_common) vtune lin 1 1e6 1e6
+  let vn_band0_step[j] = noise1.onoise_spectrum
+  destroy all
+  noise v(band1_common) vtune lin 1 1e6 1e6
+  let vn_band1_step[j] = noise1.onoise_spectrum
+  destroy all
   let j = j + 1
 end
 
-save v(bp) v(bn)
+save v(bp) v(bn) v(band0_common) v(band1_common)
 let f_large = vector(4)
 let j = 0
 while j < 4
@@ -181,26 +199,104 @@ end
 
 * steepest large-signal step and the noise in its middle
 let slope = 0
-let vn = 0
-let noise_tune = 0
+let step = 0
 let j = 0
 while j < 3
   let step_slope = abs(f_large[j + 1] - f_large[j]) / 0.1
   if step_slope > slope
     let slope = step_slope
-    let vn = vn_step[j]
-    let noise_tune = vtune_list[first + j] + 0.05
+    let step = j
   end
   let j = j + 1
 end
+let vn = vn_step[step]
+let vn_band0 = vn_band0_step[step]
+let vn_band1 = vn_band1_step[step]
+let noise_tune = vtune_list[first + step] + 0.05
 let slope_ghz_per_v = slope / 1e9
 let vn_nv = vn * 1e9
+let vn_band0_nv = vn_band0 * 1e9
+let vn_band1_nv = vn_band1 * 1e9
 echo "slope_ghz_per_v = $&slope_ghz_per_v"
 echo "noise_vtune = $&noise_tune"
 echo "vn_nv = $&vn_nv"
+echo "vn_band0_nv = $&vn_band0_nv"
+echo "vn_band1_nv = $&vn_band1_nv"
 
-* frequency noise (K v)^2 / (2 fm^2) at fm = 1 MHz
-let pn_dbc = 10 * log10((slope * vn) ^ 2 / (2 * 1e12))
+* Sensitivity to each open band's node, from three transients at the noise point: none,
+* then 10 uA into one band's two nodes. A closed band's node sits on x, whose noise the
+* main term already holds.
+alter vtune dc = $&noise_tune
+let open = vector(2) * 0
+let open[0] = 1
+let open[1] = 1
+if best_band = 1 or best_band = 3
+  let open[0] = 0
+end
+if best_band > 1
+  let open[1] = 0
+end
+let k_band = vector(2) * 0
+let f_inject = vector(3) * 0
+let v_inject = vector(6) * 0
+let run = 0
+while run < 3
+  if run = 1
+    alter iinject0_p dc = 10u
+    alter iinject0_n dc = 10u
+  end
+  if run = 2
+    alter iinject0_p dc = 0
+    alter iinject0_n dc = 0
+    alter iinject1_p dc = 10u
+    alter iinject1_n dc = 10u
+  end
+  let wanted = 1
+  if run > 0
+    let wanted = open[run - 1]
+  end
+  if wanted = 1
+    tran 2p 30n 0 2p
+    let base = v(bp) - v(bn)
+    let first_edge = -1
+    let last_edge = -1
+    meas tran first_edge when base=0 rise=1 from=24n
+    meas tran last_edge when base=0 rise=21 from=24n
+    let level0 = 0
+    let level1 = 0
+    meas tran level0 avg v(band0_common) from=24n to=30n
+    meas tran level1 avg v(band1_common) from=24n to=30n
+    if first_edge < 0 or last_edge < 0
+      echo "tuning_noise: no oscillation at the noise point"
+    else
+      let f_inject[run] = 20 / (last_edge - first_edge)
+    end
+    let v_inject[2 * run] = level0
+    let v_inject[2 * run + 1] = level1
+    destroy
+  end
+  let run = run + 1
+end
+alter iinject1_p dc = 0
+alter iinject1_n dc = 0
+if open[0] = 1
+  let k_band[0] = abs(f_inject[1] - f_inject[0]) / abs(v_inject[2] - v_inject[0])
+end
+if open[1] = 1
+  let k_band[1] = abs(f_inject[2] - f_inject[0]) / abs(v_inject[5] - v_inject[1])
+end
+let k_band0_mhz_per_v = k_band[0] / 1e6
+let k_band1_mhz_per_v = k_band[1] / 1e6
+echo "k_band0_mhz_per_v = $&k_band0_mhz_per_v"
+echo "k_band1_mhz_per_v = $&k_band1_mhz_per_v"
+
+* frequency noise (K v)^2 / (2 fm^2) at fm = 1 MHz; the two bands share the rest path, so
+* their terms add in amplitude
+let main_hz = slope * vn
+let band_hz = k_band[0] * vn_band0 + k_band[1] * vn_band1
+let pn_main_dbc = 10 * log10(main_hz ^ 2 / (2 * 1e12))
+echo "pn_main_dbc = $&pn_main_dbc"
+let pn_dbc = 10 * log10((main_hz ^ 2 + band_hz ^ 2) / (2 * 1e12))
 echo "pn_dbc = $&pn_dbc"
 quit
 .endc

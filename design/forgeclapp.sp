@@ -5,7 +5,7 @@
 
 * bias and tail
 xbias vcc vdd vss iref en enable vbn vbias vvar bias_ok bias
-xdac vdd vss emp emn vbn code_out0 code_out1 code_out2 code_out3 code_out4 enable tail_dac
+xdac vdd vss emp emn vbn code_out0 code_out1 code_out2 code_out3 code_out4 enable band0 band1 tail_dac
 
 * tank
 xcore vcc vdd vss bp bn cp cn emp emn vbias vvar band0 band1 clapp_core

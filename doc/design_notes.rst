@@ -9,19 +9,29 @@ with estimated wire loads, simulated by ``signoff sim`` unless stated otherwise.
 The core as built
 -----------------
 
-Each side of the balanced Clapp core is an npn13G2 (Nx 8) with 1.35 pF from base
-to emitter (C1) and 1.35 pF from emitter to ground (C2). The series branch between
-the bases runs through a 6 pF coupling cap, the varactor with a fixed 0.3 pF and
-the band caps in parallel, and the coil. The coil model is 4.6 nH differential
-(halves of 1.53 nH with k = 0.5) with a Q of 15 at 5 GHz, so the odd-mode
-inductance of the half circuit is 2.3 nH.
+Each side of the balanced Clapp core is an npn13G2 (Nx 12) with 0.8 pF from base
+to emitter (C1) and 0.8 pF from emitter to ground (C2), both cap_rfcmim. The series
+branch between the bases runs through a 6 pF coupling cap (cap_rfcmim), the
+varactor with a fixed 0.16 pF and the band steps in parallel, and the coil. The
+coil model is 4.71 nH differential (halves of 1.57 nH with k = 0.5) with a Q of 15
+at 5 GHz.
 
-The varactor is an sg13_lv PMOS (50 um by 0.5 um a side) whose body, source and
-drain sit on the coil end, at vtune through the coil, and whose gate sits on x,
-biased at vvar (a tenth of vcc) through 6.5 kOhm. vtune from 0.1 to 1.1 V moves the
-gate from depletion into inversion, so the frequency falls as vtune rises. The
-band caps (0.19 and 0.38 pF) hang from the coil end and are switched at x by NMOS
-devices, because x sits near ground and a 1.2 V gate turns them on hard.
+The varactor is an sg13_lv PMOS (65 um by 0.5 um a side) with its gate on the coil
+end (DC vtune) and its body, source and drain on x, which sits at vvar (0.15 V)
+through 2 kOhm of rppd. The well therefore never sees the coil end's swing, and x
+swings about 0.27 V either way at 1.0 Vppd. vtune from 0.1 to 1.1 V moves the gate
+from depletion into accumulation, so the frequency falls as vtune rises. Each band
+step is a fixed cap_cmim and a varactor switched together (band0: 0.13 pF and
+15 um, band1: 0.27 pF and 40 um) by NMOS switches at x, so every band keeps about
+the same vtune range. An open band node rests at 0.8 V through 20 kOhm of rhigh
+from a rest node decoupled by 20 pF, fed through a PMOS that the band bit opens, so
+a closed switch puts no current into vvar's 250 kOhm filter. The benches add the
+kit's ddnwpsub diode on every varactor well, 20 fF on each coil end and 10 fF on
+each x, base and emitter.
+
+The tail DAC has a base leg (2.2 mA), a band leg (1.29 mA) that is on in band 00
+alone, and five binary legs with a 129 uA LSB. The search's first code (10000)
+gives 5.56 mA in band 00 and 4.27 mA in the other bands at typical.
 
 Changes from the plan
 ---------------------
@@ -33,12 +43,16 @@ Changes from the plan
    * - Change
      - Reason
    * - clapp_core and tail_dac have a vdd port.
-     - The band switches' weak pull-ups and the DAC's code-and-enable gates run
-       from the 1.2 V supply.
+     - The open band nodes' rest level and its PMOS switches, and the DAC's
+       code-and-enable gates, run from the 1.2 V supply.
+   * - tail_dac has band0 and band1 ports and a band leg.
+     - Band 00 needs about 1.5 times the tail current of the other bands (see the
+       design review, band leg).
    * - bias has an enable output.
      - Its inverter pair on vdd buffers en for the tail and the buffer.
    * - The frequency falls as vtune rises.
-     - The PMOS varactor's gate is on x, near ground, and its body on the coil end.
+     - The PMOS varactor's gate is on the coil end and its well on x, near ground,
+       so a higher vtune moves it into accumulation.
    * - Each tail half-leg has a charge dummy.
      - See the vbn dip below.
    * - The comparator filters its inputs.

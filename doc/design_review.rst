@@ -230,3 +230,70 @@ started.
        band, which changes the plan and goes to a fresh review.
      - Recorded estimate in the design notes; ``phase_noise`` waits for the
        model.
+
+Review of the band leg
+----------------------
+
+The repaired tank needs 1.6 times more tail current at the top of band 00 than at
+its bottom, and band 00 as a whole about 1.5 times more than the other bands, so
+the tail DAC got a band leg that is on in band 00 alone. That change to the plan
+was reviewed by one more reviewer who had only the specification, the plan and the
+change with its tail-current table. The DAC was then resized once more (unit
+3.45 um, base leg 17 units, band leg 10 units a half-leg).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The first code overdrives the low-vtune end of a band for the first trial,
+       about 160 ns: about 1.2 to 1.35 Vppd at band 00, vtune 1.1 V, above the
+       1.0 Vppd at which the stress rows are read. No bench ran that case.
+     - blocking
+     - No first code can both start the highest edge within 30 ns at slow_cold and
+       stay near 1.0 Vppd at the other end of band 00. The stress bench therefore
+       also reads every junction and oxide at the first code, band 00, vtune 1.1 V,
+       and both go into the junction_forward and oxide_stress figures.
+     - stress bench, fifth condition (``first_code_vppd``) at every corner.
+   * - B2
+     - The first code in band 00 (4.99 mA as first sized) left no margin on the
+       start-up row at slow_cold.
+     - serious
+     - DAC resized: the first code gives 5.56 mA in band 00 and 4.27 mA in the other
+       bands at typical.
+     - ``startup`` at slow_cold (top bench).
+   * - B3
+     - Band 00 full scale (6.6 mA) was 106% of the largest need, under the plan's
+       110%.
+     - serious
+     - Full scale with the band leg is now 7.50 mA (121% of 6.2 mA), which the stress
+       bench needs to reach 1.0 Vppd at the highest edge at slow_cold. The other
+       bands span 2.20 to 6.21 mA, a ratio of 2.8, above the plan's 2.5; the
+       purpose of that rule holds, since the LSB (129 uA) is 4.0% of the least
+       calibrated current (3.2 mA), within 6%.
+     - DAC bench (core.toml); cal at every corner with mismatch.
+   * - B4
+     - A band change while the part runs steps the tail by the band leg at once.
+     - serious
+     - The plan read by the reviewer did not say so, but cal_sar already synchronises
+       the band bits and restarts the search from 10000 on a change. The band leg
+       follows the band pins directly, two clock cycles before the restart. A change
+       between 01 and 10 can pass through 00 for the pins' skew and pulse the band
+       leg for that time.
+     - cal bench, lowest edge: band 00 to 11 at 20 ns, the search restarts and
+       meets the cal rows.
+   * - B5
+     - If the swing rose 0.62 V/mA near 0.8 Vppd at fast_hot, one LSB would be a
+       65 mV step and the swing budget would reach 21.4%.
+     - serious
+     - The slope near 0.8 Vppd is 0.2 to 0.3 V/mA at every edge and corner
+       (transients at fixed codes, design notes): one LSB is a 26 to 39 mV step,
+       3.2 to 4.9% of 0.8 Vppd. The 0.62 V/mA of the review is the average over
+       the start-up threshold at fast_hot (0.10 to 0.68 Vppd between 4.3 and
+       5.2 mA), below the calibration window.
+     - ``cal_swing`` with three mismatch samples at every corner.

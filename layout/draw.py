@@ -21,7 +21,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25), TOPMETAL1: (126, 25)}
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]  # stack levels 1 to 6
+VIAS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]  # VIAS[k - 1] joins level k to k + 1
 
 CUT = 0.19  # via side
 PAD = 0.32  # Metal1 around a contact or via, above the 0.09 um2 minimum area
@@ -42,9 +45,12 @@ class Sketch:
         shape = self.placement * db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
         self.cell.shapes(self.layout.layer(*layer)).insert(shape)
 
-    def device(self, name, x, y, **parameters):
+    def device(self, name, x, y, rotation=0, **parameters):
         variant = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
-        self.cell.insert(db.DCellInstArray(variant.cell_index(), self.placement * db.DCplxTrans(grid(x), grid(y))))
+        self.instance(variant, x, y, rotation)
+
+    def instance(self, cell, x, y, rotation=0):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), self.placement * db.DCplxTrans(1, rotation, False, grid(x), grid(y))))
 
     def contact(self, x, y):
         """Poly contact: poly pad, cut and Metal1 pad."""
@@ -469,7 +475,405 @@ def logic(sketch):
     return ends
 
 
-CELLS = {"tail_dac": tail_dac}
+# clapp_core: sizes come from its netlist, so a size change there is the only edit
+CORE_NETLIST = Path(__file__).resolve().parent.parent / "design/clapp_core.sp"
+KIT_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+
+AXIS_GAP = 4.0  # axis to either half's devices
+NPN_PITCH, NPN_RING = 5.8, 3.15  # neighbours share their substrate ring
+BASE_BUS, BASE_STACK = (-3.8, -1.02), (-3.8, -1.55)  # about the npn13G2 centre line
+EMITTER, COLLECTOR = (-0.785, 0.77), (1.01, 3.9)
+RF_GUARD = 5.63  # rfcmim cell beyond its MIM
+RF_RING = 5.6  # outer edge of its substrate ring
+RF_PLATE, MIM_PLATE, BOTTOM_PLATE = 0.36, 0.34, 0.6  # top plate inset, bottom plate overhang
+WIDE_SPACE = 0.6  # metal wider than 10 um
+MOS_PITCH = 0.38  # finger pitch less l
+BAND_LINES = {"band1": 0.55, "band0": 1.35}  # below the bank's top
+STRIP_ROWS = {"divider": 0.5, "pull0": 2.0, "pull1": 3.5}  # below the bank's caps
+PULL_START = {"pull0": 2.5, "pull1": 4.0}  # rest end from the axis
+CONTACT_HEAD = 0.28  # resistor body end to its contact's centre
+
+
+def netlist_sizes(path=CORE_NETLIST):
+    """{instance: {parameter: value in um, or a count}} of one subcircuit's devices."""
+    sizes = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        values = {}
+        for word in words:
+            if "=" in word:
+                key, value = word.split("=")
+                if value.endswith("u"):
+                    values[key.lower()] = float(value[:-1])
+                elif value.replace(".", "").isdigit():
+                    values[key.lower()] = float(value)
+        sizes[words[0].lower()] = values
+    return sizes
+
+
+def kit_cell(layout, name):
+    """A fixed cell of the kit's sg13g2_pr.gds, copied in once."""
+    if layout.has_cell(name):
+        return layout.cell(name)
+    kit = db.Layout()
+    kit.read(str(KIT_CELLS))
+    cell = layout.create_cell(name)
+    cell.copy_tree(kit.cell(name))
+    return cell
+
+
+def via_array(sketch, level, x0, y0, x1, y1):
+    """Cuts from stack level to level + 1 over a box both metals cover."""
+    size, pitch, margin = (0.42, 0.84, 0.45) if level == 5 else (CUT, 0.48, 0.06)
+    columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch) + 1)
+    rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch) + 1)
+    left, bottom = (x0 + x1 - (columns - 1) * pitch) / 2, (y0 + y1 - (rows - 1) * pitch) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = grid(left + column * pitch), grid(bottom + row * pitch)
+            sketch.box(VIAS[level - 1], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(sketch, x0, y0, x1, y1, low, high):
+    """Metal on every level from low to high over one box, with cuts between."""
+    for level in range(low, high + 1):
+        sketch.box(METALS[level - 1], x0, y0, x1, y1)
+        if level < high:
+            via_array(sketch, level, x0, y0, x1, y1)
+
+
+def mos_width(fingers, length):
+    return 0.3 + fingers * (length + MOS_PITCH)
+
+
+def mos(sketch, kind, x, top, width, length, fingers):
+    """A kit MOS with its active from top - finger down to top; returns column centres and
+    gate spans."""
+    finger = width / fingers
+    sketch.device(kind, x, top - finger, w=f"{width:.3f}u", l=f"{length}u", ng=fingers)
+    pitch = length + MOS_PITCH
+    columns = [x + 0.15 + pitch * index for index in range(fingers + 1)]
+    gates = [(x + 0.34 + pitch * index, x + 0.34 + pitch * index + length) for index in range(fingers)]
+    return columns, gates, top - finger
+
+
+def gate_strap(sketch, gates, edge, direction):
+    """Poly strap and contacts across all fingers, 0.35 to 0.65 um beyond the active edge
+    (direction +1 above it, -1 below); returns the Metal1 strap's outer edge."""
+    near, far = edge + direction * 0.35, edge + direction * 0.65
+    for left, right in gates:
+        sketch.box(POLY, left, edge, right, far)
+    sketch.box(POLY, gates[0][0] - 0.1, near, gates[-1][1] + 0.1, far)
+    centre = (near + far) / 2
+    for left, right in gates:
+        x = (left + right) / 2
+        sketch.box(CONT, x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
+    sketch.box(METAL1, gates[0][0] - 0.1, near, gates[-1][1] + 0.1, far)
+    return far
+
+
+def column_strap(sketch, columns, y0, y1):
+    """Via1 from the chosen source/drain columns onto a Metal2 strap between y0 and y1."""
+    for x in columns:
+        sketch.box(METAL1, x - 0.145, y0, x + 0.145, y1)
+        via_array(sketch, 1, x - 0.145, y0, x + 0.145, y1)
+
+
+def tap_strap(sketch, x, y0, y1):
+    """Via1 from an ntap1 of 1 um placed at x onto the strap."""
+    via_array(sketch, 1, x + 0.08, y0, x + 0.92, y1)
+
+
+def bar_resistor(sketch, model, start, y, length, direction):
+    """A kit resistor lying along x from its contact at start, direction +1 or -1; returns the
+    far contact's centre."""
+    body = start + direction * CONTACT_HEAD
+    if direction > 0:
+        sketch.device(model, body, y + 0.25, rotation=270, w="0.5u", l=f"{length}u")
+    else:
+        sketch.device(model, body, y - 0.25, rotation=90, w="0.5u", l=f"{length}u")
+    return body + direction * (length + CONTACT_HEAD)
+
+
+def core_geometry(sizes):
+    """Heights and widths shared by both halves and the centre."""
+    g = {}
+    g["row_end"] = AXIS_GAP + 2 * NPN_RING + NPN_PITCH * (int(sizes["xq_p"]["nx"]) - 1)
+    g["c1"], g["c2"], g["cc"] = sizes["xc1_p"]["w"], sizes["xc2_p"]["w"], sizes["xcc_p"]["w"]
+    g["cf"], g["cb0"], g["cb1"] = sizes["xcf_p"]["w"], sizes["xcb0_p"]["w"], sizes["xcb1_p"]["w"]
+    g["top_y"] = COLLECTOR[1] + WIDE_SPACE + RF_GUARD  # C1 and C2 origin
+    g["cc_y"] = BASE_BUS[0] - 0.5 - RF_GUARD - g["cc"]
+    g["half_end"] = AXIS_GAP + g["cc"] + 2 * RF_GUARD
+    g["bank_top"] = g["cc_y"] - RF_GUARD - WIDE_SPACE
+    g["mos_top"] = g["bank_top"] - 2.65
+    g["pmos_bottom"] = g["mos_top"] - sizes["xvar_p"]["w"] / sizes["xvar_p"]["ng"]
+    g["stack_bottom"] = g["pmos_bottom"] - 2.9  # varactor gates' stacks to TopMetal1
+    g["mim_top"] = g["stack_bottom"] - 2 * BOTTOM_PLATE  # band caps
+    g["cf_y"] = g["stack_bottom"] - WIDE_SPACE - g["cf"] - RF_GUARD
+    g["strip_top"] = g["cf_y"] - RF_GUARD - WIDE_SPACE
+    g["tap_y"] = g["strip_top"] - STRIP_ROWS["pull1"] - 1.1 - 1.0
+    g["rest_y"] = g["strip_top"] + 3.5  # rest switches' active
+    g["pull_end"] = {row: PULL_START[row] + 2 * CONTACT_HEAD + sizes["xpull0_p" if row == "pull0" else "xpull1_p"]["l"] for row in PULL_START}
+    return g
+
+
+def core_half(sketch, side, sizes, g):
+    """One tank half, drawn for the n side (x > 0); the p side is its mirror image."""
+    gap = AXIS_GAP
+    net = {name: name[:-1] + side if name.endswith("x") else name for name in ("bx", "emx", "cx")}
+
+    # HBT row: Nx kit cells side by side, collectors up, bases down, emitters on Metal2
+    npn = kit_cell(sketch.layout, "npn13G2")
+    for index in range(int(sizes["xq_p"]["nx"])):
+        sketch.instance(npn, gap + NPN_RING + NPN_PITCH * index, 0)
+    row_end = g["row_end"]
+    sketch.box(METAL1, 0, COLLECTOR[0], row_end, COLLECTOR[1])  # vcc, joined across the axis
+    sketch.box(METAL1, 2.1, BASE_BUS[0], row_end, BASE_BUS[1])
+    stack(sketch, gap + 0.3, BASE_STACK[0], row_end - 0.3, BASE_STACK[1], 1, 6)
+    bleed_x = g["half_end"] + 1.2
+    sketch.box(METAL2, gap + 0.2, EMITTER[0], bleed_x + 0.4, EMITTER[1])
+    stack(sketch, gap + 0.2, EMITTER[0], row_end, EMITTER[1], 2, 5)
+    sketch.label(METAL1, net["bx"], 2.6, -2.4)
+    sketch.label(METAL2, net["emx"], bleed_x, 0)
+
+    # C1 (inner) and C2 (outer) above the row, their rings touching
+    c1, c2 = g["c1"], g["c2"]
+    c1_x, top_y = gap + RF_GUARD, g["top_y"]
+    c2_x = c1_x + c1 + 2 * RF_RING
+    sketch.device("rfcmim", c1_x, top_y, w=f"{c1}u", l=f"{c1}u")
+    sketch.device("rfcmim", c2_x, top_y, w=f"{c2}u", l=f"{c2}u")
+    # emitter on Metal5 into C1's bottom plate, and up to C2's top plate beside it
+    sketch.box(METAL5, gap + 0.2, EMITTER[0], row_end, 3.0)
+    sketch.box(METAL5, c1_x - BOTTOM_PLATE, 3.0, c1_x + c1 + BOTTOM_PLATE, top_y - BOTTOM_PLATE + 0.1)
+    link_top = top_y - BOTTOM_PLATE - 0.7
+    sketch.box(METAL5, c2_x + RF_PLATE, 3.0, c2_x + c2 - RF_PLATE, link_top)
+    via_array(sketch, 5, c2_x + RF_PLATE, 5.0, c2_x + c2 - RF_PLATE, link_top)
+    sketch.box(TOPMETAL1, c2_x + RF_PLATE, 5.0, c2_x + c2 - RF_PLATE, top_y + 1.0)
+    # base on TopMetal1 up into C1's top plate
+    sketch.box(TOPMETAL1, c1_x + RF_PLATE, BASE_STACK[0], c1_x + c1 - RF_PLATE, top_y + 1.0)
+    # C2's bottom plate onto its ring above the feed's gap in the ring
+    ring_x, ring_y = c2_x + c2 + RF_RING - 2.0, top_y + c2 / 2 + 2.5
+    stack(sketch, ring_x + 0.1, ring_y, ring_x + 1.9, ring_y + 3.0, 1, 5)
+    sketch.box(METAL5, c2_x + c2, ring_y, ring_x + 1.9, ring_y + 3.0)
+
+    # Cc under the row: top plate up to the base stack, bottom plate down into the bank
+    cc, cc_x, cc_y = g["cc"], gap + RF_GUARD, g["cc_y"]
+    sketch.device("rfcmim", cc_x, cc_y, w=f"{cc}u", l=f"{cc}u")
+    sketch.box(TOPMETAL1, cc_x + RF_PLATE, cc_y + cc - RF_PLATE - 0.3, cc_x + cc - RF_PLATE, BASE_STACK[1])
+
+    # emitter bleed down the outer side, into Cc's ring
+    bleed = sizes["xbleed_p"]["l"]
+    bleed_top = -1.6
+    sketch.device("rppd", bleed_x - 0.25, bleed_top - bleed, w="0.5u", l=f"{bleed}u")
+    sketch.box(METAL1, bleed_x - 0.23, bleed_top + 0.13, bleed_x + 0.23, -0.3)
+    sketch.via1(bleed_x, -0.5)
+    bottom_head = bleed_top - bleed - CONTACT_HEAD
+    sketch.box(METAL1, g["half_end"] - 0.6, bottom_head - 0.15, bleed_x + 0.23, bottom_head + 0.15)
+
+    # base bias resistor in the centre column, from the base bus down to vbias
+    rb = sizes["xrb_p"]["l"]
+    rb_top = BASE_BUS[0] - 0.1
+    sketch.device("rppd", 2.35, rb_top - rb, w="0.5u", l=f"{rb}u")
+    vbias_y = rb_top - rb - CONTACT_HEAD
+    sketch.via1(2.6, vbias_y)
+    sketch.box(METAL2, 0, vbias_y - 0.15, 2.76, vbias_y + 0.15)
+
+    # bank: x plate on Metal5 from Cc's bottom plate over the devices' top halves
+    mos_top, bank_top = g["mos_top"], g["bank_top"]
+    upper = (mos_top - 2.2, mos_top - 0.3)  # x straps
+    lower = (mos_top - 4.7, mos_top - 3.0)  # band node straps
+    sketch.box(METAL5, gap + 1.0, upper[0], g["half_end"] - 0.5, cc_y)
+
+    # varactor bias resistor: x end stacked onto the plate, vvar end across the axis
+    rx = sizes["xrx_p"]["l"]
+    rx_bottom = bank_top + 1.2
+    sketch.device("rppd", 2.35, rx_bottom, w="0.5u", l=f"{rx}u")
+    head = rx_bottom - CONTACT_HEAD
+    stack(sketch, 2.2, head - 0.4, 3.0, head + 0.4, 1, 5)
+    sketch.box(METAL5, 2.2, head - 0.4, gap + 1.5, head + 0.4)
+    vvar_y = rx_bottom + rx + CONTACT_HEAD
+    sketch.via1(2.6, vvar_y)
+    sketch.box(METAL2, 0, vvar_y - 0.15, 2.76, vvar_y + 0.15)
+
+    # band lines along the bank's top, joined across the axis
+    ends = {}
+
+    def varactor(x, name, strap, tap_net_strap):
+        """PMOS varactor at x with its n-well tap beside it; gates onto a TopMetal1 stack
+        below. Returns the stack's x span and the tap's right edge."""
+        values = sizes[name]
+        width = mos_width(int(values["ng"]), values["l"])
+        columns, gates, bottom = mos(sketch, "pmos", x, mos_top, values["w"], values["l"], int(values["ng"]))
+        tap = x + width + 0.7
+        sketch.device("ntap1", tap, bottom, w="1u", l=f"{mos_top - bottom:.2f}u")
+        sketch.box(NWELL, x - 0.31, bottom - 0.31, tap + 1.31, mos_top + 0.31)
+        column_strap(sketch, columns, *strap)
+        tap_strap(sketch, tap, *strap)
+        sketch.box(METAL2, x, strap[0], tap + 1.0, strap[1])
+        gate_strap(sketch, gates, bottom, -1)
+        sketch.box(METAL1, x, g["stack_bottom"], x + width, bottom - 0.35)
+        stack(sketch, x, g["stack_bottom"], x + width, bottom - 0.9, 1, 6)
+        return (x, x + width), tap + 1.31
+
+    def switch(x, name, band):
+        """NMOS band switch at x: gate up to its band line, even columns (x) up to the plate,
+        odd columns (band node) on the lower strap."""
+        values = sizes[name]
+        width = mos_width(int(values["ng"]), values["l"])
+        columns, gates, bottom = mos(sketch, "nmos", x, mos_top, values["w"], values["l"], int(values["ng"]))
+        column_strap(sketch, columns[0::2], *upper)
+        stack(sketch, x, upper[0], x + width, upper[1], 2, 5)
+        column_strap(sketch, columns[1::2], *lower)
+        stack(sketch, x, lower[0], x + width, lower[1], 2, 5)
+        gate_strap(sketch, gates, mos_top, 1)
+        riser = (gates[0][0] + gates[-1][1]) / 2
+        band_y = bank_top - BAND_LINES[band]
+        sketch.box(METAL1, riser - 0.15, mos_top + 0.35, riser + 0.15, band_y)
+        sketch.via1(riser, band_y)
+        ends[band] = riser
+        return x + width
+
+    # main group, nearest the axis: varactor over Cf
+    var_span, _ = varactor(gap + 1.0, "xvar_p", upper, None)
+    stack(sketch, var_span[0], upper[0], var_span[1], upper[1], 2, 5)
+    cf, cf_x, cf_y = g["cf"], gap + RF_GUARD, g["cf_y"]
+    sketch.device("rfcmim", cf_x, cf_y, w=f"{cf}u", l=f"{cf}u")
+    assert var_span[1] + 1.8 < cf_x + cf + BOTTOM_PLATE, "Cf's x link beside the varactor"
+    sketch.box(TOPMETAL1, max(var_span[0], cf_x + RF_PLATE), cf_y + cf - RF_PLATE - 0.3, min(var_span[1], cf_x + cf - RF_PLATE), g["stack_bottom"] + 0.1)
+    sketch.box(METAL5, var_span[1] + 0.8, cf_y + cf, cf_x + cf + BOTTOM_PLATE, upper[0] + 0.1)
+
+    # band groups: switch, varactor and tap over the band cap; band0 outermost, so that its
+    # cap's plate reaches its pull-up's end
+    caps = {}
+    for band, switch_name, varactor_name, cap_name, x_right in (
+            ("band0", "xsb0_p", "xvb0_p", "xcb0_p", g["pull_end"]["pull0"] - 0.7),
+            ("band1", "xsb1_p", "xvb1_p", "xcb1_p", None)):
+        switch_width = mos_width(int(sizes[switch_name]["ng"]), sizes[switch_name]["l"])
+        varactor_width = mos_width(int(sizes[varactor_name]["ng"]), sizes[varactor_name]["l"])
+        group = switch_width + 1.4 + varactor_width
+        if x_right is None:  # band1 centred between Cf and band0
+            x_right = (cf_x + cf + RF_RING + caps["band0"]["left"]) / 2 + group / 2
+        x = grid(x_right - group)
+        switch_right = switch(x, switch_name, band)
+        span, well_right = varactor(grid(switch_right + 1.4), varactor_name, lower, None)
+        sketch.box(METAL2, x, lower[0], span[0], lower[1])
+        cap = g[cap_name[1:4]]
+        mim_right = span[1] + 0.5
+        mim_left = mim_right - cap
+        sketch.device("cmim", mim_left, g["mim_top"] - cap, w=f"{cap}u", l=f"{cap}u")
+        sketch.box(TOPMETAL1, span[0], g["mim_top"] - MIM_PLATE - 0.3, span[1], g["stack_bottom"] + 0.1)
+        sketch.box(METAL5, x, g["mim_top"] + BOTTOM_PLATE - 0.1, switch_right, lower[1])
+        caps[band] = {"left": x, "plate": (mim_left - BOTTOM_PLATE, mim_right + BOTTOM_PLATE),
+                      "bottom": g["mim_top"] - cap - BOTTOM_PLATE, "top_plate": (mim_left + MIM_PLATE, mim_right - MIM_PLATE)}
+    for band, end in ends.items():
+        y = bank_top - BAND_LINES[band]
+        sketch.box(METAL2, 0, y - 0.2, end + 0.2, y + 0.2)
+
+    # cp: Cf's and the band caps' top plates joined at mid height, and down to the bottom edge
+    cf_plate = (cf_y + RF_PLATE, cf_y + cf - RF_PLATE)
+    band_plates = [g["mim_top"] - g[name] + MIM_PLATE for name in ("cb0", "cb1")]
+    bridge = (max(cf_plate[0], *band_plates) + 0.1, min(cf_plate[1], g["mim_top"] - MIM_PLATE) - 0.1)
+    assert bridge[1] - bridge[0] > 1.64, "cp bridge"
+    sketch.box(TOPMETAL1, cf_x + cf - RF_PLATE - 1.0, bridge[0], caps["band0"]["top_plate"][0] + 1.0, bridge[1])
+    edge = g["tap_y"]
+    sketch.box(TOPMETAL1, cf_x + RF_PLATE, edge, cf_x + cf - RF_PLATE, cf_plate[0] + 1.0)
+    sketch.label(TOPMETAL1, net["cx"], cf_x + cf / 2, edge + 1.0)
+
+    # pull-ups along the strip under the caps, from the rest lines at the axis to the band
+    # nodes at the outer end
+    strip = g["strip_top"]
+    outer = {}
+    for row, name in (("pull0", "xpull0_p"), ("pull1", "xpull1_p")):
+        y = strip - STRIP_ROWS[row]
+        outer[row] = bar_resistor(sketch, "rhigh", PULL_START[row], y, sizes[name]["l"], 1)
+        sketch.box(METAL1, 0, y - 0.15, PULL_START[row] + 0.23, y + 0.15)
+    # band0's node: its cap's plate straight down on Metal5
+    y = strip - STRIP_ROWS["pull0"]
+    x = outer["pull0"]
+    stack(sketch, x - 0.4, y - 0.4, x + 0.4, y + 0.4, 1, 5)
+    sketch.box(METAL5, x - 1.2, y - 0.4, x + 0.4, caps["band0"]["bottom"] + 1.0)
+    # band1's node: under band0's cap on Metal4
+    y = strip - STRIP_ROWS["pull1"]
+    x = outer["pull1"]
+    plate = caps["band1"]["plate"]
+    bottom = caps["band1"]["bottom"]
+    via_array(sketch, 4, plate[0] + 0.3, bottom, plate[1] - 0.3, bottom + 1.0)
+    sketch.box(METAL4, plate[0] + 0.3, bottom, x + 0.45, bottom + 1.0)
+    sketch.box(METAL4, x - 0.45, y - 0.4, x + 0.45, bottom + 1.0)
+    stack(sketch, x - 0.4, y - 0.4, x + 0.4, y + 0.4, 1, 4)
+    return ends
+
+
+def core_centre(sketch, sizes, g):
+    """Shared parts on the axis: rest switches, rest divider, band drops, vdd, substrate strip."""
+    rest_y, strip = g["rest_y"], g["strip_top"]
+    divider_y = strip - STRIP_ROWS["divider"]
+    # rest switches in one n-well, sources inward on the rest node, drains out to the rest lines
+    for direction, band, row in ((-1, "band0", "pull0"), (1, "band1", "pull1")):
+        x = 0.6 if direction > 0 else -1.78
+        sketch.device("pmos", x, rest_y, w="1u", l=f"{sizes['xrestsw0']['l']}u", ng=1)
+        source, drain = (x + 0.15, x + 1.03) if direction > 0 else (x + 1.03, x + 0.15)
+        gate = x + 0.59
+        sketch.box(METAL1, source - 0.08, rest_y - 0.5, source + 0.08, rest_y)
+        sketch.box(METAL1, drain - 0.08, rest_y - 0.9, drain + 0.08, rest_y)
+        sketch.via1(drain, rest_y - 0.7)
+        row_y = strip - STRIP_ROWS[row]
+        sketch.box(METAL2, drain - 0.15, row_y - 0.15, drain + 0.15, rest_y - 0.5)
+        sketch.via1(drain, row_y)
+        sketch.box(POLY, gate - 0.25, rest_y + 1.0, gate + 0.25, rest_y + 1.45)
+        sketch.contact(gate, rest_y + 1.45)
+        sketch.via1(gate, rest_y + 1.45)
+        sketch.via2(gate, rest_y + 1.45)
+        band_y = g["bank_top"] - BAND_LINES[band]
+        sketch.box(METAL3, gate - 0.15, rest_y + 1.45, gate + 0.15, band_y)
+        sketch.via2(gate, band_y)
+        sketch.label(METAL2, band, gate, band_y)
+    sketch.box(METAL1, -0.83, rest_y - 0.5, 0.83, rest_y - 0.2)
+    sketch.box(METAL1, -0.15, divider_y, 0.15, rest_y - 0.2)
+    tap_y = rest_y + 1.9
+    sketch.device("ntap1", -0.5, tap_y, w="1u", l="1u")
+    sketch.box(NWELL, -2.1, rest_y - 0.31, 2.1, tap_y + 1.24)
+
+    # divider: rest_top to the left, rest_bottom to the right, the rest node between
+    vdd_end = bar_resistor(sketch, "rhigh", -2.5, divider_y, sizes["xrest_top"]["l"], -1)
+    vss_end = bar_resistor(sketch, "rhigh", 2.5, divider_y, sizes["xrest_bottom"]["l"], 1)
+    sketch.box(METAL1, -2.73, divider_y - 0.15, 2.73, divider_y + 0.15)
+
+    # vdd: the well tap and the divider's top end on Metal3
+    vdd_y = strip + 1.0
+    sketch.via1(0, tap_y + 0.5)
+    sketch.via2(0, tap_y + 0.5)
+    sketch.box(METAL3, -0.15, vdd_y - 0.15, 0.15, tap_y + 0.5)
+    sketch.box(METAL3, vdd_end - 0.15, vdd_y - 0.15, 0.15, vdd_y + 0.15)
+    sketch.box(METAL3, vdd_end - 0.15, divider_y, vdd_end + 0.15, vdd_y + 0.15)
+    stack(sketch, vdd_end - 0.4, divider_y - 0.4, vdd_end + 0.4, divider_y + 0.4, 1, 3)
+    sketch.label(METAL3, "vdd", vdd_end, vdd_y)
+
+    # substrate strip along the bottom edge; the divider's low end drops onto it
+    half = g["half_end"] + 1.8
+    sketch.device("ptap1", -half, g["tap_y"], w=f"{2 * half:.2f}u", l="1u")
+    sketch.box(METAL1, vss_end - 0.16, g["tap_y"] + 0.5, vss_end + 0.16, divider_y)
+    sketch.label(METAL1, "vss", 0, g["tap_y"] + 0.5)
+
+
+def clapp_core(layout):
+    cell = layout.create_cell("clapp_core")
+    top = Sketch(layout, cell)
+    sizes = netlist_sizes()
+    g = core_geometry(sizes)
+    core_half(top, "n", sizes, g)
+    core_half(top.moved(db.DCplxTrans(1, 180, True, 0, 0)), "p", sizes, g)
+    core_centre(top, sizes, g)
+    top.label(METAL1, "vcc", 0, (COLLECTOR[0] + COLLECTOR[1]) / 2)
+    rb_bottom = BASE_BUS[0] - 0.1 - sizes["xrb_p"]["l"] - CONTACT_HEAD
+    top.label(METAL2, "vbias", 0, rb_bottom)
+    top.label(METAL2, "vvar", 0, g["bank_top"] + 1.2 + sizes["xrx_p"]["l"] + CONTACT_HEAD)
+    return cell
+
+
+CELLS = {"tail_dac": tail_dac, "clapp_core": clapp_core}
 
 
 def main(names):

@@ -492,6 +492,7 @@ BAND_LINES = {"band1": 0.55, "band0": 1.35}  # below the bank's top
 STRIP_ROWS = {"divider": 0.5, "pull0": 2.0, "pull1": 3.5}  # below the bank's caps
 PULL_START = {"pull0": 2.5, "pull1": 4.0}  # rest end from the axis
 CONTACT_HEAD = 0.28  # resistor body end to its contact's centre
+TOWER = 1.8  # via tower up to TopMetal1, over its 1.64 um minimum
 
 
 def netlist_sizes(path=CORE_NETLIST):
@@ -542,6 +543,15 @@ def stack(sketch, x0, y0, x1, y1, low, high):
         sketch.box(METALS[level - 1], x0, y0, x1, y1)
         if level < high:
             via_array(sketch, level, x0, y0, x1, y1)
+
+
+def towers(left, right, pitch=6.0):
+    """x spans of narrow via towers spread over left to right: one every pitch um, at least one.
+    Full-width stacks would add their area and edges to the node."""
+    count = max(1, round((right - left) / pitch))
+    width = min(TOWER, right - left)
+    centres = [left + (right - left) * (index + 0.5) / count for index in range(count)]
+    return [(grid(centre - width / 2), grid(centre + width / 2)) for centre in centres]
 
 
 def mos_width(fingers, length):
@@ -631,7 +641,9 @@ def core_half(sketch, side, sizes, g):
     row_end = g["row_end"]
     sketch.box(METAL1, 0, COLLECTOR[0], row_end, COLLECTOR[1])  # vcc, joined across the axis
     sketch.box(METAL1, 2.1, BASE_BUS[0], row_end, BASE_BUS[1])
-    stack(sketch, gap + 0.3, BASE_STACK[0], row_end - 0.3, BASE_STACK[1], 1, 6)
+    sketch.box(TOPMETAL1, gap + 0.3, BASE_STACK[0], row_end - 0.3, BASE_STACK[1])
+    for left, right in towers(gap + 0.3, row_end - 0.3, 2 * NPN_PITCH):
+        stack(sketch, left, BASE_STACK[0], right, BASE_STACK[1], 1, 6)
     bleed_x = g["half_end"] + 1.2
     sketch.box(METAL2, gap + 0.2, EMITTER[0], bleed_x + 0.4, EMITTER[1])
     stack(sketch, gap + 0.2, EMITTER[0], row_end, EMITTER[1], 2, 5)
@@ -684,7 +696,16 @@ def core_half(sketch, side, sizes, g):
     mos_top, bank_top = g["mos_top"], g["bank_top"]
     upper = (mos_top - 2.2, mos_top - 0.3)  # x straps
     lower = (mos_top - 4.7, mos_top - 3.0)  # band node straps
-    sketch.box(METAL5, gap + 1.0, upper[0], g["half_end"] - 0.5, cc_y)
+    def x_tower(left, right):
+        """x strap onto Metal5 and up into Cc's bottom plate."""
+        for tower in towers(left, right):
+            stack(sketch, tower[0], upper[0], tower[1], upper[1], 2, 5)
+            sketch.box(METAL5, tower[0], upper[0], tower[1], plate_bottom)
+        return towers(left, right)
+
+    # the towers' strips meet on a bar under Cc's bottom plate
+    plate_bottom = cc_y - BOTTOM_PLATE + 0.3
+    sketch.box(METAL5, gap + 1.0, plate_bottom - 1.2, g["half_end"] - 0.5, plate_bottom)
 
     # varactor bias resistor: x end stacked onto the plate, vvar end across the axis
     rx = sizes["xrx_p"]["l"]
@@ -692,7 +713,7 @@ def core_half(sketch, side, sizes, g):
     sketch.device("rppd", 2.35, rx_bottom, w="0.5u", l=f"{rx}u")
     head = rx_bottom - CONTACT_HEAD
     stack(sketch, 2.2, head - 0.4, 3.0, head + 0.4, 1, 5)
-    sketch.box(METAL5, 2.2, head - 0.4, gap + 1.5, head + 0.4)
+    rx_link = head
     vvar_y = rx_bottom + rx + CONTACT_HEAD
     sketch.via1(2.6, vvar_y)
     sketch.box(METAL2, 0, vvar_y - 0.15, 2.76, vvar_y + 0.15)
@@ -713,9 +734,11 @@ def core_half(sketch, side, sizes, g):
         tap_strap(sketch, tap, *strap)
         sketch.box(METAL2, x, strap[0], tap + 1.0, strap[1])
         gate_strap(sketch, gates, bottom, -1)
-        sketch.box(METAL1, x, g["stack_bottom"], x + width, bottom - 0.35)
-        stack(sketch, x, g["stack_bottom"], x + width, bottom - 0.9, 1, 6)
-        return (x, x + width), tap + 1.31
+        gate_towers = towers(x, x + width)
+        for left, right in gate_towers:
+            sketch.box(METAL1, left, g["stack_bottom"], right, bottom - 0.35)
+            stack(sketch, left, g["stack_bottom"], right, bottom - 0.9, 1, 6)
+        return (gate_towers[0][0], gate_towers[-1][1]), tap + 1.31
 
     def switch(x, name, band):
         """NMOS band switch at x: gate up to its band line, even columns (x) up to the plate,
@@ -724,9 +747,14 @@ def core_half(sketch, side, sizes, g):
         width = mos_width(int(values["ng"]), values["l"])
         columns, gates, bottom = mos(sketch, "nmos", x, mos_top, values["w"], values["l"], int(values["ng"]))
         column_strap(sketch, columns[0::2], *upper)
-        stack(sketch, x, upper[0], x + width, upper[1], 2, 5)
+        sketch.box(METAL2, x, upper[0], x + width, upper[1])
+        x_tower(x, x + width)
         column_strap(sketch, columns[1::2], *lower)
-        stack(sketch, x, lower[0], x + width, lower[1], 2, 5)
+        sketch.box(METAL2, x, lower[0], x + width, lower[1])
+        band_towers = towers(x, x + width)
+        for left, right in band_towers:
+            stack(sketch, left, lower[0], right, lower[1], 2, 5)
+        switch_towers[band] = band_towers
         gate_strap(sketch, gates, mos_top, 1)
         riser = (gates[0][0] + gates[-1][1]) / 2
         band_y = bank_top - BAND_LINES[band]
@@ -736,13 +764,17 @@ def core_half(sketch, side, sizes, g):
         return x + width
 
     # main group, nearest the axis: varactor over Cf
-    var_span, _ = varactor(gap + 1.0, "xvar_p", upper, None)
-    stack(sketch, var_span[0], upper[0], var_span[1], upper[1], 2, 5)
+    switch_towers = {}
+    var_x = gap + 1.0
+    var_span, _ = varactor(var_x, "xvar_p", upper, None)
+    var_towers = x_tower(var_x, var_x + mos_width(int(sizes["xvar_p"]["ng"]), sizes["xvar_p"]["l"]))
+    sketch.box(METAL5, 2.2, rx_link - 0.4, var_towers[0][1], rx_link + 0.4)
     cf, cf_x, cf_y = g["cf"], gap + RF_GUARD, g["cf_y"]
     sketch.device("rfcmim", cf_x, cf_y, w=f"{cf}u", l=f"{cf}u")
-    assert var_span[1] + 1.8 < cf_x + cf + BOTTOM_PLATE, "Cf's x link beside the varactor"
-    sketch.box(TOPMETAL1, max(var_span[0], cf_x + RF_PLATE), cf_y + cf - RF_PLATE - 0.3, min(var_span[1], cf_x + cf - RF_PLATE), g["stack_bottom"] + 0.1)
-    sketch.box(METAL5, var_span[1] + 0.8, cf_y + cf, cf_x + cf + BOTTOM_PLATE, upper[0] + 0.1)
+    var_right = var_x + mos_width(int(sizes["xvar_p"]["ng"]), sizes["xvar_p"]["l"])
+    assert var_right + 0.8 + TOWER < cf_x + cf + BOTTOM_PLATE, "Cf's x link beside the varactor"
+    sketch.box(TOPMETAL1, var_span[0], cf_y + cf - RF_PLATE - 0.3, min(var_span[1], cf_x + cf - RF_PLATE), g["stack_bottom"] + 0.1)
+    sketch.box(METAL5, var_right + 0.8, cf_y + cf, var_right + 0.8 + TOWER, plate_bottom)
 
     # band groups: switch, varactor and tap over the band cap; band0 outermost, so that its
     # cap's plate reaches its pull-up's end
@@ -764,7 +796,8 @@ def core_half(sketch, side, sizes, g):
         mim_left = mim_right - cap
         sketch.device("cmim", mim_left, g["mim_top"] - cap, w=f"{cap}u", l=f"{cap}u")
         sketch.box(TOPMETAL1, span[0], g["mim_top"] - MIM_PLATE - 0.3, span[1], g["stack_bottom"] + 0.1)
-        sketch.box(METAL5, x, g["mim_top"] + BOTTOM_PLATE - 0.1, switch_right, lower[1])
+        for left, right in switch_towers[band]:
+            sketch.box(METAL5, left, g["mim_top"] + BOTTOM_PLATE - 0.1, right, lower[1])
         caps[band] = {"left": x, "plate": (mim_left - BOTTOM_PLATE, mim_right + BOTTOM_PLATE),
                       "bottom": g["mim_top"] - cap - BOTTOM_PLATE, "top_plate": (mim_left + MIM_PLATE, mim_right - MIM_PLATE)}
     for band, end in ends.items():

@@ -684,6 +684,14 @@ def core_half(sketch, side, sizes, g):
     bottom_head = bleed_top - bleed - CONTACT_HEAD
     sketch.box(METAL1, g["half_end"] - 0.6, bottom_head - 0.15, bleed_x + 0.23, bottom_head + 0.15)
 
+    # vss on Metal1 down the outer edge: C2's and Cc's rings onto the substrate strip
+    edge_x = bleed_x + 1.0
+    ring_link = top_y + c2 / 2 + 8.0
+    sketch.box(METAL1, edge_x, g["tap_y"] + 0.1, edge_x + 0.6, ring_link + 2.0)
+    sketch.box(METAL1, c2_x + c2 + RF_RING - 1.0, ring_link, edge_x + 0.6, ring_link + 2.0)
+    cc_link = bottom_head - 8.0
+    sketch.box(METAL1, g["half_end"] - 1.0, cc_link - 0.5, edge_x + 0.6, cc_link + 0.5)
+
     # base bias resistor in the centre column, from the base bus down to vbias
     rb = sizes["xrb_p"]["l"]
     rb_top = BASE_BUS[0] - 0.1
@@ -812,6 +820,8 @@ def core_half(sketch, side, sizes, g):
     sketch.box(TOPMETAL1, cf_x + cf - RF_PLATE - 1.0, bridge[0], caps["band0"]["top_plate"][0] + 1.0, bridge[1])
     edge = g["tap_y"]
     sketch.box(TOPMETAL1, cf_x + RF_PLATE, edge, cf_x + cf - RF_PLATE, cf_plate[0] + 1.0)
+    ring_right = cf_x + cf + RF_RING
+    sketch.box(METAL1, ring_right - 1.5, edge + 0.1, ring_right - 0.5, cf_y - RF_RING + 1.0)  # Cf's ring to vss
     sketch.label(TOPMETAL1, net["cx"], cf_x + cf / 2, edge + 1.0)
 
     # pull-ups along the strip under the caps, from the rest lines at the axis to the band
@@ -885,7 +895,7 @@ def core_centre(sketch, sizes, g):
     sketch.label(METAL3, "vdd", vdd_end, vdd_y)
 
     # substrate strip along the bottom edge; the divider's low end drops onto it
-    half = g["half_end"] + 1.8
+    half = g["half_end"] + 3.0
     sketch.device("ptap1", -half, g["tap_y"], w=f"{2 * half:.2f}u", l="1u")
     sketch.box(METAL1, vss_end - 0.16, g["tap_y"] + 0.5, vss_end + 0.16, divider_y)
     sketch.label(METAL1, "vss", 0, g["tap_y"] + 0.5)

@@ -1,4 +1,5 @@
-"""Picture of a drawn cell for the datasheet: python3 layout/picture.py CELL PNG."""
+"""Pictures of the drawn cells for the datasheet: python3 layout/picture.py [CELL PNG [WIDTH]].
+With no arguments it writes every cell's doc/plots/CELL_layout.png."""
 
 import os
 import sys
@@ -26,5 +27,12 @@ def main(name, output, width=1600):
     view.save_image(output, width, int(width * box.height() / box.width()))
 
 
+# picture widths in pixels; clapp_core's is smaller to stay under 150 kB
+PICTURES = {"tail_dac": 1600, "clapp_core": 1000}
+
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) > 2:
+        main(sys.argv[1], sys.argv[2], *map(int, sys.argv[3:4]))
+    else:
+        for name, width in PICTURES.items():
+            main(name, f"doc/plots/{name}_layout.png", width)

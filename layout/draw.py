@@ -483,6 +483,7 @@ AXIS_GAP = 4.0  # axis to either half's devices
 NPN_PITCH, NPN_RING = 5.8, 3.15  # neighbours share their substrate ring
 BASE_BUS, BASE_STACK = (-3.8, -1.02), (-3.8, -1.55)  # about the npn13G2 centre line
 EMITTER, COLLECTOR = (-0.785, 0.77), (1.01, 3.9)
+BASE_LINE = -2.0  # bottom of the base bus between its towers
 RF_GUARD = 5.63  # rfcmim cell beyond its MIM
 RF_RING = 5.6  # outer edge of its substrate ring
 RF_PLATE, MIM_PLATE, BOTTOM_PLATE = 0.36, 0.34, 0.6  # top plate inset, bottom plate overhang
@@ -552,6 +553,20 @@ def towers(left, right, pitch=6.0):
     width = min(TOWER, right - left)
     centres = [left + (right - left) * (index + 0.5) / count for index in range(count)]
     return [(grid(centre - width / 2), grid(centre + width / 2)) for centre in centres]
+
+
+def slim_tower(sketch, centre, y0, y1):
+    """Metal1 to TopMetal1 at centre between y0 and y1: two-cut pads up to Metal4, a Metal5 pad
+    for one TopVia1 and TopMetal1 at its minimum width, for the least edge on the node."""
+    for level in range(1, 5):
+        sketch.box(METALS[level - 1], centre - 0.2, y0, centre + 0.2, y1)
+        for y in (y0 + 0.35, y1 - 0.35):
+            y = grid(y)
+            sketch.box(VIAS[level - 1], centre - CUT / 2, y - CUT / 2, centre + CUT / 2, y + CUT / 2)
+    sketch.box(METAL5, centre - 0.4, y0, centre + 0.4, y1)
+    middle = grid((y0 + y1) / 2)
+    sketch.box(TOPVIA1, centre - 0.21, middle - 0.21, centre + 0.21, middle + 0.21)
+    sketch.box(TOPMETAL1, centre - 0.82, y0, centre + 0.82, y1)
 
 
 def mos_width(fingers, length):
@@ -640,7 +655,10 @@ def core_half(sketch, side, sizes, g):
         sketch.instance(npn, gap + NPN_RING + NPN_PITCH * index, 0)
     row_end = g["row_end"]
     sketch.box(METAL1, 0, COLLECTOR[0], row_end, COLLECTOR[1])  # vcc, joined across the axis
-    sketch.box(METAL1, 2.1, BASE_BUS[0], row_end, BASE_BUS[1])
+    # base bus: a narrow Metal1 line over the bases, full height only at the towers and at
+    # the base resistor's end; more Metal1 is load on bp
+    sketch.box(METAL1, 2.1, BASE_LINE, row_end, BASE_BUS[1])
+    sketch.box(METAL1, 2.1, BASE_BUS[0], gap + 0.3, BASE_BUS[1])
     sketch.box(TOPMETAL1, gap + 0.3, BASE_STACK[0], row_end - 0.3, BASE_STACK[1])
     for left, right in towers(gap + 0.3, row_end - 0.3, 2 * NPN_PITCH):
         stack(sketch, left, BASE_STACK[0], right, BASE_STACK[1], 1, 6)
@@ -744,8 +762,9 @@ def core_half(sketch, side, sizes, g):
         gate_strap(sketch, gates, bottom, -1)
         gate_towers = towers(x, x + width)
         for left, right in gate_towers:
-            sketch.box(METAL1, left, g["stack_bottom"], right, bottom - 0.35)
-            stack(sketch, left, g["stack_bottom"], right, bottom - 0.9, 1, 6)
+            centre = grid((left + right) / 2)
+            sketch.box(METAL1, centre - 0.2, g["stack_bottom"], centre + 0.2, bottom - 0.35)
+            slim_tower(sketch, centre, g["stack_bottom"], bottom - 0.9)
         return (gate_towers[0][0], gate_towers[-1][1]), tap + 1.31
 
     def switch(x, name, band):
@@ -819,7 +838,8 @@ def core_half(sketch, side, sizes, g):
     assert bridge[1] - bridge[0] > 1.64, "cp bridge"
     sketch.box(TOPMETAL1, cf_x + cf - RF_PLATE - 1.0, bridge[0], caps["band0"]["top_plate"][0] + 1.0, bridge[1])
     edge = g["tap_y"]
-    sketch.box(TOPMETAL1, cf_x + RF_PLATE, edge, cf_x + cf - RF_PLATE, cf_plate[0] + 1.0)
+    port = (grid(cf_x + cf / 2 - 1.0), grid(cf_x + cf / 2 + 1.0))  # narrow: TopMetal1's edges dominate cp's load
+    sketch.box(TOPMETAL1, port[0], edge, port[1], cf_plate[0] + 1.0)
     ring_right = cf_x + cf + RF_RING
     sketch.box(METAL1, ring_right - 1.5, edge + 0.1, ring_right - 0.5, cf_y - RF_RING + 1.0)  # Cf's ring to vss
     sketch.label(TOPMETAL1, net["cx"], cf_x + cf / 2, edge + 1.0)

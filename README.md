@@ -97,8 +97,8 @@ on the list in `signoff/pending`, which CI prints.
 | command | what it does |
 |---|---|
 | `make sim` | builds the logic for co-simulation and simulates the whole IP at typical from enable (band 00, vtune 0.1 V, code 10000), printing the frequency `f_ghz`, the base swing `swing_vppd` and the LO swing `lo_vppd` |
-| `make layout` | draws the DAC with `layout/draw.py` into `build/gds/tail_dac.gds` |
-| `make test` | builds everything from source, then runs `signoff run` on `signoff/core.toml` (the drawn DAC: DRC, LVS, its own bench, its layout fault) and on `signoff/forgeclapp.toml` (every bench at every corner, schematic) |
+| `make layout` | draws the DAC and the Clapp core with `layout/draw.py` into `build/gds/tail_dac.gds` and `build/gds/clapp_core.gds` |
+| `make test` | builds everything from source, then runs `signoff run` on `signoff/core.toml` (the drawn DAC and core: DRC, LVS, the DAC bench and the tank bench on them, the DAC's layout fault) and on `signoff/forgeclapp.toml` (every bench at every corner, schematic) |
 | `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 63 CPU minutes) |
 | `make cal-mismatch` | outside CI: the cal bench with 10 fixed-seed mismatch samples at slow_cold, printing the spread of the calibrated swing (about 170 CPU minutes) |
 | `make bias-mismatch` | outside CI: the bias bench with 200 fixed-seed mismatch samples at each corner, printing the mean, sigma and mean over sigma of bias_ok's current margin (about 30 CPU minutes) |
@@ -116,4 +116,4 @@ on the list in `signoff/pending`, which CI prints.
 | signoff/ | the configurations (forgeclapp.toml for the whole IP, core.toml for the drawn cells), the specification's locked limits and the pending list |
 | layout/ | the klayout.db script that draws the core's cells, and the script of the layout picture |
 | tests/ | planted faults (faults/) and test decks (cases/) |
-| doc/ | design review, design notes, the drawn DAC and its picture (plots/) |
+| doc/ | design review, design notes, the drawn DAC and core and their pictures (plots/) |

@@ -729,9 +729,8 @@ def core_half(sketch, side, sizes, g):
             sketch.box(METAL5, tower[0], upper[0], tower[1], plate_bottom)
         return towers(left, right)
 
-    # the towers' strips meet on a bar under Cc's bottom plate
-    plate_bottom = cc_y - BOTTOM_PLATE + 0.3
-    sketch.box(METAL5, gap + 1.0, plate_bottom - 1.2, g["half_end"] - 0.5, plate_bottom)
+    # strips rise into Cc's bottom plate, so their towers stay under it
+    plate_bottom, plate_left = cc_y - BOTTOM_PLATE + 0.3, cc_x - BOTTOM_PLATE
 
     # varactor bias resistor: x end stacked onto the plate, vvar end across the axis
     rx = sizes["xrx_p"]["l"]
@@ -794,7 +793,7 @@ def core_half(sketch, side, sizes, g):
     switch_towers = {}
     var_x = gap + 1.0
     var_span, _ = varactor(var_x, "xvar_p", upper, None)
-    var_towers = x_tower(var_x, var_x + mos_width(int(sizes["xvar_p"]["ng"]), sizes["xvar_p"]["l"]))
+    var_towers = x_tower(max(var_x, plate_left + 0.3), var_x + mos_width(int(sizes["xvar_p"]["ng"]), sizes["xvar_p"]["l"]))
     sketch.box(METAL5, 2.2, rx_link - 0.4, var_towers[0][1], rx_link + 0.4)
     cf, cf_x, cf_y = g["cf"], gap + RF_GUARD, g["cf_y"]
     sketch.device("rfcmim", cf_x, cf_y, w=f"{cf}u", l=f"{cf}u")

@@ -98,8 +98,8 @@ so ``design/clapp_core.sp`` is unchanged.
 Results
 -------
 
-``signoff run signoff/core.toml`` (commit f3f918a, the layout of this page):
-DRC 0 errors, LVS match, 589 fF of extracted wiring capacitance
+``signoff run signoff/core.toml`` (commit f2b10e8, the layout of this page):
+DRC 0 errors, LVS match, 586 fF of extracted wiring capacitance
 (clapp_core.wiring_fF). The tank row (``bench/tank.sp`` on the extracted core
 and the extracted DAC) misses Q 10, at every corner, at both band edges. The
 schematic misses it too at the lowest edge (``signoff sim signoff/core.toml tank
@@ -114,18 +114,18 @@ schematic misses it too at the lowest edge (``signoff sim signoff/core.toml tank
      - Highest, schematic
      - Lowest, schematic
    * - tt
-     - 5.317, 9.50
-     - 4.347, 8.91
+     - 5.317, 9.54
+     - 4.348, 8.92
      - 5.615, 11.10
      - 4.462, 9.26
    * - slow_cold
-     - 5.235, 9.36
-     - 4.283, 8.72
+     - 5.236, 9.33
+     - 4.284, 8.70
      - 5.518, 10.84
      - 4.396, 9.04
    * - fast_hot
-     - 5.406, 9.68
-     - 4.421, 9.06
+     - 5.406, 9.72
+     - 4.422, 9.06
      - 5.721, 11.41
      - 4.538, 9.39
 
@@ -142,16 +142,16 @@ Extracted wiring capacitance of each RF node, one side (fF, from
      - Total
      - Largest parts
    * - bp
-     - 62.7
-     - vss 27.4, emp 25.9, xp 8.2
+     - 62.1
+     - vss 27.6, emp 25.9, xp 7.5
    * - emp
      - 65.7
      - vss 30.8, bp 25.9, vcc 9.0
    * - xp
-     - 90.1
-     - vss 45.3, db1_p 15.3, cp 9.6, bp 8.2, db0_p 7.8
+     - 88.3
+     - vss 44.5, db1_p 15.3, cp 9.6, db0_p 7.8, bp 7.5
    * - cp
-     - 34.6
+     - 34.5
      - vss 15.6, xp 9.6, db1_p 6.1, db0_p 2.8
    * - db0_p
      - 16.0
@@ -171,28 +171,30 @@ bench). All wiring removed gives 5.694 and 4.579 GHz, Q 11.14 and 9.29.
      - Highest edge (GHz, Q)
      - Lowest edge (GHz, Q)
    * - nothing
-     - 5.317, 9.50
-     - 4.347, 8.91
+     - 5.317, 9.54
+     - 4.348, 8.92
    * - cp to vss (15.6 fF a side)
-     - 5.440, 10.20
-     - 4.411, 8.98
+     - 5.441, 10.25
+     - 4.412, 8.97
    * - everything on xp
-     - 5.429, 9.22
+     - 5.429, 9.20
      - 4.414, 9.05
    * - everything on the band nodes
-     - 5.435, 9.28
-     - 4.370, 8.91
+     - 5.435, 9.26
+     - 4.371, 8.92
    * - bp to vss
-     - 5.335, 9.85
-     - 4.376, 9.02
+     - 5.336, 9.88
+     - 4.377, 9.01
 
-cp's load to vss costs most, about 8 MHz a fF at the highest edge. About 13 fF
-of it is TopMetal1: the fringe of the three cap plates and of the bridge. xp's
-load to vss holds the Metal5 area of Cc's bottom plate (about 30 fF), which
-the cap_rfcmim model may already count in its own bottom-plate capacitance
-(Cox, 37 fF for Cc); this was not checked further. ``bench/tank.sp`` still adds
-the 10 fF wire estimate of ``design/clapp_core_wires.sp`` on each x node of the
-extracted core.
+cp's load to vss costs most, about 8 MHz a fF at the highest edge. By Magic's
+area and edge coefficients for TopMetal1 (5.65 aF/um2, 37.4 aF/um), about 13 fF
+of it is TopMetal1: the edges of the three cap plates and of the bridge. The
+band switches' interleaved Metal1 columns give about 10 fF of xp to db1_p. By
+the Metal5 coefficient (7.14 aF/um2), about 30 fF of xp's load to vss is the area
+of Cc's bottom plate, which the cap_rfcmim model may already hold in its own
+bottom-plate capacitance (Cox, 37 fF for Cc); this was not checked further.
+``bench/tank.sp`` still adds the 10 fF wire estimate of
+``design/clapp_core_wires.sp`` on each x node of the extracted core.
 
 ``make layout`` writes ``build/gds/clapp_core.gds`` (under a second), and
 ``python3 layout/picture.py`` the picture. ``signoff extract signoff/core.toml

@@ -718,10 +718,13 @@ def core_half(sketch, side, sizes, g):
     sketch.via1(2.6, vbias_y)
     sketch.box(METAL2, 0, vbias_y - 0.15, 2.76, vbias_y + 0.15)
 
-    # bank: x plate on Metal5 from Cc's bottom plate over the devices' top halves
+    # bank under Cc: x straps over the devices' top halves, band node straps under them
     mos_top, bank_top = g["mos_top"], g["bank_top"]
-    upper = (mos_top - 2.2, mos_top - 0.3)  # x straps
-    lower = (mos_top - 4.7, mos_top - 3.0)  # band node straps
+    upper = (mos_top - 2.2, mos_top - 0.3)
+    lower = (mos_top - 4.7, mos_top - 3.0)
+    # x towers' Metal5 strips rise into Cc's bottom plate, so the towers stay under it
+    plate_bottom, plate_left = cc_y - BOTTOM_PLATE + 0.3, cc_x - BOTTOM_PLATE
+
     def x_tower(left, right):
         """x strap onto Metal5 and up into Cc's bottom plate."""
         for tower in towers(left, right):
@@ -729,10 +732,7 @@ def core_half(sketch, side, sizes, g):
             sketch.box(METAL5, tower[0], upper[0], tower[1], plate_bottom)
         return towers(left, right)
 
-    # strips rise into Cc's bottom plate, so their towers stay under it
-    plate_bottom, plate_left = cc_y - BOTTOM_PLATE + 0.3, cc_x - BOTTOM_PLATE
-
-    # varactor bias resistor: x end stacked onto the plate, vvar end across the axis
+    # varactor bias resistor: x end stacked up to Metal5, vvar end across the axis
     rx = sizes["xrx_p"]["l"]
     rx_bottom = bank_top + 1.2
     sketch.device("rppd", 2.35, rx_bottom, w="0.5u", l=f"{rx}u")
@@ -743,12 +743,11 @@ def core_half(sketch, side, sizes, g):
     sketch.via1(2.6, vvar_y)
     sketch.box(METAL2, 0, vvar_y - 0.15, 2.76, vvar_y + 0.15)
 
-    # band lines along the bank's top, joined across the axis
-    ends = {}
+    ends = {}  # band lines' far ends
 
-    def varactor(x, name, strap, tap_net_strap):
-        """PMOS varactor at x with its n-well tap beside it; gates onto a TopMetal1 stack
-        below. Returns the stack's x span and the tap's right edge."""
+    def varactor(x, name, strap):
+        """PMOS varactor at x with its n-well tap beside it, source, drain and tap on one
+        Metal2 strap; gates down to TopMetal1 through slim towers. Returns the towers' span."""
         values = sizes[name]
         width = mos_width(int(values["ng"]), values["l"])
         columns, gates, bottom = mos(sketch, "pmos", x, mos_top, values["w"], values["l"], int(values["ng"]))
@@ -764,7 +763,7 @@ def core_half(sketch, side, sizes, g):
             centre = grid((left + right) / 2)
             sketch.box(METAL1, centre - 0.2, g["stack_bottom"], centre + 0.2, bottom - 0.35)
             slim_tower(sketch, centre, g["stack_bottom"], bottom - 0.9)
-        return (gate_towers[0][0], gate_towers[-1][1]), tap + 1.31
+        return gate_towers[0][0], gate_towers[-1][1]
 
     def switch(x, name, band):
         """NMOS band switch at x: gate up to its band line, even columns (x) up to the plate,
@@ -792,7 +791,7 @@ def core_half(sketch, side, sizes, g):
     # main group, nearest the axis: varactor over Cf
     switch_towers = {}
     var_x = gap + 1.0
-    var_span, _ = varactor(var_x, "xvar_p", upper, None)
+    var_span = varactor(var_x, "xvar_p", upper)
     var_towers = x_tower(max(var_x, plate_left + 0.3), var_x + mos_width(int(sizes["xvar_p"]["ng"]), sizes["xvar_p"]["l"]))
     sketch.box(METAL5, 2.2, rx_link - 0.4, var_towers[0][1], rx_link + 0.4)
     cf, cf_x, cf_y = g["cf"], gap + RF_GUARD, g["cf_y"]
@@ -815,7 +814,7 @@ def core_half(sketch, side, sizes, g):
             x_right = (cf_x + cf + RF_RING + caps["band0"]["left"]) / 2 + group / 2
         x = grid(x_right - group)
         switch_right = switch(x, switch_name, band)
-        span, well_right = varactor(grid(switch_right + 1.4), varactor_name, lower, None)
+        span = varactor(grid(switch_right + 1.4), varactor_name, lower)
         sketch.box(METAL2, x, lower[0], span[0], lower[1])
         cap = g[cap_name[1:4]]
         mim_right = span[1] + 0.5
@@ -826,6 +825,7 @@ def core_half(sketch, side, sizes, g):
             sketch.box(METAL5, left, g["mim_top"] + BOTTOM_PLATE - 0.1, right, lower[1])
         caps[band] = {"left": x, "plate": (mim_left - BOTTOM_PLATE, mim_right + BOTTOM_PLATE),
                       "bottom": g["mim_top"] - cap - BOTTOM_PLATE, "top_plate": (mim_left + MIM_PLATE, mim_right - MIM_PLATE)}
+    # band lines along the bank's top, joined across the axis
     for band, end in ends.items():
         y = bank_top - BAND_LINES[band]
         sketch.box(METAL2, 0, y - 0.2, end + 0.2, y + 0.2)
@@ -865,7 +865,6 @@ def core_half(sketch, side, sizes, g):
     sketch.box(METAL4, plate[0] + 0.3, bottom, x + 0.45, bottom + 1.0)
     sketch.box(METAL4, x - 0.45, y - 0.4, x + 0.45, bottom + 1.0)
     stack(sketch, x - 0.4, y - 0.4, x + 0.4, y + 0.4, 1, 4)
-    return ends
 
 
 def core_centre(sketch, sizes, g):

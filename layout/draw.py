@@ -555,20 +555,6 @@ def towers(left, right, pitch=6.0):
     return [(grid(centre - width / 2), grid(centre + width / 2)) for centre in centres]
 
 
-def slim_tower(sketch, centre, y0, y1):
-    """Metal1 to TopMetal1 at centre between y0 and y1: two-cut pads up to Metal4, a Metal5 pad
-    for one TopVia1 and TopMetal1 at its minimum width, for the least edge on the node."""
-    for level in range(1, 5):
-        sketch.box(METALS[level - 1], centre - 0.2, y0, centre + 0.2, y1)
-        for y in (y0 + 0.35, y1 - 0.35):
-            y = grid(y)
-            sketch.box(VIAS[level - 1], centre - CUT / 2, y - CUT / 2, centre + CUT / 2, y + CUT / 2)
-    sketch.box(METAL5, centre - 0.4, y0, centre + 0.4, y1)
-    middle = grid((y0 + y1) / 2)
-    sketch.box(TOPVIA1, centre - 0.21, middle - 0.21, centre + 0.21, middle + 0.21)
-    sketch.box(TOPMETAL1, centre - 0.82, y0, centre + 0.82, y1)
-
-
 def mos_width(fingers, length):
     return 0.3 + fingers * (length + MOS_PITCH)
 
@@ -584,18 +570,26 @@ def mos(sketch, kind, x, top, width, length, fingers):
     return columns, gates, top - finger
 
 
-def gate_strap(sketch, gates, edge, direction):
-    """Poly strap and contacts across all fingers, 0.35 to 0.65 um beyond the active edge
-    (direction +1 above it, -1 below); returns the Metal1 strap's outer edge."""
-    near, far = edge + direction * 0.35, edge + direction * 0.65
-    for left, right in gates:
-        sketch.box(POLY, left, edge, right, far)
-    sketch.box(POLY, gates[0][0] - 0.1, near, gates[-1][1] + 0.1, far)
-    centre = (near + far) / 2
-    for left, right in gates:
-        x = (left + right) / 2
-        sketch.box(CONT, x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
-    sketch.box(METAL1, gates[0][0] - 0.1, near, gates[-1][1] + 0.1, far)
+def gate_strap(sketch, gates, edge, direction, rows=1):
+    """Poly strap and contacts across all fingers from 0.35 um beyond the active edge
+    (direction +1 above it, -1 below); returns the Metal1 strap's outer edge. rows=2 gives
+    two rows of contacts at 0.44 um for a gate that carries RF current: a contact is 15 Ohm."""
+    near = edge + direction * 0.35
+    far = near + direction * (0.3 if rows == 1 else 0.64)
+    left, right = gates[0][0] - 0.1, gates[-1][1] + 0.1
+    for finger_left, finger_right in gates:
+        sketch.box(POLY, finger_left, edge, finger_right, far)
+    sketch.box(POLY, left, near, right, far)
+    if rows == 1:
+        places = [((finger_left + finger_right) / 2, (near + far) / 2) for finger_left, finger_right in gates]
+    else:
+        count = int((right - left - 0.3) / 0.44) + 1
+        start = (left + right - (count - 1) * 0.44) / 2
+        places = [(start + 0.44 * index, near + direction * offset) for index in range(count) for offset in (0.15, 0.49)]
+    for x, y in places:
+        x, y = grid(x), grid(y)
+        sketch.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    sketch.box(METAL1, left, near, right, far)
     return far
 
 
@@ -725,12 +719,11 @@ def core_half(sketch, side, sizes, g):
     # x towers' Metal5 strips rise into Cc's bottom plate, so the towers stay under it
     plate_bottom, plate_left = cc_y - BOTTOM_PLATE + 0.3, cc_x - BOTTOM_PLATE
 
-    def x_tower(left, right):
-        """x strap onto Metal5 and up into Cc's bottom plate."""
-        for tower in towers(left, right):
-            stack(sketch, tower[0], upper[0], tower[1], upper[1], 2, 5)
-            sketch.box(METAL5, tower[0], upper[0], tower[1], plate_bottom)
-        return towers(left, right)
+    def x_stack(left, right):
+        """x strap up to Metal5 over its whole width, and a strip as wide into Cc's bottom
+        plate: the tank current flows here, and a via is 9 Ohm."""
+        stack(sketch, left, upper[0], right, upper[1], 2, 5)
+        sketch.box(METAL5, left, upper[0], right, plate_bottom)
 
     # varactor bias resistor: x end stacked up to Metal5, vvar end across the axis
     rx = sizes["xrx_p"]["l"]
@@ -747,7 +740,7 @@ def core_half(sketch, side, sizes, g):
 
     def varactor(x, name, strap):
         """PMOS varactor at x with its n-well tap beside it, source, drain and tap on one
-        Metal2 strap; gates down to TopMetal1 through slim towers. Returns the towers' span."""
+        Metal2 strap; gates down to TopMetal1 over the whole width. Returns its span."""
         values = sizes[name]
         width = mos_width(int(values["ng"]), values["l"])
         columns, gates, bottom = mos(sketch, "pmos", x, mos_top, values["w"], values["l"], int(values["ng"]))
@@ -757,13 +750,10 @@ def core_half(sketch, side, sizes, g):
         column_strap(sketch, columns, *strap)
         tap_strap(sketch, tap, *strap)
         sketch.box(METAL2, x, strap[0], tap + 1.0, strap[1])
-        gate_strap(sketch, gates, bottom, -1)
-        gate_towers = towers(x, x + width)
-        for left, right in gate_towers:
-            centre = grid((left + right) / 2)
-            sketch.box(METAL1, centre - 0.2, g["stack_bottom"], centre + 0.2, bottom - 0.35)
-            slim_tower(sketch, centre, g["stack_bottom"], bottom - 0.9)
-        return gate_towers[0][0], gate_towers[-1][1]
+        far = gate_strap(sketch, gates, bottom, -1, rows=2)
+        sketch.box(METAL1, x, g["stack_bottom"], x + width, far)
+        stack(sketch, x, g["stack_bottom"], x + width, far - 0.1, 1, 6)
+        return x, x + width
 
     def switch(x, name, band):
         """NMOS band switch at x: gate up to its band line, even columns (x) up to the plate,
@@ -772,14 +762,9 @@ def core_half(sketch, side, sizes, g):
         width = mos_width(int(values["ng"]), values["l"])
         columns, gates, bottom = mos(sketch, "nmos", x, mos_top, values["w"], values["l"], int(values["ng"]))
         column_strap(sketch, columns[0::2], *upper)
-        sketch.box(METAL2, x, upper[0], x + width, upper[1])
-        x_tower(x, x + width)
+        x_stack(x, x + width)
         column_strap(sketch, columns[1::2], *lower)
-        sketch.box(METAL2, x, lower[0], x + width, lower[1])
-        band_towers = towers(x, x + width)
-        for left, right in band_towers:
-            stack(sketch, left, lower[0], right, lower[1], 2, 5)
-        switch_towers[band] = band_towers
+        stack(sketch, x, lower[0], x + width, lower[1], 2, 5)
         gate_strap(sketch, gates, mos_top, 1)
         riser = (gates[0][0] + gates[-1][1]) / 2
         band_y = bank_top - BAND_LINES[band]
@@ -789,17 +774,19 @@ def core_half(sketch, side, sizes, g):
         return x + width
 
     # main group, nearest the axis: varactor over Cf
-    switch_towers = {}
     var_x = gap + 1.0
     var_span = varactor(var_x, "xvar_p", upper)
-    var_towers = x_tower(max(var_x, plate_left + 0.3), var_x + mos_width(int(sizes["xvar_p"]["ng"]), sizes["xvar_p"]["l"]))
-    sketch.box(METAL5, 2.2, rx_link - 0.4, var_towers[0][1], rx_link + 0.4)
+    var_right = var_x + mos_width(int(sizes["xvar_p"]["ng"]), sizes["xvar_p"]["l"])
+    stack(sketch, var_x, upper[0], var_right, upper[1], 2, 5)
+    sketch.box(METAL5, max(var_x, plate_left + 0.3), upper[0], var_right, plate_bottom)
+    sketch.box(METAL5, 2.2, rx_link - 0.4, var_right, rx_link + 0.4)
     cf, cf_x, cf_y = g["cf"], gap + RF_GUARD, g["cf_y"]
     sketch.device("rfcmim", cf_x, cf_y, w=f"{cf}u", l=f"{cf}u")
-    var_right = var_x + mos_width(int(sizes["xvar_p"]["ng"]), sizes["xvar_p"]["l"])
-    assert var_right + 0.8 + TOWER < cf_x + cf + BOTTOM_PLATE, "Cf's x link beside the varactor"
+    # Cf's bottom plate up to Cc's beside the varactor, wide: Cf's share of the tank current flows here
+    cf_link = (var_right + 0.8, cf_x + cf + RF_RING - 3.0)
+    assert cf_link[0] + TOWER < cf_x + cf + BOTTOM_PLATE, "Cf's x link beside the varactor"
     sketch.box(TOPMETAL1, var_span[0], cf_y + cf - RF_PLATE - 0.3, min(var_span[1], cf_x + cf - RF_PLATE), g["stack_bottom"] + 0.1)
-    sketch.box(METAL5, var_right + 0.8, cf_y + cf, var_right + 0.8 + TOWER, plate_bottom)
+    sketch.box(METAL5, cf_link[0], cf_y + cf, cf_link[1], plate_bottom)
 
     # band groups: switch, varactor and tap over the band cap; band0 outermost, so that its
     # cap's plate reaches its pull-up's end
@@ -821,8 +808,7 @@ def core_half(sketch, side, sizes, g):
         mim_left = mim_right - cap
         sketch.device("cmim", mim_left, g["mim_top"] - cap, w=f"{cap}u", l=f"{cap}u")
         sketch.box(TOPMETAL1, span[0], g["mim_top"] - MIM_PLATE - 0.3, span[1], g["stack_bottom"] + 0.1)
-        for left, right in switch_towers[band]:
-            sketch.box(METAL5, left, g["mim_top"] + BOTTOM_PLATE - 0.1, right, lower[1])
+        sketch.box(METAL5, x, g["mim_top"] + BOTTOM_PLATE - 0.1, switch_right, lower[1])
         caps[band] = {"left": x, "plate": (mim_left - BOTTOM_PLATE, mim_right + BOTTOM_PLATE),
                       "bottom": g["mim_top"] - cap - BOTTOM_PLATE, "top_plate": (mim_left + MIM_PLATE, mim_right - MIM_PLATE)}
     # band lines along the bank's top, joined across the axis
@@ -837,8 +823,7 @@ def core_half(sketch, side, sizes, g):
     assert bridge[1] - bridge[0] > 1.64, "cp bridge"
     sketch.box(TOPMETAL1, cf_x + cf - RF_PLATE - 1.0, bridge[0], caps["band0"]["top_plate"][0] + 1.0, bridge[1])
     edge = g["tap_y"]
-    port = (grid(cf_x + cf / 2 - 1.0), grid(cf_x + cf / 2 + 1.0))  # narrow: TopMetal1's edges dominate cp's load
-    sketch.box(TOPMETAL1, port[0], edge, port[1], cf_plate[0] + 1.0)
+    sketch.box(TOPMETAL1, cf_x + RF_PLATE, edge, cf_x + cf - RF_PLATE, cf_plate[0] + 1.0)
     ring_right = cf_x + cf + RF_RING
     sketch.box(METAL1, ring_right - 1.5, edge + 0.1, ring_right - 0.5, cf_y - RF_RING + 1.0)  # Cf's ring to vss
     sketch.label(TOPMETAL1, net["cx"], cf_x + cf / 2, edge + 1.0)

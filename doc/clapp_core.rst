@@ -81,7 +81,8 @@ From top to bottom, each half holds:
   band node). The band switches' gates rise to the band lines along the bank's
   top; their x sides go up to Cc's bottom plate, their band node sides down to
   the band cap. A TopMetal1 bridge at the caps' mid height joins the three top
-  plates (cp), and a 2 um TopMetal1 finger takes cp to the bottom edge.
+  plates (cp), and TopMetal1 as wide as Cf's top plate takes cp to the bottom
+  edge.
 - A strip under the caps: the pull-ups (rhigh, 73.3 um) lying from the rest
   lines at the axis to the band nodes at the outer end, the rest divider, and
   the substrate strip.
@@ -98,8 +99,8 @@ so ``design/clapp_core.sp`` is unchanged.
 Results
 -------
 
-``signoff run signoff/core.toml`` (commit f2b10e8, the layout of this page):
-DRC 0 errors, LVS match, 586 fF of extracted wiring capacitance
+``signoff run signoff/core.toml`` (commit 7af3ced, the layout of this page):
+DRC 0 errors, LVS match, 615 fF of extracted wiring capacitance
 (clapp_core.wiring_fF). The tank row (``bench/tank.sp`` on the extracted core
 and the extracted DAC) misses Q 10, at every corner, at both band edges. The
 schematic misses it too at the lowest edge (``signoff sim signoff/core.toml tank
@@ -114,23 +115,23 @@ schematic misses it too at the lowest edge (``signoff sim signoff/core.toml tank
      - Highest, schematic
      - Lowest, schematic
    * - tt
-     - 5.317, 9.54
-     - 4.348, 8.92
+     - 5.267, 9.32
+     - 4.323, 8.90
      - 5.615, 11.10
      - 4.462, 9.26
    * - slow_cold
-     - 5.236, 9.33
-     - 4.284, 8.70
+     - 5.188, 9.13
+     - 4.260, 8.70
      - 5.518, 10.84
      - 4.396, 9.04
    * - fast_hot
-     - 5.406, 9.72
-     - 4.422, 9.06
+     - 5.354, 9.56
+     - 4.395, 9.04
      - 5.721, 11.41
      - 4.538, 9.39
 
 The highest edge is vtune 0.1 V in band 00, the lowest vtune 1.1 V in band 11.
-The extraction lowers the highest edge by 5.3% and the lowest by 2.6% at tt.
+The extraction lowers the highest edge by 6.2% and the lowest by 3.1% at tt.
 
 Extracted wiring capacitance of each RF node, one side (fF, from
 ``build/signoff/core/netlists/clapp_core.spice``):
@@ -142,59 +143,76 @@ Extracted wiring capacitance of each RF node, one side (fF, from
      - Total
      - Largest parts
    * - bp
-     - 62.1
-     - vss 27.6, emp 25.9, xp 7.5
+     - 62.4
+     - vss 27.3, emp 25.9, xp 8.1
    * - emp
      - 65.7
      - vss 30.8, bp 25.9, vcc 9.0
    * - xp
-     - 88.3
-     - vss 44.5, db1_p 15.3, cp 9.6, db0_p 7.8, bp 7.5
+     - 95.7
+     - vss 46.3, db1_p 16.7, cp 11.7, db0_p 8.5, bp 8.1
    * - cp
-     - 34.5
-     - vss 15.6, xp 9.6, db1_p 6.1, db0_p 2.8
+     - 44.0
+     - vss 20.1, xp 11.7, db1_p 7.9, db0_p 3.6
    * - db0_p
-     - 16.0
-     - xp 7.8, vss 4.0, cp 2.8
+     - 17.6
+     - xp 8.5, vss 4.1, cp 3.6
    * - db1_p
-     - 30.7
-     - xp 15.3, vss 7.2, cp 6.1
+     - 34.1
+     - xp 16.7, cp 7.9, vss 7.4
 
 What each part costs, at tt: a copy of the tt deck with one group of the
-extracted wiring capacitors removed, run by hand in ngspice (not a sign-off
-bench). All wiring removed gives 5.694 and 4.579 GHz, Q 11.14 and 9.29.
+extracted wiring capacitors removed, or with a resistor added, run by hand in
+ngspice (not a sign-off bench). All wiring removed gives 5.694 and 4.579 GHz,
+Q 11.14 and 9.29.
 
 .. list-table::
    :header-rows: 1
 
-   * - Removed
+   * - Change
      - Highest edge (GHz, Q)
      - Lowest edge (GHz, Q)
-   * - nothing
-     - 5.317, 9.54
-     - 4.348, 8.92
-   * - cp to vss (15.6 fF a side)
-     - 5.441, 10.25
-     - 4.412, 8.97
-   * - everything on xp
-     - 5.429, 9.20
-     - 4.414, 9.05
-   * - everything on the band nodes
-     - 5.435, 9.26
-     - 4.371, 8.92
-   * - bp to vss
-     - 5.336, 9.88
-     - 4.377, 9.01
+   * - none
+     - 5.267, 9.32
+     - 4.323, 8.90
+   * - cp to vss removed (20.1 fF a side)
+     - 5.423, 10.29
+     - 4.404, 8.96
+   * - everything on xp removed
+     - 5.389, 8.97
+     - 4.392, 9.01
+   * - everything on the band nodes removed
+     - 5.388, 9.12
+     - 4.348, 8.89
+   * - bp to vss removed
+     - 5.286, 9.65
+     - 4.351, 8.98
+   * - 0.5 Ohm in series with the main varactor's gates
+     - 5.266, 9.21
+     - 4.323, 8.85
+   * - 2 Ohm in series with the main varactor's gates
+     - 5.264, 8.97
+     - 4.321, 8.71
 
 cp's load to vss costs most, about 8 MHz a fF at the highest edge. By Magic's
-area and edge coefficients for TopMetal1 (5.65 aF/um2, 37.4 aF/um), about 13 fF
-of it is TopMetal1: the edges of the three cap plates and of the bridge. The
-band switches' interleaved Metal1 columns give about 10 fF of xp to db1_p. By
-the Metal5 coefficient (7.14 aF/um2), about 30 fF of xp's load to vss is the area
-of Cc's bottom plate, which the cap_rfcmim model may already hold in its own
+coefficients for TopMetal1 (5.65 aF/um2, 37.4 aF/um), its area and edges give up
+to 14 fF of it: the three cap plates and the bridge. The band switches'
+interleaved Metal1 columns give about 10 fF of xp to db1_p. By the Metal5
+coefficient (7.14 aF/um2), about 30 fF of xp's load to vss is the area of Cc's
+bottom plate, which the cap_rfcmim model may already hold in its own
 bottom-plate capacitance (Cox, 37 fF for Cc); this was not checked further.
 ``bench/tank.sp`` still adds the 10 fF wire estimate of
 ``design/clapp_core_wires.sp`` on each x node of the extracted core.
+
+The extraction holds no resistance (parasitics = "c"), so the Q row does not see
+the routes' resistance, though the tank's Q does: Magic puts a Via1 to Via4 cut
+at 9 Ohm and a gate contact at 15 Ohm. The draft of commit f2b10e8 had slim via
+towers on the varactor gates (two cuts a level, about 10 Ohm a side by those
+figures) and gave Q 9.54 at the highest edge at tt; 10 Ohm in series with its
+main varactor's gates, in a copy of its deck, gave 7.68. So the varactor gates,
+the x straps and the band node straps keep stacks as wide as their devices, the
+varactors' gates have two rows of contacts, and Cf reaches Cc on a 5 um Metal5
+link; the base line, which carries only base current, has narrow towers.
 
 ``make layout`` writes ``build/gds/clapp_core.gds`` (under a second), and
 ``python3 layout/picture.py`` the picture. ``signoff extract signoff/core.toml

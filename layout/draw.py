@@ -475,7 +475,8 @@ def logic(sketch):
     return ends
 
 
-# clapp_core: sizes come from its netlist, so a size change there is the only edit
+# clapp_core: sizes come from its netlist, so a size change there is the only edit; a few
+# asserts stop the drawing where a grown device would collide
 CORE_NETLIST = Path(__file__).resolve().parent.parent / "design/clapp_core.sp"
 KIT_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 
@@ -548,7 +549,8 @@ def stack(sketch, x0, y0, x1, y1, low, high):
 
 def towers(left, right, pitch=6.0):
     """x spans of narrow via towers spread over left to right: one every pitch um, at least one.
-    Full-width stacks would add their area and edges to the node."""
+    Only for a node that carries little current (the bases): a full-width stack adds its
+    area and edges to the node, a narrow one its cuts' resistance."""
     count = max(1, round((right - left) / pitch))
     width = min(TOWER, right - left)
     centres = [left + (right - left) * (index + 0.5) / count for index in range(count)]

@@ -13,8 +13,11 @@ bottom edge.
 
 ``layout/draw.py`` reads every device size from ``design/clapp_core.sp``, so a
 size change is an edit of the netlist alone. Positions follow the sizes, and a
-few asserts stop the script where a grown device would collide. After a size
-change, run ``make layout`` and DRC again.
+few asserts stop the script where a grown device would collide. Three trial
+netlists drew clean in DRC and matched in LVS (``signoff extract``), and were
+then taken back: Cc of 58 um with band1's switch and varactor a finger larger;
+Nx 10 with C1 and C2 of 25 um, Cf of 12 um and cb1 of 15 um; a main varactor of
+16 fingers. After a size change, run ``make layout`` and DRC again.
 
 Ports
 -----

@@ -637,6 +637,8 @@ def core_geometry(sizes):
     g["tap_y"] = g["strip_top"] - STRIP_ROWS["pull1"] - 1.1 - 1.0
     g["rest_y"] = g["strip_top"] + 3.5  # rest switches' active
     g["pull_end"] = {row: PULL_START[row] + 2 * CONTACT_HEAD + sizes["xpull0_p" if row == "pull0" else "xpull1_p"]["l"] for row in PULL_START}
+    # outer edge column (bleed, vss line): beyond Cc's ring, the HBT row and the pull-ups
+    g["outer"] = max(g["half_end"], g["row_end"] + 1.0, g["pull_end"]["pull1"] - 1.0)
     return g
 
 
@@ -658,7 +660,7 @@ def core_half(sketch, side, sizes, g):
     sketch.box(TOPMETAL1, gap + 0.3, BASE_STACK[0], row_end - 0.3, BASE_STACK[1])
     for left, right in towers(gap + 0.3, row_end - 0.3, 2 * NPN_PITCH):
         stack(sketch, left, BASE_STACK[0], right, BASE_STACK[1], 1, 6)
-    bleed_x = g["half_end"] + 1.2
+    bleed_x = g["outer"] + 1.2
     sketch.box(METAL2, gap + 0.2, EMITTER[0], bleed_x + 0.4, EMITTER[1])
     stack(sketch, gap + 0.2, EMITTER[0], row_end, EMITTER[1], 2, 5)
     sketch.label(METAL1, net["bx"], 2.6, -2.4)
@@ -782,7 +784,9 @@ def core_half(sketch, side, sizes, g):
     stack(sketch, var_x, upper[0], var_right, upper[1], 2, 5)
     sketch.box(METAL5, max(var_x, plate_left + 0.3), upper[0], var_right, plate_bottom)
     sketch.box(METAL5, 2.2, rx_link - 0.4, var_right, rx_link + 0.4)
-    cf, cf_x, cf_y = g["cf"], gap + RF_GUARD, g["cf_y"]
+    # Cf under the varactor, moved out where a wider varactor needs room for Cf's x link
+    cf, cf_y = g["cf"], g["cf_y"]
+    cf_x = max(gap + RF_GUARD, var_right + 0.9 + TOWER - cf - BOTTOM_PLATE)
     sketch.device("rfcmim", cf_x, cf_y, w=f"{cf}u", l=f"{cf}u")
     # Cf's bottom plate up to Cc's beside the varactor, wide: Cf's share of the tank current flows here
     cf_link = (var_right + 0.8, cf_x + cf + RF_RING - 3.0)
@@ -900,7 +904,7 @@ def core_centre(sketch, sizes, g):
     sketch.label(METAL3, "vdd", vdd_end, vdd_y)
 
     # substrate strip along the bottom edge; the divider's low end drops onto it
-    half = g["half_end"] + 3.0
+    half = g["outer"] + 3.0
     sketch.device("ptap1", -half, g["tap_y"], w=f"{2 * half:.2f}u", l="1u")
     sketch.box(METAL1, vss_end - 0.16, g["tap_y"] + 0.5, vss_end + 0.16, divider_y)
     sketch.label(METAL1, "vss", 0, g["tap_y"] + 0.5)

@@ -1,9 +1,12 @@
 * Balanced Clapp core: HBT pair, feedback caps, series varactor branch, band bank
 .subckt clapp_core vcc vdd vss bp bn cp cn emp emn vbias vvar band0 band1
 
-* oscillator pair; Nx 8: low base resistance, peaks under 3.5 mA an emitter unit
-xq_p vcc bp emp vss npn13G2 Nx=12
-xq_n vcc bn emn vss npn13G2 Nx=12
+* oscillator pair, Nx 12 a side as two Nx 6 devices, inside the model's Nx range of 1 to 10:
+* low base resistance, peaks under 3.5 mA an emitter unit
+xq_p_first vcc bp emp vss npn13G2 Nx=6
+xq_p_second vcc bp emp vss npn13G2 Nx=6
+xq_n_first vcc bn emn vss npn13G2 Nx=6
+xq_n_second vcc bn emn vss npn13G2 Nx=6
 
 * C1, base to emitter, 0.8 pF; bottom plate on the emitter, the quieter node
 xc1_p bp emp vss cap_rfcmim w=23u l=23u

@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 # tail_dac unit and legs; design/tail_dac.sp states the same
-UNIT_WIDTH = 3.41  # um, 64 uA at vbn
+UNIT_WIDTH = 3.45  # um, 65 uA at vbn
 UNIT_LENGTH = 0.5
 SWITCH_RATIO = 0.75
 DUMMY_RATIO = 0.4
-LEG_UNITS = {"base": 15, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}  # units a half-leg
+LEG_UNITS = {"base": 17, "band": 10, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}  # units a half-leg
 
 KLAYOUT = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))
@@ -106,7 +106,12 @@ def tile_rows():
     rows["source"] = rows["switch_top"] + 0.40
     rows["unit"] = rows["switch_top"] + 0.80
     rows["unit_top"] = rows["unit"] + unit
-    rows["unit_gate"] = rows["unit_top"] + 0.40
+    # a source line for each half-leg of more than one tile; where they outgrow the unit,
+    # the unit's gate and vbn move up and the source columns reach up to them
+    source_lines = 2 * sum(1 for count in LEG_UNITS.values() if count > 2)
+    rows["source_lowest"] = rows["switch_top"] + SOURCE_SPACE + LINE_WIDTH / 2
+    highest = rows["source_lowest"] + SOURCE_PITCH * (source_lines - 1)
+    rows["unit_gate"] = max(rows["unit_top"] + 0.40, grid(highest + LINE_WIDTH + 0.21 + 0.0025))
     return rows, unit, pair, single
 
 
@@ -143,6 +148,9 @@ def switch(sketch, x, width, gate, gate_line, strap):
 def source_via(sketch, source_line):
     """The tile's sources onto its half-leg's source line, through the left unit's source."""
     if source_line is not None:
+        unit_top = tile_rows()[0]["unit_top"]
+        if source_line + PAD / 2 > unit_top:  # a line above the unit
+            sketch.box(METAL1, 0.07, unit_top - 0.5, 0.23, source_line)
         sketch.via1(0.15, source_line)
 
 
@@ -216,7 +224,7 @@ def tail_dac(layout):
     quads, slots = arrangement()
 
     # switch-gate lines between the rows; row 1 is row 0 mirrored about y = middle / 2
-    gates = ["enable", 4, 3, 2, 1, 0]
+    gates = ["enable", "band", 4, 3, 2, 1, 0]
     gate_y = {bit: -LINE_PITCH * (index + 1) for index, bit in enumerate(gates)}
     middle = -LINE_PITCH * (len(gates) + 1)
     placements = {0: lambda x: db.DCplxTrans(1, 0, False, x, 0), 1: lambda x: db.DCplxTrans(1, 0, True, x, middle)}
@@ -247,8 +255,7 @@ def tail_dac(layout):
     # units, and a Metal3 strap across the rows beside the centre, emp's left and emn's right
     joined = [(bit, side) for bit in LEG_UNITS for side in "pn"
               if sum(1 for _, _, slot in tiles if slot and slot[:2] == (bit, side)) > 1]
-    lowest = rows["switch_top"] + SOURCE_SPACE + LINE_WIDTH / 2
-    source_lines = {half: lowest + SOURCE_PITCH * index for index, half in enumerate(joined)}
+    source_lines = {half: rows["source_lowest"] + SOURCE_PITCH * index for index, half in enumerate(joined)}
     assert source_lines[joined[-1]] + LINE_WIDTH / 2 + 0.21 <= rows["unit_gate"] - LINE_WIDTH / 2, "source lines under vbn"
     source_straps = {}
     for index, bit in enumerate(dict.fromkeys(bit for bit, _ in joined)):
@@ -378,17 +385,111 @@ def charge_dummy(sketch, x, top, vbn, units):
     return join
 
 
-# tail_dac logic: NAND and inverter a bit, NMOS row at y 0 to 1, PMOS row above
+# tail_dac logic: NAND and inverter a bit, NOR, NAND and inverter for the band leg;
+# NMOS row at y 0 to 1, PMOS row above
 PMOS_ROW = 3.2
 LOGIC_GAP = 2.1  # poly bars and the NAND output cross here
 OUTPUT_VIA = 1.5
 NAND_WIDTH = 1.32
-INVERTER_FINGERS = {4: 4, 3: 2, 2: 1, 1: 1, 0: 1}
+INVERTER_FINGERS = {4: 4, 3: 2, 2: 1, 1: 1, 0: 1, "band": 2}
 CELL_SPACE = 0.6
+BAND_INPUT = 2.75  # top_band, from the NOR into the band NAND above the gap
+NOR_JOG = 1.5  # band0's contact, off its gate to the right of the NOR
+NOR_WIDTH = NOR_JOG + 0.2
+
+
+def input_above(sketch, x, name):
+    """A gate input contacted above the PMOS row, on Metal3 up to its label."""
+    sketch.contact(x, PMOS_ROW + 2.5)
+    sketch.via1(x, PMOS_ROW + 2.5)
+    sketch.via2(x, PMOS_ROW + 2.5)
+    sketch.box(METAL3, x - 0.15, PMOS_ROW + 2.5, x + 0.15, PMOS_ROW + 4.0)
+    sketch.label(METAL3, name, x, PMOS_ROW + 3.8)
+
+
+def nand(sketch, x, inverter, code=None):
+    """NAND: PMOS in parallel, NMOS in series with enable next to vss, its output into the
+    inverter at inverter. With a code, enable is the left gate and the code comes in above;
+    without (the band NAND), the stack is mirrored: enable is the right gate and top_band
+    comes in from the left at BAND_INPUT."""
+    enable, other = (0.34, 0.85) if code is not None else (0.85, 0.34)
+    vss, output = (0.15, 1.17) if code is not None else (1.17, 0.15)
+    sketch.device("nmos", x, 0, w="2u", l="0.13u", ng=2)
+    sketch.device("pmos", x, PMOS_ROW, w="2u", l="0.13u", ng=2)
+    for poly in (0.34, 0.85):
+        sketch.box(POLY, x + poly, 1.0, x + poly + 0.13, PMOS_ROW)
+    sketch.via1(x + vss, 0.5)  # vss
+    sketch.box(METAL1, x + vss - 0.125, 0, x + vss + 0.125, 1.0)
+    for column in (0.15, 1.17):  # vdd
+        sketch.box(METAL1, x + column - 0.125, PMOS_ROW, x + column + 0.125, PMOS_ROW + 1.0)
+        sketch.via1(x + column, PMOS_ROW + 0.5)
+    sketch.box(POLY, x + enable, -0.5, x + enable + 0.13, 0)
+    sketch.contact(x + enable + 0.065, -0.5)
+    sketch.via1(x + enable + 0.065, -0.5)
+    if code is not None:
+        sketch.box(POLY, x + other, PMOS_ROW + 1.0, x + other + 0.13, PMOS_ROW + 2.5)
+        input_above(sketch, x + other + 0.065, code)
+    else:
+        sketch.box(POLY, x + 0.2, BAND_INPUT - 0.15, x + other + 0.13, BAND_INPUT + 0.15)
+        sketch.contact(x + 0.2, BAND_INPUT)
+
+    # output to the inverter's input
+    sketch.box(METAL1, x + 0.58, LOGIC_GAP, x + 0.74, PMOS_ROW)
+    sketch.box(METAL1, x + output - 0.08, 0.5, x + output + 0.08, LOGIC_GAP)
+    sketch.box(METAL1, x + min(output - 0.08, 0.58), LOGIC_GAP - PAD / 2, inverter + 0.15, LOGIC_GAP + PAD / 2)
+
+
+def nor(sketch, x):
+    """top_band: PMOS in series, band1 next to vdd, NMOS in parallel of 0.5 um fingers; the
+    output goes right at BAND_INPUT."""
+    sketch.device("nmos", x, 0, w="1u", l="0.13u", ng=2)
+    sketch.device("pmos", x, PMOS_ROW, w="4u", l="0.13u", ng=2)
+    for poly in (0.34, 0.85):
+        sketch.box(POLY, x + poly, 0.5, x + poly + 0.13, PMOS_ROW)
+        sketch.box(POLY, x + poly, PMOS_ROW + 2.0, x + poly + 0.13, PMOS_ROW + 2.5)
+    for column in (0.15, 1.17):  # vss
+        sketch.via1(x + column, 0.25)
+    sketch.box(METAL1, x + 0.025, PMOS_ROW, x + 0.275, PMOS_ROW + 2.0)  # vdd
+    sketch.via1(x + 0.15, PMOS_ROW + 1.0)
+    sketch.box(METAL1, x + 0.58, 0.25, x + 0.74, BAND_INPUT)  # output
+    sketch.box(METAL1, x + 1.09, BAND_INPUT, x + 1.25, PMOS_ROW)
+    sketch.box(METAL1, x + 0.58, BAND_INPUT - PAD / 2, x + NOR_WIDTH + CELL_SPACE + 0.36, BAND_INPUT + PAD / 2)
+    input_above(sketch, x + 0.405, "band1")
+    # band0's contact is jogged right, clear of band1's Metal3
+    sketch.box(POLY, x + 0.85, PMOS_ROW + 2.37, x + NOR_JOG, PMOS_ROW + 2.5)
+    input_above(sketch, x + NOR_JOG, "band0")
+
+
+def inverter(sketch, x, fingers):
+    """Inverter of fingers gates, input at LOGIC_GAP on the left; returns its output's x."""
+    sketch.device("nmos", x, 0, w=f"{fingers}u", l="0.13u", ng=fingers)
+    sketch.device("pmos", x, PMOS_ROW, w=f"{2 * fingers}u", l="0.13u", ng=fingers)
+    last = 0.34 + 0.51 * (fingers - 1)
+    for finger in range(fingers):
+        poly = x + 0.34 + 0.51 * finger
+        sketch.box(POLY, poly, 1.0, poly + 0.13, PMOS_ROW)
+    sketch.box(POLY, x + 0.15, LOGIC_GAP - 0.15, x + last + 0.13, LOGIC_GAP + 0.15)
+    sketch.contact(x + 0.15, LOGIC_GAP)
+    for column in range(fingers + 1):
+        centre = x + 0.15 + 0.51 * column
+        if column % 2 == 0:
+            sketch.box(METAL1, centre - 0.125, 0, centre + 0.125, 1.0)
+            sketch.via1(centre, 0.5)
+            sketch.box(METAL1, centre - 0.125, PMOS_ROW, centre + 0.125, PMOS_ROW + 2.0)
+            sketch.via1(centre, PMOS_ROW + 1.0)
+        else:
+            sketch.box(METAL1, centre - 0.08, 1.0, centre + 0.08, PMOS_ROW)
+    output = x + 0.66
+    if fingers > 1:
+        sketch.box(METAL1, output - 0.08, OUTPUT_VIA - PAD / 2, output + 0.51 * (fingers - 2) + 0.08, OUTPUT_VIA + PAD / 2)
+    sketch.via1(output, OUTPUT_VIA)
+    sketch.via2(output, OUTPUT_VIA)
+    return output
 
 
 def logic(sketch):
-    """Draws the five bit gates; returns where each switch-gate line and the enable line join them."""
+    """Draws the bit gates and the band leg's gate; returns where each switch-gate line and
+    the enable line join them."""
     ends, heights = {}, {}
     x = 1.6
     sketch.box(METAL2, -0.5, -0.5 - LINE_WIDTH / 2, 0, -0.5 + LINE_WIDTH / 2)  # enable
@@ -397,58 +498,19 @@ def logic(sketch):
     sketch.via2(-0.35, -0.5, pad=LINE_WIDTH)
     for bit in (4, 3, 2, 1, 0):
         fingers = INVERTER_FINGERS[bit]
-        inverter = x + NAND_WIDTH + CELL_SPACE
+        inverter_x = x + NAND_WIDTH + CELL_SPACE
+        nand(sketch, x, inverter_x, f"code{bit}")
+        ends[bit], heights[bit] = inverter(sketch, inverter_x, fingers), OUTPUT_VIA
+        x = inverter_x + 0.3 + 0.51 * fingers + CELL_SPACE
 
-        # NAND: PMOS in parallel, NMOS in series with enable next to vss
-        sketch.device("nmos", x, 0, w="2u", l="0.13u", ng=2)
-        sketch.device("pmos", x, PMOS_ROW, w="2u", l="0.13u", ng=2)
-        for poly in (0.34, 0.85):
-            sketch.box(POLY, x + poly, 1.0, x + poly + 0.13, PMOS_ROW)
-        sketch.via1(x + 0.15, 0.5)  # vss
-        sketch.box(METAL1, x + 0.025, 0, x + 0.275, 1.0)
-        for column in (0.15, 1.17):  # vdd
-            sketch.box(METAL1, x + column - 0.125, PMOS_ROW, x + column + 0.125, PMOS_ROW + 1.0)
-            sketch.via1(x + column, PMOS_ROW + 0.5)
-        sketch.box(POLY, x + 0.34, -0.5, x + 0.47, 0)
-        sketch.contact(x + 0.405, -0.5)
-        sketch.via1(x + 0.405, -0.5)
-        sketch.box(POLY, x + 0.85, PMOS_ROW + 1.0, x + 0.98, PMOS_ROW + 2.5)
-        sketch.contact(x + 0.915, PMOS_ROW + 2.5)
-        sketch.via1(x + 0.915, PMOS_ROW + 2.5)
-        sketch.via2(x + 0.915, PMOS_ROW + 2.5)
-        sketch.box(METAL3, x + 0.765, PMOS_ROW + 2.5, x + 1.065, PMOS_ROW + 4.0)
-        sketch.label(METAL3, f"code{bit}", x + 0.915, PMOS_ROW + 3.8)
-
-        # NAND output to the inverter's input
-        sketch.box(METAL1, x + 0.58, LOGIC_GAP, x + 0.74, PMOS_ROW)
-        sketch.box(METAL1, x + 1.09, 1.0, x + 1.25, LOGIC_GAP)
-        sketch.box(METAL1, x + 0.58, LOGIC_GAP - PAD / 2, inverter + 0.15, LOGIC_GAP + PAD / 2)
-
-        # inverter
-        sketch.device("nmos", inverter, 0, w=f"{fingers}u", l="0.13u", ng=fingers)
-        sketch.device("pmos", inverter, PMOS_ROW, w=f"{2 * fingers}u", l="0.13u", ng=fingers)
-        last = 0.34 + 0.51 * (fingers - 1)
-        for finger in range(fingers):
-            poly = inverter + 0.34 + 0.51 * finger
-            sketch.box(POLY, poly, 1.0, poly + 0.13, PMOS_ROW)
-        sketch.box(POLY, inverter + 0.15, LOGIC_GAP - 0.15, inverter + last + 0.13, LOGIC_GAP + 0.15)
-        sketch.contact(inverter + 0.15, LOGIC_GAP)
-        for column in range(fingers + 1):
-            centre = inverter + 0.15 + 0.51 * column
-            if column % 2 == 0:
-                sketch.box(METAL1, centre - 0.125, 0, centre + 0.125, 1.0)
-                sketch.via1(centre, 0.5)
-                sketch.box(METAL1, centre - 0.125, PMOS_ROW, centre + 0.125, PMOS_ROW + 2.0)
-                sketch.via1(centre, PMOS_ROW + 1.0)
-            else:
-                sketch.box(METAL1, centre - 0.08, 1.0, centre + 0.08, PMOS_ROW)
-        output = inverter + 0.66
-        if fingers > 1:
-            sketch.box(METAL1, output - 0.08, OUTPUT_VIA - PAD / 2, output + 0.51 * (fingers - 2) + 0.08, OUTPUT_VIA + PAD / 2)
-        sketch.via1(output, OUTPUT_VIA)
-        sketch.via2(output, OUTPUT_VIA)
-        ends[bit], heights[bit] = output, OUTPUT_VIA
-        x = inverter + 0.3 + 0.51 * fingers + CELL_SPACE
+    # band leg: NOR of band0 and band1, NAND with enable, inverter
+    nor(sketch, x)
+    x += NOR_WIDTH + CELL_SPACE
+    inverter_x = x + NAND_WIDTH + CELL_SPACE
+    nand(sketch, x, inverter_x)
+    fingers = INVERTER_FINGERS["band"]
+    ends["band"], heights["band"] = inverter(sketch, inverter_x, fingers), OUTPUT_VIA
+    x = inverter_x + 0.3 + 0.51 * fingers + CELL_SPACE
 
     right = x - CELL_SPACE
     # enable line under the NANDs

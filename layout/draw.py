@@ -255,8 +255,9 @@ def tail_dac(layout):
     # units, and a Metal3 strap across the rows beside the centre, emp's left and emn's right
     joined = [(bit, side) for bit in LEG_UNITS for side in "pn"
               if sum(1 for _, _, slot in tiles if slot and slot[:2] == (bit, side)) > 1]
-    source_lines = {half: rows["source_lowest"] + SOURCE_PITCH * index for index, half in enumerate(joined)}
-    assert source_lines[joined[-1]] + LINE_WIDTH / 2 + 0.21 <= rows["unit_gate"] - LINE_WIDTH / 2, "source lines under vbn"
+    # the base leg's lines lie next to vbn, as they switch only with enable
+    source_lines = {half: rows["source_lowest"] + SOURCE_PITCH * index for index, half in enumerate(reversed(joined))}
+    assert source_lines[joined[0]] + LINE_WIDTH / 2 + 0.21 <= rows["unit_gate"] - LINE_WIDTH / 2, "source lines under vbn"
     source_straps = {}
     for index, bit in enumerate(dict.fromkeys(bit for bit, _ in joined)):
         offset = SOURCE_STRAP_NEAR + SOURCE_STRAP_PITCH * index

@@ -2,25 +2,27 @@ Tail DAC
 ========
 
 The tail DAC sinks the core's tail current from the two emitters, emp and emn. It
-is built from 92 identical NMOS units (w 3.41 um, l 0.5 um), each mirroring vbn
-into 64 uA. A leg is a number of units on each emitter: the fixed base leg has 15
-a side and bits 0 to 4 have 1, 2, 4, 8 and 16. Every unit's gate stays on vbn and
-the unit is switched in its source by an NMOS to vss, driven from the 1.2 V logic
-through a NAND (code and enable) and an inverter. Two units of one half-leg share
-one switch segment of 1.5 times the unit's width; the odd unit of the base leg and
+is built from 116 identical NMOS units (w 3.45 um, l 0.5 um), each mirroring vbn
+into 65 uA. A leg is a number of units on each emitter: the fixed base leg has 17
+a side, the band leg 10 and bits 0 to 4 have 1, 2, 4, 8 and 16. Every unit's gate
+stays on vbn and the unit is switched in its source by an NMOS to vss, driven from
+the 1.2 V logic: a bit through a NAND (code and enable) and an inverter, the band
+leg through a NOR of band0 and band1 (top_band), a NAND with enable and an
+inverter, so that it is on in band 00 alone. Two units of one half-leg share one
+switch segment of 1.5 times the unit's width; the odd unit of the base leg and
 bit 0's unit have their own, of 0.75 times. The layout joins the sources of all of
 a half-leg's units, so its units are one device and its segments one switch: the
 schematic has one current device (m copies of the unit), one switch (ng segments)
-and one charge dummy a half-leg, 66 devices with the logic. Each bit's charge
+and one charge dummy a half-leg, 82 devices with the logic. Each leg's charge
 dummy (0.4 of its units' width, gate on vbn, source and drain on the switch gate)
 gives back the channel charge that the leg takes from vbn as it turns on.
 
 The current device is m copies of the unit and not one device of ng fingers,
 because the kit's model gives 15 fingers about 10 fF less drain capacitance than
 15 separate units (an .ac at the drain at 0.8 V and 1 GHz, beside the old
-netlist: 35.6 against 45.2 fF). With ng the DAC loads each emitter with 108 fF
-instead of the drawn units' 133 fF (base leg and bit 4 on, 5.6 GHz), and the top
-bench gave 5% more swing.
+netlist: 35.6 against 45.2 fF). On the earlier 92-unit DAC, ng loaded each emitter
+with 108 fF instead of the drawn units' 133 fF (base leg and bit 4 on, 5.6 GHz),
+and the top bench gave 5% more swing.
 
 The unit's width, the unit counts and the switch and dummy ratios head
 ``layout/draw.py`` and are the parameter ``unit`` and the instance counts of
@@ -42,7 +44,9 @@ Ports
    * - code0 to code4
      - tail code from the calibration logic, vdd CMOS
    * - enable
-     - base leg on, and the gate of the code inputs
+     - base leg on, and the gate of the code and band inputs
+   * - band0, band1
+     - tank band from the calibration logic, vdd CMOS; band 00 turns the band leg on
    * - vdd, vss
      - logic supply and ground
 
@@ -53,106 +57,124 @@ Layout
 
 The units sit in two rows at a 1.5 um pitch, their switches under them and the
 switch-gate lines between the rows. Over the units of each row runs a Metal2
-source line for each half-leg of more than one pair (base, bits 4, 3 and 2), with
-a via onto each of its pairs' source straps, and a Metal3 strap beside the centre
-joins the half-leg's lines of the two rows: emp's straps left of the centre, emn's
-mirrored to the right. Pairs go in quads: the pair places i and
-21 - i of both rows hold two pairs a side of one bit on a checkerboard, so each
-bit's emp and emn half-legs share one centroid and every bit is centred on the
-array. The base leg's last pair and bit 1's pair share the centre quad, and the
-two odd units sit in the middle. The two units of a pair face drain to drain, so
-every pair holds one unit of each orientation. A dummy unit on vss closes each row end, and a substrate ring surrounds the
-array. The emitter lines run above and below the rows with a vss line between
-them, and each emitter net has the same length of line and strap. The logic and
-the bits' charge dummies sit to the right. ``make layout`` writes
+source line for each half-leg of more than one pair (base, band, bits 4, 3 and 2),
+with a via onto each of its pairs' source straps, and a Metal3 strap beside the
+centre joins the half-leg's lines of the two rows: emp's straps left of the
+centre, emn's mirrored to the right. Ten lines a row do not fit over a 3.45 um
+unit, so the unit's gate contact and the vbn line sit 1.3 um above the unit
+(0.4 um before), and the top two lines reach the sources through Metal1 columns
+above the unit. Those two are the base leg's, next to vbn, as they switch only
+with enable. Pairs go in quads: the pair places i and 27 - i of both rows hold two
+pairs a side of one leg on a checkerboard, so the emp and emn half-legs of base
+(all but its centre unit), bits 4, 3 and 2 share one centroid and every leg is
+centred on the array. The band leg's last pair and bit 1's pair share the centre
+quad, and the two odd units (base and bit 0) sit in the middle; those halves are
+mirrored about the centre instead, 1.2 um apart for the band leg and 6 um for
+bit 1. The two units of a pair face drain to drain, so every pair holds one unit
+of each orientation. A dummy unit on vss closes each row end, and a substrate
+ring surrounds the array. The emitter lines run above and below the rows with a
+vss line between them, and each emitter net has the same length of line and
+strap. The logic and the legs' charge dummies sit to the right: the five bit
+gates, then the band leg's NOR, NAND and inverter; band0 and band1 come in on
+Metal3 above the NOR, as the codes do above their NANDs. ``make layout`` writes
 ``build/gds/tail_dac.gds`` and ``python3 layout/picture.py tail_dac PNG`` the
 picture.
 
 Results
 -------
 
-``signoff run signoff/core.toml`` passes DRC and LVS and simulates
-``bench/tail_dac.sp`` on the extracted netlist: the tail current at each of the
-32 codes with both emitters held at 0.4 V, the lowest level they reach at
-slow_cold. The step between adjacent codes is given in LSB of the mean step.
+``signoff run signoff/core.toml`` on commit 0bcd587 ended ``SIGNOFF PASS``: DRC
+clean, LVS 82 devices and 13 ports matched, the planted fault (bit 2's emp source
+strap left off) caught by LVS, and ``bench/tail_dac.sp`` simulated on the
+extracted netlist: the tail current at each of the 32 codes with both emitters
+held at 0.4 V, the lowest level they reach at slow_cold, and band0 and band1 low
+(band 00), so code 0 is the base and band legs. The step between adjacent codes
+is given in LSB of the mean step.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (extracted)
      - tt
      - slow_cold
      - fast_hot
-   * - base leg, code 0 (mA)
-     - 1.913
-     - 1.961
-     - 1.865
+   * - base and band legs, code 0 (mA)
+     - 3.490
+     - 3.579
+     - 3.402
    * - full scale, code 31 (mA)
-     - 5.868
-     - 6.014
-     - 5.721
+     - 7.498
+     - 7.689
+     - 7.307
    * - mean step (uA)
-     - 127.6
-     - 130.8
-     - 124.4
+     - 129.3
+     - 132.6
+     - 126.0
    * - smallest step (LSB)
      - 0.994
      - 0.991
      - 0.996
 
-With ten fixed-seed mismatch samples at tt the smallest step is 0.80 LSB, the
-largest step error 0.20 LSB and the largest emp to emn difference 0.64%. The
-drawn cell is 108.8 by 37.1 um (4034 um2). Extraction gives each emitter 61 fF of
-wiring, 6 fF of it to the other emitter, and vbn 98 fF; the source lines add 3 fF
-to each emitter and 10 fF to vbn. A half-leg's source node has 22 fF (bit 2) to
-74 fF (bit 4); emp's and emn's differ by up to 7 fF (base leg, bit 3), as their
-lines are of unequal length. The bench takes 0.5 s of
-CPU in ngspice at tt.
+With ten fixed-seed mismatch samples at tt the smallest step is 0.84 LSB
+(sample 8), the largest step error 0.16 LSB and the largest emp to emn
+difference 0.44%. The drawn cell is 132.6 by 39.6 um (5255 um2). Extraction
+gives 783 fF of wiring in all; each emitter has 80 fF, 8 fF of it to the other
+emitter and 18 fF to the half-legs' source nodes (9.5 fF to the bits'), and vbn
+153 fF, 46 fF of it to the source nodes (9.6 fF to the bits', the rest to the
+base leg's lines beside it). A half-leg's source node has 22 fF (bit 2) to
+79 fF (base, emp); emp's and emn's differ by up to 9 fF (base leg), as their
+lines are of unequal length. The bench at tt takes 5.4 s of CPU, extraction and
+ngspice together (``signoff sim signoff/core.toml tail_dac --corner tt
+--samples 0``).
 
-Tail current at each code, tt, in mA (schematic and extracted):
+Tail current at each code, tt, in mA: schematic from ``signoff sim
+signoff/core.toml tail_dac --schematic --corner tt --samples 0``, extracted from
+the sign-off run above, both on commit 0bcd587.
 
 ====  ===========  =========
 code  schematic    extracted
 ====  ===========  =========
-0     1.913        1.913
-1     2.039        2.040
-2     2.168        2.168
-3     2.295        2.295
-4     2.423        2.424
-5     2.550        2.550
-6     2.678        2.679
-7     2.805        2.806
-8     2.933        2.934
-9     3.060        3.061
-10    3.188        3.189
-11    3.315        3.316
-12    3.444        3.444
-13    3.570        3.571
-14    3.699        3.699
-15    3.826        3.826
-16    3.954        3.955
-17    4.081        4.081
-18    4.209        4.210
-19    4.336        4.337
-20    4.464        4.465
-21    4.591        4.592
-22    4.719        4.720
-23    4.846        4.847
-24    4.974        4.975
-25    5.101        5.102
-26    5.230        5.231
-27    5.356        5.357
-28    5.485        5.486
-29    5.612        5.613
-30    5.740        5.741
-31    5.867        5.868
+0     3.489        3.490
+1     3.618        3.619
+2     3.748        3.749
+3     3.877        3.877
+4     4.007        4.007
+5     4.135        4.136
+6     4.265        4.266
+7     4.394        4.394
+8     4.524        4.525
+9     4.652        4.653
+10    4.782        4.783
+11    4.911        4.912
+12    5.041        5.042
+13    5.169        5.170
+14    5.299        5.300
+15    5.428        5.429
+16    5.558        5.559
+17    5.686        5.687
+18    5.816        5.817
+19    5.945        5.946
+20    6.075        6.076
+21    6.204        6.205
+22    6.334        6.335
+23    6.462        6.463
+24    6.592        6.593
+25    6.721        6.722
+26    6.851        6.852
+27    6.979        6.980
+28    7.109        7.110
+29    7.238        7.239
+30    7.368        7.369
+31    7.496        7.497
 ====  ===========  =========
 
 In the whole circuit
 --------------------
 
-While ``signoff/forgeclapp.toml`` gave tail_dac its layout, every bench there
-simulated the extracted DAC. Against the schematic with estimated wires (commit
+The figures of this section are of the earlier 92-unit DAC (15-unit base leg, no
+band leg, unit 3.41 um); they were not rerun for the present one. While
+``signoff/forgeclapp.toml`` gave tail_dac its layout, every bench there simulated
+the extracted DAC. Against the schematic with estimated wires (commit
 337164b), the extracted DAC at tt (``signoff sim signoff/forgeclapp.toml top
 --corner tt``, commit 479040c) gives:
 

@@ -1,5 +1,6 @@
 """Layouts of the drawn core, one function a cell, written to build/gds/CELL.gds."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -491,8 +492,14 @@ RF_PLATE, MIM_PLATE, BOTTOM_PLATE = 0.36, 0.34, 0.6  # top plate inset, bottom p
 WIDE_SPACE = 0.6  # metal wider than 10 um
 MOS_PITCH = 0.38  # finger pitch less l
 BAND_LINES = {"band1": 0.55, "band0": 1.35}  # below the bank's top
-STRIP_ROWS = {"divider": 0.5, "pull0": 2.0, "pull1": 3.5}  # below the bank's caps
-PULL_START = {"pull0": 2.5, "pull1": 4.0}  # rest end from the axis
+# rows below the bank's caps: band1's pull-up above band0's, so that band0's node rises
+# beyond the end of band1's rest line
+STRIP_ROWS = {"divider": 0.5, "pull1": 2.0, "pull0": 3.5}
+REST_RELAY = 3.0  # rest lines from Metal1 to Metal2, from the axis
+PULL_INSET = 1.0  # a pull-up's band end inside its cap's plate
+BANK_SPACE = 1.0  # between the bank's groups
+MIM_MAX_AREA = 5625.0  # um2 a MIM polygon (MIM.g)
+MIM_SPACE = 0.6  # MIM.b
 CONTACT_HEAD = 0.28  # resistor body end to its contact's centre
 TOWER = 1.8  # via tower up to TopMetal1, over its 1.64 um minimum
 
@@ -514,6 +521,11 @@ def netlist_sizes(path=CORE_NETLIST):
                     values[key.lower()] = float(value)
         sizes[words[0].lower()] = values
     return sizes
+
+
+def npn_units(sizes, side="p"):
+    """Emitter units of one side's HBT, over its parallel devices (xq_p_first, xq_p_second)."""
+    return int(sum(values["nx"] for name, values in sizes.items() if name.startswith(f"xq_{side}_")))
 
 
 def kit_cell(layout, name):
@@ -621,7 +633,7 @@ def bar_resistor(sketch, model, start, y, length, direction):
 def core_geometry(sizes):
     """Heights and widths shared by both halves and the centre."""
     g = {}
-    g["row_end"] = AXIS_GAP + 2 * NPN_RING + NPN_PITCH * (int(sizes["xq_p"]["nx"]) - 1)
+    g["row_end"] = AXIS_GAP + 2 * NPN_RING + NPN_PITCH * (npn_units(sizes) - 1)
     g["c1"], g["c2"], g["cc"] = sizes["xc1_p"]["w"], sizes["xc2_p"]["w"], sizes["xcc_p"]["w"]
     g["cf"], g["cb0"], g["cb1"] = sizes["xcf_p"]["w"], sizes["xcb0_p"]["w"], sizes["xcb1_p"]["w"]
     g["top_y"] = COLLECTOR[1] + WIDE_SPACE + RF_GUARD  # C1 and C2 origin
@@ -634,12 +646,27 @@ def core_geometry(sizes):
     g["mim_top"] = g["stack_bottom"] - 2 * BOTTOM_PLATE  # band caps
     g["cf_y"] = g["stack_bottom"] - WIDE_SPACE - g["cf"] - RF_GUARD
     g["strip_top"] = g["cf_y"] - RF_GUARD - WIDE_SPACE
-    g["tap_y"] = g["strip_top"] - STRIP_ROWS["pull1"] - 1.1 - 1.0
+    g["tap_y"] = g["strip_top"] - max(STRIP_ROWS.values()) - 1.1 - 1.0
     g["rest_y"] = g["strip_top"] + 3.5  # rest switches' active
-    g["pull_end"] = {row: PULL_START[row] + 2 * CONTACT_HEAD + sizes["xpull0_p" if row == "pull0" else "xpull1_p"]["l"] for row in PULL_START}
-    # outer edge column (bleed, vss line): beyond Cc's ring, the HBT row and the pull-ups
-    g["outer"] = max(g["half_end"], g["row_end"] + 1.0, g["pull_end"]["pull1"] - 1.0)
+    # outer edge column (bleed, vss line): beyond Cc's ring and the HBT row
+    g["outer"] = max(g["half_end"], g["row_end"] + 1.0)
+    # rest filter above C1 and C2, each cap in parts of at most MIM_MAX_AREA stacked upward
+    filter_w, filter_l = sizes["xrest_filter1"]["w"], sizes["xrest_filter1"]["l"]
+    assert (filter_w, filter_l) == (sizes["xrest_filter2"]["w"], sizes["xrest_filter2"]["l"]), "one filter cap a side"
+    g["filter_parts"] = math.ceil(filter_w * filter_l / MIM_MAX_AREA)
+    g["filter_w"], g["filter_l"] = filter_w, grid(filter_l / g["filter_parts"])
+    assert abs(g["filter_l"] * g["filter_parts"] - filter_l) < 0.001, "filter parts on the grid"
+    g["filter_y"] = g["top_y"] + max(g["c1"], g["c2"]) + RF_GUARD + 1.0 + BOTTOM_PLATE
+    g["filter_x"] = MIM_SPACE / 2
+    g["filter_top"] = g["filter_y"] + g["filter_parts"] * g["filter_l"] + (g["filter_parts"] - 1) * MIM_SPACE
     return g
+
+
+def filter_plate(layout, g):
+    """The top plate of one rest filter part, in its MIM's own um; the inset follows the
+    PCell's via fit."""
+    variant = layout.create_cell("cmim", "SG13_dev", {"w": f"{g['filter_w']}u", "l": f"{g['filter_l']}u"})
+    return variant.dbbox_per_layer(layout.layer(*TOPMETAL1))
 
 
 def core_half(sketch, side, sizes, g):
@@ -649,7 +676,7 @@ def core_half(sketch, side, sizes, g):
 
     # HBT row: Nx kit cells side by side, collectors up, bases down, emitters on Metal2
     npn = kit_cell(sketch.layout, "npn13G2")
-    for index in range(int(sizes["xq_p"]["nx"])):
+    for index in range(npn_units(sizes)):
         sketch.instance(npn, gap + NPN_RING + NPN_PITCH * index, 0)
     row_end = g["row_end"]
     sketch.box(METAL1, 0, COLLECTOR[0], row_end, COLLECTOR[1])  # vcc, joined across the axis
@@ -703,7 +730,7 @@ def core_half(sketch, side, sizes, g):
     # vss on Metal1 down the outer edge: C2's and Cc's rings onto the substrate strip
     edge_x = bleed_x + 1.0
     ring_link = top_y + c2 / 2 + 8.0
-    sketch.box(METAL1, edge_x, g["tap_y"] + 0.1, edge_x + 0.6, ring_link + 2.0)
+    sketch.box(METAL1, edge_x, g["tap_y"] + 0.1, edge_x + 0.6, g["filter_y"] - BOTTOM_PLATE - 1.0)
     sketch.box(METAL1, c2_x + c2 + RF_RING - 1.0, ring_link, edge_x + 0.6, ring_link + 2.0)
     cc_link = bottom_head - 8.0
     sketch.box(METAL1, g["half_end"] - 1.0, cc_link - 0.5, edge_x + 0.6, cc_link + 0.5)
@@ -794,22 +821,21 @@ def core_half(sketch, side, sizes, g):
     sketch.box(TOPMETAL1, var_span[0], cf_y + cf - RF_PLATE - 0.3, min(var_span[1], cf_x + cf - RF_PLATE), g["stack_bottom"] + 0.1)
     sketch.box(METAL5, cf_link[0], cf_y + cf, cf_link[1], plate_bottom)
 
-    # band groups: switch, varactor and tap over the band cap; band0 outermost, so that its
-    # cap's plate reaches its pull-up's end
+    # band groups: switch, varactor and tap over the band cap, packed outward from Cf
+    # (band1, then band0), so that the cp bridge stays short
     caps = {}
-    for band, switch_name, varactor_name, cap_name, x_right in (
-            ("band0", "xsb0_p", "xvb0_p", "xcb0_p", g["pull_end"]["pull0"] - 0.7),
-            ("band1", "xsb1_p", "xvb1_p", "xcb1_p", None)):
+    mos_left = max(var_right + 2.01, cf_link[1]) + BANK_SPACE  # main varactor's n-well, Cf's x link
+    plate_left = cf_x + cf + RF_RING + BANK_SPACE  # Cf's ring
+    for band, switch_name, varactor_name, cap_name in (
+            ("band1", "xsb1_p", "xvb1_p", "xcb1_p"), ("band0", "xsb0_p", "xvb0_p", "xcb0_p")):
         switch_width = mos_width(int(sizes[switch_name]["ng"]), sizes[switch_name]["l"])
         varactor_width = mos_width(int(sizes[varactor_name]["ng"]), sizes[varactor_name]["l"])
         group = switch_width + 1.4 + varactor_width
-        if x_right is None:  # band1 centred between Cf and band0
-            x_right = (cf_x + cf + RF_RING + caps["band0"]["left"]) / 2 + group / 2
-        x = grid(x_right - group)
+        cap = g[cap_name[1:4]]
+        x = grid(max(mos_left, plate_left + BOTTOM_PLATE + cap - 0.5 - group))
         switch_right = switch(x, switch_name, band)
         span = varactor(grid(switch_right + 1.4), varactor_name, lower)
         sketch.box(METAL2, x, lower[0], span[0], lower[1])
-        cap = g[cap_name[1:4]]
         mim_right = span[1] + 0.5
         mim_left = mim_right - cap
         sketch.device("cmim", mim_left, g["mim_top"] - cap, w=f"{cap}u", l=f"{cap}u")
@@ -817,6 +843,9 @@ def core_half(sketch, side, sizes, g):
         sketch.box(METAL5, x, g["mim_top"] + BOTTOM_PLATE - 0.1, switch_right, lower[1])
         caps[band] = {"left": x, "plate": (mim_left - BOTTOM_PLATE, mim_right + BOTTOM_PLATE),
                       "bottom": g["mim_top"] - cap - BOTTOM_PLATE, "top_plate": (mim_left + MIM_PLATE, mim_right - MIM_PLATE)}
+        mos_left = span[1] + 2.01 + BANK_SPACE  # this varactor's n-well
+        plate_left = mim_right + BOTTOM_PLATE + BANK_SPACE
+    assert mos_left < cc_x + cc, "the bank under Cc"
     # band lines along the bank's top, joined across the axis
     for band, end in ends.items():
         y = bank_top - BAND_LINES[band]
@@ -834,28 +863,37 @@ def core_half(sketch, side, sizes, g):
     sketch.box(METAL1, ring_right - 1.5, edge + 0.1, ring_right - 0.5, cf_y - RF_RING + 1.0)  # Cf's ring to vss
     sketch.label(TOPMETAL1, net["cx"], cf_x + cf / 2, edge + 1.0)
 
-    # pull-ups along the strip under the caps, from the rest lines at the axis to the band
-    # nodes at the outer end
+    # pull-ups in the strip under their caps: the band node rises straight into its cap's
+    # plate on Metal5, and the rest line, which carries no RF, runs in from the axis, on
+    # Metal1 past the rest switches' drains, then on Metal2 over Cf's vss link
     strip = g["strip_top"]
-    outer = {}
-    for row, name in (("pull0", "xpull0_p"), ("pull1", "xpull1_p")):
+    for band, row, name in (("band1", "pull1", "xpull1_p"), ("band0", "pull0", "xpull0_p")):
         y = strip - STRIP_ROWS[row]
-        outer[row] = bar_resistor(sketch, "rhigh", PULL_START[row], y, sizes[name]["l"], 1)
-        sketch.box(METAL1, 0, y - 0.15, PULL_START[row] + 0.23, y + 0.15)
-    # band0's node: its cap's plate straight down on Metal5
-    y = strip - STRIP_ROWS["pull0"]
-    x = outer["pull0"]
-    stack(sketch, x - 0.4, y - 0.4, x + 0.4, y + 0.4, 1, 5)
-    sketch.box(METAL5, x - 1.2, y - 0.4, x + 0.4, caps["band0"]["bottom"] + 1.0)
-    # band1's node: under band0's cap on Metal4
-    y = strip - STRIP_ROWS["pull1"]
-    x = outer["pull1"]
-    plate = caps["band1"]["plate"]
-    bottom = caps["band1"]["bottom"]
-    via_array(sketch, 4, plate[0] + 0.3, bottom, plate[1] - 0.3, bottom + 1.0)
-    sketch.box(METAL4, plate[0] + 0.3, bottom, x + 0.45, bottom + 1.0)
-    sketch.box(METAL4, x - 0.45, y - 0.4, x + 0.45, bottom + 1.0)
-    stack(sketch, x - 0.4, y - 0.4, x + 0.4, y + 0.4, 1, 4)
+        band_end = caps[band]["plate"][1] - PULL_INSET
+        rest_end = band_end - sizes[name]["l"] - 2 * CONTACT_HEAD
+        bar_resistor(sketch, "rhigh", rest_end, y, sizes[name]["l"], 1)
+        sketch.box(METAL1, 0, y - 0.15, REST_RELAY + 0.16, y + 0.15)
+        sketch.via1(REST_RELAY, y)
+        sketch.box(METAL2, REST_RELAY - 0.15, y - 0.15, rest_end + 0.15, y + 0.15)
+        sketch.via1(rest_end, y)
+        stack(sketch, band_end - 0.4, y - 0.4, band_end + 0.4, y + 0.4, 1, 5)
+        sketch.box(METAL5, band_end - 1.2, y - 0.4, band_end + 0.4, caps[band]["bottom"] + 1.0)
+    band_ends = [caps[band]["plate"][1] - PULL_INSET for band in ("band1", "band0")]
+    assert band_ends[0] + 0.4 + WIDE_SPACE < band_ends[1] - 1.2, "band0's node beyond band1's"
+
+    # rest filter above C1 and C2, in parts stacked upward; top plates (rest) join on the
+    # axis, bottom plates (vss) join across it and drop onto the outer vss line
+    for index in range(g["filter_parts"]):
+        y = g["filter_y"] + index * (g["filter_l"] + MIM_SPACE)
+        sketch.device("cmim", g["filter_x"], y, w=f"{g['filter_w']}u", l=f"{g['filter_l']}u")
+    # one TopMetal1 over all parts, edge on edge with the PCell's plates: the plates' gaps
+    # are under TopMetal1's 1.64 um space
+    inset = filter_plate(sketch.layout, g)
+    sketch.box(TOPMETAL1, g["filter_x"] + inset.left, g["filter_y"] + inset.bottom,
+               g["filter_x"] + inset.right, g["filter_top"] - g["filter_l"] + inset.top)
+    plate_edge = g["filter_y"] - BOTTOM_PLATE
+    stack(sketch, edge_x - 1.4, plate_edge - 2.2, edge_x + 0.6, plate_edge, 1, 5)
+    sketch.box(METAL5, edge_x - 1.4, plate_edge - 2.2, edge_x + 0.6, plate_edge + 0.5)
 
 
 def core_centre(sketch, sizes, g):
@@ -863,28 +901,32 @@ def core_centre(sketch, sizes, g):
     rest_y, strip = g["rest_y"], g["strip_top"]
     divider_y = strip - STRIP_ROWS["divider"]
     # rest switches in one n-well, sources inward on the rest node, drains out to the rest lines
+    width, length = sizes["xrestsw0"]["w"], sizes["xrestsw0"]["l"]
+    assert (width, length) == (sizes["xrestsw1"]["w"], sizes["xrestsw1"]["l"]), "rest switches alike"
+    switch_width = mos_width(1, length)
+    contact_y = rest_y + width + 0.45
     for direction, band, row in ((-1, "band0", "pull0"), (1, "band1", "pull1")):
-        x = 0.6 if direction > 0 else -1.78
-        sketch.device("pmos", x, rest_y, w="1u", l=f"{sizes['xrestsw0']['l']}u", ng=1)
-        source, drain = (x + 0.15, x + 1.03) if direction > 0 else (x + 1.03, x + 0.15)
-        gate = x + 0.59
+        x = 0.6 if direction > 0 else -0.6 - switch_width
+        columns, gates, _ = mos(sketch, "pmos", x, rest_y + width, width, length, 1)
+        source, drain = columns if direction > 0 else columns[::-1]
+        gate = (gates[0][0] + gates[0][1]) / 2
         sketch.box(METAL1, source - 0.08, rest_y - 0.5, source + 0.08, rest_y)
         sketch.box(METAL1, drain - 0.08, rest_y - 0.9, drain + 0.08, rest_y)
         sketch.via1(drain, rest_y - 0.7)
         row_y = strip - STRIP_ROWS[row]
         sketch.box(METAL2, drain - 0.15, row_y - 0.15, drain + 0.15, rest_y - 0.5)
         sketch.via1(drain, row_y)
-        sketch.box(POLY, gate - 0.25, rest_y + 1.0, gate + 0.25, rest_y + 1.45)
-        sketch.contact(gate, rest_y + 1.45)
-        sketch.via1(gate, rest_y + 1.45)
-        sketch.via2(gate, rest_y + 1.45)
+        sketch.box(POLY, gates[0][0], rest_y + width, gates[0][1], contact_y)
+        sketch.contact(gate, contact_y)
+        sketch.via1(gate, contact_y)
+        sketch.via2(gate, contact_y)
         band_y = g["bank_top"] - BAND_LINES[band]
-        sketch.box(METAL3, gate - 0.15, rest_y + 1.45, gate + 0.15, band_y)
+        sketch.box(METAL3, gate - 0.15, contact_y, gate + 0.15, band_y)
         sketch.via2(gate, band_y)
         sketch.label(METAL2, band, gate, band_y)
     sketch.box(METAL1, -0.83, rest_y - 0.5, 0.83, rest_y - 0.2)
     sketch.box(METAL1, -0.15, divider_y, 0.15, rest_y - 0.2)
-    tap_y = rest_y + 1.9
+    tap_y = contact_y + 0.45
     sketch.device("ntap1", -0.5, tap_y, w="1u", l="1u")
     sketch.box(NWELL, -2.1, rest_y - 0.31, 2.1, tap_y + 1.24)
 
@@ -902,6 +944,18 @@ def core_centre(sketch, sizes, g):
     sketch.box(METAL3, vdd_end - 0.15, divider_y, vdd_end + 0.15, vdd_y + 0.15)
     stack(sketch, vdd_end - 0.4, divider_y - 0.4, vdd_end + 0.4, divider_y + 0.4, 1, 3)
     sketch.label(METAL3, "vdd", vdd_end, vdd_y)
+
+    # rest node up the axis on Metal4 to the filter above C1 and C2, clear of vdd's Metal3
+    rest_via = strip + 0.25
+    stack(sketch, -0.2, rest_via - 0.2, 0.2, rest_via + 0.2, 1, 4)
+    tower_top = g["filter_y"] - BOTTOM_PLATE - WIDE_SPACE
+    tower_bottom = tower_top - TOWER
+    sketch.box(METAL4, -0.25, rest_via - 0.2, 0.25, tower_bottom + 0.5)
+    stack(sketch, -TOWER / 2, tower_bottom, TOWER / 2, tower_top, 4, 6)
+    # top plates joined over the axis, 2 um into each side's plate
+    inset = filter_plate(sketch.layout, g)
+    reach = g["filter_x"] + inset.left + 2.0
+    sketch.box(TOPMETAL1, -reach, tower_bottom, reach, g["filter_top"] - g["filter_l"] + inset.top)
 
     # substrate strip along the bottom edge; the divider's low end drops onto it
     half = g["outer"] + 3.0

@@ -2,22 +2,24 @@ Clapp core
 ==========
 
 The core is the balanced Clapp oscillator without its coil: the HBT pair
-(npn13G2, Nx 12 each), the feedback caps C1 (base to emitter) and C2 (emitter to
-ground), the emitter bleeds, the base bias resistors, the 6 pF coupling caps Cc
-from each base to its x node, and on each x node the series branch to the coil
-end: Cf and the main varactor, and the two band steps (a cap, a varactor and an
-NMOS switch to x each). The rest network (two PMOS rest switches, the rest
-divider and four rhigh pull-ups) holds an open band node at 0.8 V. The coil stays
-a model outside the cell (``design/coil.sp``); cp and cn are ports at the cell's
-bottom edge.
+(npn13G2, Nx 12 a side as two Nx 6 devices), the feedback caps C1 (base to
+emitter) and C2 (emitter to ground), the emitter bleeds, the base bias
+resistors, the 6 pF coupling caps Cc from each base to its x node, and on each x
+node the series branch to the coil end: Cf and the main varactor, and the two
+band steps (a cap, a varactor and an NMOS switch to x each). The rest network
+(two PMOS rest switches of 4 um, the rest divider, four rhigh pull-ups of 20
+kOhm and a 20 pF filter on the rest node) holds an open band node at 0.8 V. The
+coil stays a model outside the cell (``design/coil.sp``); cp and cn are ports at
+the cell's bottom edge.
 
 ``layout/draw.py`` reads every device size from ``design/clapp_core.sp``, so a
 size change is an edit of the netlist alone. Positions follow the sizes, and a
 few asserts stop the script where a grown device would collide. Three trial
-netlists drew clean in DRC and matched in LVS (``signoff extract``), and were
-then taken back: Cc of 58 um with band1's switch and varactor a finger larger;
-Nx 10 with C1 and C2 of 25 um, Cf of 12 um and cb1 of 15 um; a main varactor of
-16 fingers. After a size change, run ``make layout`` and DRC again.
+netlists (Cc of 58 um with band1's switch and varactor a finger larger; Nx 10
+with C1 and C2 of 25 um, Cf of 12 um and cb1 of 15 um; a main varactor of 16
+fingers) drew clean and matched on the earlier drawing of commit ef320cd; they
+were not repeated on this one, whose bank and strip are placed anew. After a
+size change, run ``make layout`` and DRC again.
 
 Ports
 -----
@@ -64,11 +66,18 @@ Layout
 The n half is drawn once and mirrored about the vertical axis for the p half, so
 every _p device is the mirror image of its _n device, with mirrored routes of
 equal length. The two HBT rows lie side by side on one line across the axis.
-The shared parts (rest switches, rest divider, the joins of vbias, vvar, band0,
-band1, vcc and vss) sit on the axis. The cell is 163.0 by 157.2 um (25614 um2).
+The shared parts (rest switches, rest divider, the rest line, the joins of
+vbias, vvar, band0, band1, vcc and vss) sit on the axis. The cell is 164.8 by
+241.5 um (39793 um2); the rest filter takes 84 um of its height.
 
 From top to bottom, each half holds:
 
+- The rest filter cap (cap_cmim, 81.5 um), drawn as two MIMs of 81.5 by 40.75
+  um, because the kit's deck allows 5625 um2 a MIM (MIM.g). One TopMetal1 sheet
+  covers both top plates, and a TopMetal1 strip on the axis joins the two sides
+  to the rest line. The bottom plates join across the axis and drop onto the
+  outer vss line. It lies above C1 and C2, beyond their guard rings, so no RF
+  node runs beside it.
 - C1 and C2 (cap_rfcmim, 23 um), their guard rings touching. The emitters reach
   C1's bottom plate on Metal5 and C2's top plate through TopVia1 beside it; the
   base reaches C1's top plate on TopMetal1.
@@ -79,35 +88,107 @@ From top to bottom, each half holds:
 - Cc (cap_rfcmim, 63.2 um). Its top plate rises on TopMetal1 straight into the
   base strip; Metal5 strips take its bottom plate down into the bank.
 - The bank, under Cc: the main varactor over Cf nearest the axis, then band1
-  (switch, varactor and n-well tap over its cap) and band0 outermost. Each
+  (switch, varactor and n-well tap over its cap) and band0, packed outward from
+  Cf, so the cp bridge ends about 20 um nearer the axis than before. Each
   varactor has an n-well of its own, tapped to its source and drain (x, or the
   band node). The band switches' gates rise to the band lines along the bank's
   top; their x sides go up to Cc's bottom plate, their band node sides down to
   the band cap. A TopMetal1 bridge at the caps' mid height joins the three top
   plates (cp), and TopMetal1 as wide as Cf's top plate takes cp to the bottom
   edge.
-- A strip under the caps: the pull-ups (rhigh, 73.3 um) lying from the rest
-  lines at the axis to the band nodes at the outer end, the rest divider, and
-  the substrate strip.
+- A strip under the caps: the rest divider, the pull-ups (rhigh, 7.33 um), and
+  the substrate strip. Each pull-up lies under its band cap, and its band end
+  rises about 10 um on Metal5 straight into the cap's bottom plate; the rest
+  lines, which carry no RF, run out from the axis, on Metal1 past the rest
+  switches' drains and on Metal2 over Cf's vss link.
 
 The base resistors and the varactor bias resistors stand in the gap between the
 two Cc. The emitter bleeds (rppd, 60 um) run down the outer edges, and a Metal1
-line there joins the guard rings of C2 and Cc to the substrate strip.
+line there joins the guard rings of C2 and Cc and the filter's bottom plates to
+the substrate strip. The rest switches (4 um, one finger) share an n-well on the
+axis above the strip; the rest node goes up the axis on a Metal4 line, clear of
+vdd's Metal3, to the filter.
 
-npn13G2 with Nx 12 is drawn as twelve kit cells (Nx 1) with their bases,
-collectors and emitters joined. signoff's LVS matches them to the schematic's
-one device, and its extracted netlist simulates them as one npn13G2 with Nx 12,
-so ``design/clapp_core.sp`` is unchanged.
+Each side's two Nx 6 devices are drawn as twelve kit cells (Nx 1) with their
+bases, collectors and emitters joined. signoff's LVS matches them to the
+schematic's two devices; its extracted netlist holds the twelve Nx 1 devices a
+side. The schematic's two 81.5 um filter caps match the four drawn MIMs in the
+same way (parallel caps merged). ``design/clapp_core.sp`` is unchanged.
 
 Results
 -------
 
-``signoff run signoff/core.toml`` (commit 7af3ced, the layout of this page):
-DRC 0 errors, LVS match, 615 fF of extracted wiring capacitance
-(clapp_core.wiring_fF). The tank row (``bench/tank.sp`` on the extracted core
-and the extracted DAC) misses Q 10, at every corner, at both band edges. The
-schematic misses it too at the lowest edge (``signoff sim signoff/core.toml tank
---corner tt,slow_cold,fast_hot --schematic``):
+``signoff run -j 2 signoff/core.toml`` on commit e5f98ec, this drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - clapp_core
+   * - drc
+     - 0 errors
+   * - lvs
+     - match, 42 devices and 13 ports
+   * - pex
+     - 617.6 fF of wiring (clapp_core.wiring_fF)
+   * - tank_q_extracted
+     - no value: the bench also takes the extracted tail_dac, whose layout
+       failed LVS in this run (its ports band0 and band1 have no label), so
+       the row did not run
+
+Extracted wiring capacitance of each RF node, one side (fF; sums of the C
+elements on each node of ``build/extracted/clapp_core.spice`` from ``signoff
+extract signoff/core.toml clapp_core``; the n side is within 0.1 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Total
+     - Largest parts
+     - Total, commit 7af3ced
+   * - cp
+     - 41.9
+     - vss 17.7, xp 11.8, db1_p 7.8, db0_p 3.7
+     - 44.0
+   * - xp
+     - 95.1
+     - vss 45.0, db1_p 17.3, cp 11.8, db0_p 8.5
+     - 95.7
+   * - bp
+     - 62.5
+     - vss 26.8, emp 25.9, xp 8.1, vcc 1.0, rest 0.5
+     - 62.4
+   * - emp
+     - 65.6
+     - vss 30.2, bp 25.9, vcc 9.0, rest 0.5
+     - 65.7
+   * - db0_p
+     - 17.2
+     - xp 8.5, vss 3.9, cp 3.7
+     - 17.6
+   * - db1_p
+     - 31.4
+     - xp 17.3, cp 7.8, vss 4.3
+     - 34.1
+
+cp's load to vss fell from 20.1 to 17.7 fF a side with the shorter bridge. Two
+trials, not kept, moved it little: a cp drop to the bottom edge 1.8 um wide
+instead of Cf's plate width took 0.5 fF off, a bridge 1.8 um high instead of
+3.6 um none. The rest node, an AC ground through 20 pF, takes 0.5 fF from each
+base and emitter, most likely from the rest line on the axis (not separated
+further).
+
+Earlier drawing
+~~~~~~~~~~~~~~~
+
+Commit 7af3ced (one Nx 12 HBT a side, pull-ups of 200 kOhm, 1 um rest switches,
+no rest filter): DRC 0 errors, LVS match, 615 fF of extracted wiring
+capacitance. The figures of this part were not rerun on the present drawing.
+The tank row (``bench/tank.sp`` on the extracted core and the extracted DAC)
+misses Q 10, at every corner, at both band edges. The schematic misses it too at
+the lowest edge (``signoff sim signoff/core.toml tank --corner
+tt,slow_cold,fast_hot --schematic``):
 
 .. list-table::
    :header-rows: 1
@@ -135,34 +216,6 @@ schematic misses it too at the lowest edge (``signoff sim signoff/core.toml tank
 
 The highest edge is vtune 0.1 V in band 00, the lowest vtune 1.1 V in band 11.
 The extraction lowers the highest edge by 6.2% and the lowest by 3.1% at tt.
-
-Extracted wiring capacitance of each RF node, one side (fF, from
-``build/signoff/core/netlists/clapp_core.spice``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - Total
-     - Largest parts
-   * - bp
-     - 62.4
-     - vss 27.3, emp 25.9, xp 8.1
-   * - emp
-     - 65.7
-     - vss 30.8, bp 25.9, vcc 9.0
-   * - xp
-     - 95.7
-     - vss 46.3, db1_p 16.7, cp 11.7, db0_p 8.5, bp 8.1
-   * - cp
-     - 44.0
-     - vss 20.1, xp 11.7, db1_p 7.9, db0_p 3.6
-   * - db0_p
-     - 17.6
-     - xp 8.5, vss 4.1, cp 3.6
-   * - db1_p
-     - 34.1
-     - xp 16.7, cp 7.9, vss 7.4
 
 What each part costs, at tt: a copy of the tt deck with one group of the
 extracted wiring capacitors removed, or with a resistor added, run by hand in
@@ -218,5 +271,6 @@ varactors' gates have two rows of contacts, and Cf reaches Cc on a 5 um Metal5
 link; the base line, which carries only base current, has narrow towers.
 
 ``make layout`` writes ``build/gds/clapp_core.gds`` (under a second), and
-``python3 layout/picture.py`` the picture. ``signoff extract signoff/core.toml
+``$PYTHON_EXE layout/picture.py clapp_core doc/plots/clapp_core_layout.png 1000``
+the picture above. ``signoff extract signoff/core.toml
 clapp_core`` takes about 3 s.

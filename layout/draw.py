@@ -1,6 +1,5 @@
 """Layouts of the drawn core, one function a cell, written to build/gds/CELL.gds."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -653,7 +652,7 @@ def core_geometry(sizes):
     # rest filter above C1 and C2, each cap in parts of at most MIM_MAX_AREA stacked upward
     filter_w, filter_l = sizes["xrest_filter1"]["w"], sizes["xrest_filter1"]["l"]
     assert (filter_w, filter_l) == (sizes["xrest_filter2"]["w"], sizes["xrest_filter2"]["l"]), "one filter cap a side"
-    g["filter_parts"] = math.ceil(filter_w * filter_l / MIM_MAX_AREA)
+    g["filter_parts"] = int(-(-filter_w * filter_l // MIM_MAX_AREA))  # rounded up
     g["filter_w"], g["filter_l"] = filter_w, grid(filter_l / g["filter_parts"])
     assert abs(g["filter_l"] * g["filter_parts"] - filter_l) < 0.001, "filter parts on the grid"
     g["filter_y"] = g["top_y"] + max(g["c1"], g["c2"]) + RF_GUARD + 1.0 + BOTTOM_PLATE

@@ -553,6 +553,356 @@ and well models cost more Q than the repair won back. The start-up gain ties the
 resistance at the highest edge to the first code, so more signal power at the
 lowest edge also needs the band-dependent first code.
 
+Phase-noise estimate of the repaired tank
+----------------------------------------
+
+``make leeson`` (commit 3811cd5, schematic, the core of commit f8bea5b) estimates the
+phase noise at 1 MHz at the eight band edges (four bands, vtune 0.1 and 1.1 V) of each
+corner. It runs ``bench/leeson.sh``, a command bench of signoff, from a configuration that
+it generates under build/ (not CI), and the tuning_noise bench, at tt, slow_cold and
+fast_hot.
+
+- Tank term, (2 F k T / Ps) (f0 / (2 Q fm))^2: f0, Q = (f/2) dphi/df and R = |Z| at the
+  parallel resonance from an .ac of the tank bench's circuit (core, coil, wells, wire
+  estimates, DAC off), Ps = (0.64/2)^2 / (2 R), T the corner's temperature.
+- Code at each edge: two 40 ns transients of the same circuit with the code at the DAC pins
+  (code 8, then the code that a swing proportional to the tail units would need), and a line
+  through the two swings (36 to 40 ns) to 0.8 Vppd, rounded. The same transients give the
+  oscillation frequency, 0.7 to 2.6% above f0.
+- F: with the tail on at that code (operating point only, the oscillator not started), a
+  .noise of v(bp) - v(bn) at the oscillation frequency, with ngspice's per-device
+  contributions. F is the total output noise over the part from the tank's own devices:
+  coil, resistors, capacitors, varactors, band switches and rest paths, well diodes, and the
+  bench's bias resistors, which also set R. The rest is the HBTs (with their substrate and
+  thermal resistors), 35 to 57% of the total, and the tail DAC with the bias block behind
+  vbn, 6 to 8%. The device parts add up to the total within 1e-10 in power.
+- Tuning term: pn_dbc of ``signoff sim signoff/forgeclapp.toml tuning_noise --corner C
+  --schematic --samples 0`` (-111.24, -111.85 and -110.82 dBc/Hz at tt, slow_cold and
+  fast_hot), added in power at every edge of its corner.
+
+Every edge misses -110 dBc/Hz. The worst is -107.6 dBc/Hz at fast_hot, band 10, vtune
+1.1 V. The margin column is -110 less the total: negative means short.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - f0 (GHz)
+     - Q
+     - R (Ohm)
+     - Ps (mW)
+     - F
+     - Tank term (dBc/Hz)
+     - Tuning term (dBc/Hz)
+     - Total (dBc/Hz)
+     - Margin to -110 (dB)
+   * - tt
+     - band 00, vtune 0.1 V
+     - 5.637
+     - 10.08
+     - 168
+     - 0.305
+     - 2.07
+     - -113.6
+     - -111.2
+     - -109.2
+     - -0.8
+
+   * - tt
+     - band 00, vtune 1.1 V
+     - 5.163
+     - 10.99
+     - 279
+     - 0.183
+     - 2.41
+     - -112.2
+     - -111.2
+     - -108.7
+     - -1.3
+
+   * - tt
+     - band 01, vtune 0.1 V
+     - 5.302
+     - 9.88
+     - 219
+     - 0.234
+     - 2.26
+     - -112.4
+     - -111.2
+     - -108.8
+     - -1.2
+
+   * - tt
+     - band 01, vtune 1.1 V
+     - 4.886
+     - 9.96
+     - 306
+     - 0.167
+     - 2.37
+     - -111.5
+     - -111.2
+     - -108.4
+     - -1.6
+
+   * - tt
+     - band 10, vtune 0.1 V
+     - 5.012
+     - 9.36
+     - 253
+     - 0.203
+     - 2.32
+     - -111.7
+     - -111.2
+     - -108.4
+     - -1.6
+
+   * - tt
+     - band 10, vtune 1.1 V
+     - 4.615
+     - 9.15
+     - 326
+     - 0.157
+     - 2.35
+     - -111.0
+     - -111.2
+     - -108.1
+     - -1.9
+
+   * - tt
+     - band 11, vtune 0.1 V
+     - 4.840
+     - 9.49
+     - 277
+     - 0.185
+     - 2.35
+     - -111.7
+     - -111.2
+     - -108.4
+     - -1.6
+
+   * - tt
+     - band 11, vtune 1.1 V
+     - 4.459
+     - 9.07
+     - 338
+     - 0.152
+     - 2.34
+     - -111.1
+     - -111.2
+     - -108.2
+     - -1.8
+
+   * - slow_cold
+     - band 00, vtune 0.1 V
+     - 5.542
+     - 10.26
+     - 163
+     - 0.314
+     - 2.48
+     - -114.3
+     - -111.8
+     - -109.9
+     - -0.1
+
+   * - slow_cold
+     - band 00, vtune 1.1 V
+     - 5.106
+     - 11.03
+     - 259
+     - 0.198
+     - 2.77
+     - -113.2
+     - -111.8
+     - -109.4
+     - -0.6
+
+   * - slow_cold
+     - band 01, vtune 0.1 V
+     - 5.184
+     - 9.34
+     - 208
+     - 0.247
+     - 2.63
+     - -112.8
+     - -111.8
+     - -109.3
+     - -0.7
+
+   * - slow_cold
+     - band 01, vtune 1.1 V
+     - 4.815
+     - 9.63
+     - 284
+     - 0.181
+     - 2.75
+     - -112.1
+     - -111.8
+     - -109.0
+     - -1.0
+
+   * - slow_cold
+     - band 10, vtune 0.1 V
+     - 4.892
+     - 8.86
+     - 241
+     - 0.213
+     - 2.68
+     - -112.1
+     - -111.8
+     - -109.0
+     - -1.0
+
+   * - slow_cold
+     - band 10, vtune 1.1 V
+     - 4.546
+     - 8.79
+     - 304
+     - 0.168
+     - 2.73
+     - -111.6
+     - -111.8
+     - -108.7
+     - -1.3
+
+   * - slow_cold
+     - band 11, vtune 0.1 V
+     - 4.720
+     - 8.95
+     - 265
+     - 0.193
+     - 2.72
+     - -112.0
+     - -111.8
+     - -108.9
+     - -1.1
+
+   * - slow_cold
+     - band 11, vtune 1.1 V
+     - 4.392
+     - 8.73
+     - 319
+     - 0.161
+     - 2.70
+     - -111.6
+     - -111.8
+     - -108.7
+     - -1.3
+
+   * - fast_hot
+     - band 00, vtune 0.1 V
+     - 5.739
+     - 9.75
+     - 173
+     - 0.297
+     - 1.68
+     - -113.2
+     - -110.8
+     - -108.8
+     - -1.2
+
+   * - fast_hot
+     - band 00, vtune 1.1 V
+     - 5.240
+     - 10.79
+     - 298
+     - 0.172
+     - 2.18
+     - -111.3
+     - -110.8
+     - -108.1
+     - -1.9
+
+   * - fast_hot
+     - band 01, vtune 0.1 V
+     - 5.426
+     - 10.04
+     - 227
+     - 0.226
+     - 1.87
+     - -112.2
+     - -110.8
+     - -108.5
+     - -1.5
+
+   * - fast_hot
+     - band 01, vtune 1.1 V
+     - 4.970
+     - 10.02
+     - 324
+     - 0.158
+     - 2.14
+     - -110.8
+     - -110.8
+     - -107.8
+     - -2.2
+
+   * - fast_hot
+     - band 10, vtune 0.1 V
+     - 5.135
+     - 9.55
+     - 259
+     - 0.197
+     - 1.96
+     - -111.5
+     - -110.8
+     - -108.1
+     - -1.9
+
+   * - fast_hot
+     - band 10, vtune 1.1 V
+     - 4.695
+     - 9.24
+     - 341
+     - 0.150
+     - 2.13
+     - -110.4
+     - -110.8
+     - -107.6
+     - -2.4
+
+   * - fast_hot
+     - band 11, vtune 0.1 V
+     - 4.964
+     - 9.77
+     - 284
+     - 0.181
+     - 2.00
+     - -111.5
+     - -110.8
+     - -108.1
+     - -1.9
+
+   * - fast_hot
+     - band 11, vtune 1.1 V
+     - 4.534
+     - 9.21
+     - 350
+     - 0.146
+     - 2.12
+     - -110.6
+     - -110.8
+     - -107.7
+     - -2.3
+
+F is 2.07 to 2.41 at tt, 2.48 to 2.77 at slow_cold and 1.68 to 2.18 at fast_hot. It
+changes fast with the frequency at which it is read: at f0 instead of the oscillation it
+is 1.84 to 2.19 at tt, and 2.6 at the tail-on small-signal noise peak (5.87 GHz, tt, band 00,
+vtune 0.1 V, by hand). It changes by about 2% between codes 10 and 18 there. A .noise at
+the operating point leaves out the HBTs' cyclostationary noise and the tail's noise near
+2 f0 and at 1 MHz that the pair mixes to the carrier. The tank and tuning terms are about
+equal at the low edges, so neither alone brings the total inside -111.
+
+Not run: the cal bench on this commit, so the codes (0 to 17) are the two-transient
+estimate above, without the detector, buffer and logic, not calibration's; at fast_hot,
+band 01, vtune 0.1 V, the code-8 transient was still growing (0.39 to 0.43 Vppd between the
+two windows), so that code is a little high. ngspice's run of the first deck took 247 to
+258 s of CPU a corner and the noise deck 3 s; tuning_noise took 210 to 248 s of wall time a
+corner alongside it (CPU not recorded). The whole ``make leeson`` took 1465 s of CPU and
+13 minutes of wall time on two cores. Its make target then stopped on tuning_noise's
+exit status, which is 1 for a missed row; the table above is ``make leeson-table`` on those
+runs after the target was fixed to check the printed figure instead.
+
 Tank Q
 ------
 
@@ -666,6 +1016,9 @@ usually with other simulations running (user time of ngspice, or of the whole
    * - comparator, peak_detector, tank
      - 21 s, 39 s, 1.4 s
      - tt, earlier runs
+   * - leeson (``make leeson``, outside CI), each corner
+     - 247 to 258 s (.ac and 16 transients), 3 s (.noise)
+     - three corners, commit 3811cd5
    * - DAC bench (core.toml)
      - 1.5 to 4.4 s
      - three corners, the DAC's own runs

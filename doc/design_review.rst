@@ -158,7 +158,8 @@ Review of the first circuit as built
 The first complete circuit was reviewed by reading its netlists, benches and logic
 and by probing its waveforms at typical, and the repair plan was read once more.
 The tank findings are handled here; V6 to V8 belong to the logic and are not
-started.
+started. Figures are from the whole ``signoff run signoff/forgeclapp.toml`` on
+commit f8bea5b (schematic) unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -174,42 +175,47 @@ started.
        81 fF and 12.5 nV/rtHz at 1 MHz.
      - blocking
      - Fixed: 250 kOhm of rhigh and 40 pF of MIM to vss, a 16 kHz corner.
-     - ``tuning_noise`` bench: 5.89 nV/rtHz across the varactors at 1 MHz at
-       typical. The review's 11 nV/rtHz held about 4 from the bench's own vtune
-       resistor, which the noise bench leaves out.
+     - ``tuning_noise`` bench, which reads the noise across the varactors with vtune
+       from a noiseless source: 3.9 nV/rtHz across the main varactors at 1 MHz at
+       typical, most of it from their 2 kOhm return (whole run on commit f8bea5b).
    * - V2
      - Tuning slope times the noise at the varactors gives about -103 dBc/Hz at
        1 MHz.
      - blocking
-     - Not fixed in the landed tank. The repaired tank (design notes) gives
-       -112.7 dBc/Hz with each band step a fixed cap and a switched varactor and
-       a 2 kOhm varactor return; it is not kept yet.
-     - Project row ``tuning_noise``, at most -114 dBc/Hz at every corner:
-       -108.1 at typical on the landed tank, on the pending list.
+     - Partly fixed. Varactor wells on x with a 2 kOhm return, each band step a fixed
+       cap and a switched varactor, and a 20 kOhm rest path with a decoupled rest
+       node for the open band nodes, whose varactors tune too. -111.2 dBc/Hz at
+       typical and -110.8 at fast_hot with the band nodes counted; four attempts are
+       in the design notes.
+     - Project row ``tuning_noise``, at most -114 dBc/Hz at every corner: missed, on
+       the pending list.
    * - V3
      - The varactor n-wells sit on the coil ends and are forward-biased by the
        swing.
      - blocking
-     - Not fixed in the landed tank. The repaired tank puts the wells on x at
-       vvar; it is not kept yet.
-     - Project row ``junction_forward`` (stress bench, at least 1.0 Vppd, both
-       vtune ends of the highest and lowest band): 0.73 V at typical against
-       0.3, on the pending list.
+     - Fixed: the wells sit on x at vvar (0.15 V), the open band nodes rest at 0.8 V,
+       and the benches carry the kit's n-well diodes.
+     - Project row ``junction_forward`` (stress bench, at least 1.0 Vppd at both vtune
+       ends of band 00 and 11, and the first code at band 00, vtune 1.1 V): 0.229 V
+       at slow_cold against 0.3 (whole run on commit f8bea5b).
    * - V4
      - Open band-switch drains held at vdd reach 1.75 V against a 0 V gate; the
        varactor oxide reaches 1.44 V at 1.2 Vppd.
      - serious
-     - Not fixed in the landed tank. The repaired tank rests open drains at 0.8 V
-       through a PMOS the band bit opens; it is not kept yet.
-     - Project row ``oxide_stress`` (stress bench): 1.82 V at typical against 1.5,
-       on the pending list.
+     - Fixed: open band nodes rest at 0.8 V through 20 kOhm from a PMOS that the band
+       bit opens.
+     - Project row ``oxide_stress`` (stress bench): 1.456 V at tt against 1.5, the
+       first code included (whole run on commit f8bea5b).
    * - V5
      - The tank caps are bare cap_cmim.
      - blocking at extraction
-     - Not in the landed tank. The repaired tank uses cap_rfcmim with route
-       estimates and n-well diodes; its bands sit where the landed ones do.
-     - ``tank_q`` and the coverage rows; not rerun with cap_rfcmim on the landed
-       tank.
+     - Fixed in the netlist: cap_rfcmim for C1, C2, the coupling and fixed caps, route
+       estimates, n-well diodes. The core is drawn and passes DRC and LVS
+       (core.toml). The extraction lowers the highest edge's resistance at the bases
+       from 169 to 138 Ohm and t90 at slow_cold goes to 37.4 ns, so the whole-circuit
+       benches still simulate the schematic core (pending list).
+     - ``tank_q`` (schematic) and ``tank_q_extracted`` (core.toml): both missed at the
+       lowest edge, on the pending list; coverage rows met on the schematic.
    * - V9
      - bias_ok compares 20 uA with 18 uA; one part in 300 never calibrates.
      - serious
@@ -224,12 +230,11 @@ started.
      - The tank's own Leeson term at the lowest edge is about -111 dBc/Hz at
        0.64 Vppd, leaving no room for tuning noise.
      - blocking
-     - Not fixed. The estimate at every edge and corner is in the design notes
-       (-111.2 to -113.7 dBc/Hz for the tank term with bare cap_cmim, F = 3). More
-       signal power at the lowest edge needs a first code that depends on the
-       band, which changes the plan and goes to a fresh review.
-     - Recorded estimate in the design notes; ``phase_noise`` waits for the
-       model.
+     - Not fixed. The recorded estimate (``make leeson``: tank term with F from the
+       HBTs' .noise, plus the tuning term) misses -110 dBc/Hz at every one of the
+       24 edges and corners, worst -107.6 at fast_hot, band 10, vtune 1.1 V (design
+       notes).
+     - Recorded estimate in the design notes; ``phase_noise`` waits for the model.
 
 Review of the band leg
 ----------------------

@@ -295,6 +295,44 @@ comparator, the peak detector, the LO buffer and the bias block on commit b723d6
 The detector threshold holds with little room at the passives crossings, 8 mV
 above its minimum and 10 mV below its maximum, without mismatch.
 
+The repaired tank was run there on commit 8318f64 (``make crossings
+CROSSING_BENCHES="tank top"``, the DAC extracted, the core schematic). Every figure
+below is at code 10000 from the pins for top; tank_q misses at every crossing, as it
+does at the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, cold, high supply
+     - ff, hot, low supply
+     - ss with bcs
+     - ff with wcs
+   * - tank Q, highest and lowest edge (tank_q, at least 10)
+     - 10.17, 8.90
+     - 9.49, 9.04
+     - 9.94, 9.30
+     - 9.99, 8.68
+   * - LO swing from enable (at least 0.3 V)
+     - 0.491
+     - 0.387
+     - 0.430
+     - 0.419
+   * - t90 from enable (ns)
+     - 16.6
+     - 41.2
+     - 18.1
+     - 42.9
+   * - side balance, in-phase mode
+     - 1.0002, 0.097
+     - 0.9998, 0.062
+     - 1.0005, 0.107
+     - 1.0003, 0.057
+
+The start-up row is the specification's at slow and cold only; at fast and hot the
+first code starts the highest edge more slowly, because the start threshold rises
+to about 4.3 mA there (design notes, band leg).
+
 Calibration over mismatch
 -------------------------
 

@@ -212,8 +212,9 @@ commit f8bea5b (schematic) unless named otherwise.
      - Fixed in the netlist: cap_rfcmim for C1, C2, the coupling and fixed caps, route
        estimates, n-well diodes. The core is drawn and passes DRC and LVS
        (core.toml). The extraction lowers the highest edge's resistance at the bases
-       from 169 to 138 Ohm and t90 at slow_cold goes to 37.4 ns, so the whole-circuit
-       benches still simulate the schematic core (pending list).
+       from 169 to 138 Ohm and t90 at slow_cold goes to 37.4 ns, and the extracted
+       DAC makes a cal run too long for CI, so the whole-circuit benches still
+       simulate both cells' schematics (pending list).
      - ``tank_q`` (schematic) and ``tank_q_extracted`` (core.toml): both missed at the
        lowest edge, on the pending list; coverage rows met on the schematic.
    * - V9

@@ -605,8 +605,218 @@ and well models cost more Q than the repair won back. The start-up gain ties the
 resistance at the highest edge to the first code, so more signal power at the
 lowest edge also needs the band-dependent first code.
 
+The repaired tank with the band leg
+-----------------------------------
+
+The tail current that gives 0.8 Vppd at the bases was read from whole-circuit
+transients of the analog blocks at fixed codes (swing read 35 to 40 ns after
+enable, scratch decks outside the project, on the core of commit e13be77):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band edge
+     - tt (mA)
+     - slow_cold (mA)
+     - fast_hot (mA)
+   * - band 00, vtune 0.1 V (highest edge)
+     - 6.0
+     - 6.2
+     - 5.6
+   * - band 00, vtune 1.1 V
+     - 3.7
+     - 3.8
+     - 3.6
+   * - band 01, vtune 0.1 and 1.1 V
+     - 4.6, 3.4
+     -
+     -
+   * - band 10, vtune 0.1 and 1.1 V
+     - 4.3, 3.2
+     -
+     -
+   * - band 11, vtune 0.1 V
+     - 4.0
+     - 4.1
+     - 4.3
+   * - band 11, vtune 1.1 V (lowest edge)
+     - 3.35
+     - 3.3
+     - 3.4
+
+Near 0.8 Vppd the swing rises 0.2 to 0.3 Vppd per mA, and above about 1.45 Vppd
+ngspice stops. Band 00 needs far more current than the other bands because its
+open band switches load the branch, so the DAC got a band leg that only band 00
+turns on (design review, band leg). With it, the first code drives at most
+1.39 Vppd, at band 00, vtune 1.1 V (stress bench, tt), and the search then brings the
+swing down.
+
+The whole ``signoff run signoff/forgeclapp.toml`` on commit f8bea5b (schematic)
+met every built row but ``tank_q`` and ``tuning_noise``, at every corner, the
+calibration rows with three mismatch samples each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+   * - oscillates (LO swing at code 10000)
+     - 0.414 V
+     - fast_hot
+   * - coverage_low, coverage_high
+     - 4.684, 5.662 GHz
+     - fast_hot, slow_cold
+   * - band_overlap
+     - 123 MHz
+     - fast_hot
+   * - startup (t90)
+     - 22.3 ns
+     - slow_cold
+   * - cal_cycles
+     - 21.5
+     - slow_cold
+   * - cal_swing
+     - 0.710 to 0.849 Vppd
+     - slow_cold
+   * - lo_swing
+     - 0.415 V
+     - fast_hot
+   * - supply_current
+     - 7.76 mA
+     - tt
+   * - tank_q (missed)
+     - 8.91
+     - slow_cold, lowest edge
+   * - tuning_noise (missed)
+     - -110.8 dBc/Hz
+     - fast_hot
+   * - stress_swing
+     - 1.004 Vppd
+     - fast_hot
+   * - junction_forward
+     - 0.229 V
+     - slow_cold
+   * - oxide_stress
+     - 1.456 V
+     - tt
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The first band leg (unit 2.9 um, 9 units) gave 4.99 mA at the first code in
+       band 00 and 6.6 mA at full scale, which left no start-up margin and could
+       not reach 1.0 Vppd at the highest edge for the stress rows.
+     - The highest edge needs 6.2 mA at 0.8 Vppd at slow_cold and about 7.5 mA at
+       1.0 Vppd.
+     - Unit 3.45 um, base 17 and band leg 10 units a half-leg: 5.56 mA at the first
+       code and 7.50 mA at full scale in band 00 (DAC bench, tt).
+   * - The tuning_noise bench counted only the main varactors. The open band
+       varactors tune too: 55 and 59 MHz/V at band 00, vtune 0.85 V (tuning_noise,
+       tt, 10 uA into each band's nodes), and with 200 kOhm rest resistors their
+       nodes carried about 40 nV/rtHz at 1 MHz (hand estimate), which would have
+       made the tuning term about 4 dB worse than the bench said.
+     - A rest path of 200 kOhm and an undecoupled divider on a node with a few
+       100 fF to ground.
+     - 20 kOhm rest resistors, 4 um rest switches and 20 pF on the rest node: 15.6
+       nV/rtHz on the band nodes. The bench now reads the band nodes' noise and the
+       frequency's sensitivity to them and adds that term in amplitude. The rest
+       resistors cost about 9% of the Q at the highest edge (11.05 to 10.09, tank
+       bench variants at tt) and 2% at the lowest.
+   * - tuning_noise misses -114 dBc/Hz: -111.2 at tt and -110.8 at fast_hot (whole
+       run on commit f8bea5b), -112.2 at tt for the main varactors alone.
+     - 3.9 nV/rtHz from the 2 kOhm varactor return at 0.88 GHz/V, plus the band
+       nodes' term.
+     - Not fixed. A 1.5 kOhm return with 55 um varactors gave -111.3 at fast_hot,
+       and 10 kOhm rest resistors -110.4 (tuning_noise, fast_hot, on copies of
+       commit 158bc0d); neither was kept, because both cost tank Q.
+   * - tank_q misses 10 at the lowest edge: 8.91 at slow_cold, 9.05 at tt.
+     - With the coil alone lossy the phase-slope Q at the lowest edge is about
+       12.1, and the rest of the tank (coil ideal) 35.5 (tank bench variants at tt).
+     - Not fixed. See the variants below.
+
+Tank bench variants at typical, each one change to the core of commit f8bea5b (scratch copies of the tank bench, .ac):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Highest edge Q
+     - Lowest edge Q
+     - Lowest edge (GHz)
+   * - as built
+     - 10.09
+     - 9.05
+     - 4.46
+   * - band switches 1.5 times wider
+     - 7.79
+     - 9.35
+     - 4.26
+   * - varactors l = 0.35 um
+     - 9.79
+     - 9.27
+     - 4.62
+   * - main varactor in 26 fingers
+     - 10.16
+     - 9.05
+     - 4.46
+   * - coupling cap as bare cap_cmim (not allowed, for the share)
+     - 10.93
+     - 9.70
+     - 4.51
+   * - C1 and C2 as bare cap_cmim (not allowed, for the share)
+     - 10.45
+     - 9.32
+     - 4.47
+   * - coupling cap 4 pF
+     - 9.86
+     - 9.11
+     - 4.49
+   * - base bias resistors ten times larger
+     - 10.08
+     - 9.23
+     - 4.45
+   * - rest resistors 200 kOhm
+     - 11.05
+     - 9.23
+     - 4.45
+   * - rest resistors 50 kOhm
+     - 10.83
+     - 9.16
+     - 4.46
+   * - C1 = C2 = 1.2 pF
+     - 6.95
+     - 8.26
+     - 4.25
+   * - C1 = C2 = 0.45 pF
+     - 11.81
+     - 9.82
+     - 4.70
+   * - C1 = C2 = 0.45 pF and 6% more inductance
+     - 11.32
+     - 9.58
+     - 4.56
+   * - C1 = C2 = 0.34 pF
+     - 12.20
+     - 10.11
+     - 4.81
+   * - coil without loss (for the share)
+     - 70.3
+     - 35.5
+     - 4.50
+
+Smaller C1 and C2 raise the Q but also the resistance at the bases (469 against
+338 Ohm at the lowest edge with 0.45 pF and 6% more inductance), which lowers the
+signal power at a given swing: the Leeson term gets about 0.9 dB worse for 6% more
+Q. With C1 = C2 = 0.34 pF the lowest edge reaches 10.1, but at 4.81 GHz, above the
+4.8 GHz that the coverage rows need with corner margin.
+
 Phase-noise estimate of the repaired tank
-----------------------------------------
+-----------------------------------------
 
 ``make leeson`` (commit 3811cd5, schematic, the core of commit f8bea5b) estimates the
 phase noise at 1 MHz at the eight band edges (four bands, vtune 0.1 and 1.1 V) of each
@@ -614,7 +824,7 @@ corner. It runs ``bench/leeson.sh``, a command bench of signoff, from a configur
 it generates under build/ (not CI), and the tuning_noise bench, at tt, slow_cold and
 fast_hot.
 
-- Tank term, (2 F k T / Ps) (f0 / (2 Q fm))^2: f0, Q = (f/2) dphi/df and R = |Z| at the
+- Tank term, (2 F k T / Ps) (f0 / (2 Q fm))^2: f0, Q = (f/2) dphi/df and R = ``|Z|`` at the
   parallel resonance from an .ac of the tank bench's circuit (core, coil, wells, wire
   estimates, DAC off), Ps = (0.64/2)^2 / (2 R), T the corner's temperature.
 - Code at each edge: two 40 ns transients of the same circuit with the code at the DAC pins
@@ -954,216 +1164,6 @@ corner alongside it (CPU not recorded). The whole ``make leeson`` took 1465 s of
 13 minutes of wall time on two cores. Its make target then stopped on tuning_noise's
 exit status, which is 1 for a missed row; the table above is ``make leeson-table`` on those
 runs after the target was fixed to check the printed figure instead.
-
-The repaired tank with the band leg
------------------------------------
-
-The tail current that gives 0.8 Vppd at the bases was read from whole-circuit
-transients of the analog blocks at fixed codes (swing read 35 to 40 ns after
-enable, scratch decks outside the project, on the core of commit e13be77):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Band edge
-     - tt (mA)
-     - slow_cold (mA)
-     - fast_hot (mA)
-   * - band 00, vtune 0.1 V (highest edge)
-     - 6.0
-     - 6.2
-     - 5.6
-   * - band 00, vtune 1.1 V
-     - 3.7
-     - 3.8
-     - 3.6
-   * - band 01, vtune 0.1 and 1.1 V
-     - 4.6, 3.4
-     -
-     -
-   * - band 10, vtune 0.1 and 1.1 V
-     - 4.3, 3.2
-     -
-     -
-   * - band 11, vtune 0.1 V
-     - 4.0
-     - 4.1
-     - 4.3
-   * - band 11, vtune 1.1 V (lowest edge)
-     - 3.35
-     - 3.3
-     - 3.4
-
-Near 0.8 Vppd the swing rises 0.2 to 0.3 Vppd per mA, and above about 1.45 Vppd
-ngspice stops. Band 00 needs far more current than the other bands because its
-open band switches load the branch, so the DAC got a band leg that only band 00
-turns on (design review, band leg). With it, the first code drives at most
-1.39 Vppd, at band 00, vtune 1.1 V (stress bench, tt), and the search then brings the
-swing down.
-
-The whole ``signoff run signoff/forgeclapp.toml`` on commit f8bea5b (schematic)
-met every built row but ``tank_q`` and ``tuning_noise``, at every corner, the
-calibration rows with three mismatch samples each:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Worst
-     - Where
-   * - oscillates (LO swing at code 10000)
-     - 0.414 V
-     - fast_hot
-   * - coverage_low, coverage_high
-     - 4.684, 5.662 GHz
-     - fast_hot, slow_cold
-   * - band_overlap
-     - 123 MHz
-     - fast_hot
-   * - startup (t90)
-     - 22.3 ns
-     - slow_cold
-   * - cal_cycles
-     - 21.5
-     - slow_cold
-   * - cal_swing
-     - 0.710 to 0.849 Vppd
-     - slow_cold
-   * - lo_swing
-     - 0.415 V
-     - fast_hot
-   * - supply_current
-     - 7.76 mA
-     - tt
-   * - tank_q (missed)
-     - 8.91
-     - slow_cold, lowest edge
-   * - tuning_noise (missed)
-     - -110.8 dBc/Hz
-     - fast_hot
-   * - stress_swing
-     - 1.004 Vppd
-     - fast_hot
-   * - junction_forward
-     - 0.229 V
-     - slow_cold
-   * - oxide_stress
-     - 1.456 V
-     - tt
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - What failed
-     - Cause
-     - Fix
-   * - The first band leg (unit 2.9 um, 9 units) gave 4.99 mA at the first code in
-       band 00 and 6.6 mA at full scale, which left no start-up margin and could
-       not reach 1.0 Vppd at the highest edge for the stress rows.
-     - The highest edge needs 6.2 mA at 0.8 Vppd at slow_cold and about 7.5 mA at
-       1.0 Vppd.
-     - Unit 3.45 um, base 17 and band leg 10 units a half-leg: 5.56 mA at the first
-       code and 7.50 mA at full scale in band 00 (DAC bench, tt).
-   * - The tuning_noise bench counted only the main varactors. The open band
-       varactors tune too: 55 and 59 MHz/V at band 00, vtune 0.85 V (tuning_noise,
-       tt, 10 uA into each band's nodes), and with 200 kOhm rest resistors their
-       nodes carried about 40 nV/rtHz at 1 MHz (hand estimate), which would have
-       made the tuning term about 4 dB worse than the bench said.
-     - A rest path of 200 kOhm and an undecoupled divider on a node with a few
-       100 fF to ground.
-     - 20 kOhm rest resistors, 4 um rest switches and 20 pF on the rest node: 15.6
-       nV/rtHz on the band nodes. The bench now reads the band nodes' noise and the
-       frequency's sensitivity to them and adds that term in amplitude. The rest
-       resistors cost about 9% of the Q at the highest edge (11.05 to 10.09, tank
-       bench variants at tt) and 2% at the lowest.
-   * - tuning_noise misses -114 dBc/Hz: -111.2 at tt and -110.8 at fast_hot (whole
-       run on commit f8bea5b), -112.2 at tt for the main varactors alone.
-     - 3.9 nV/rtHz from the 2 kOhm varactor return at 0.88 GHz/V, plus the band
-       nodes' term.
-     - Not fixed. A 1.5 kOhm return with 55 um varactors gave -111.3 at fast_hot,
-       and 10 kOhm rest resistors -110.4 (tuning_noise, fast_hot, on copies of
-       commit 158bc0d); neither was kept, because both cost tank Q.
-   * - tank_q misses 10 at the lowest edge: 8.91 at slow_cold, 9.05 at tt.
-     - With the coil alone lossy the phase-slope Q at the lowest edge is about
-       12.1, and the rest of the tank (coil ideal) 35.5 (tank bench variants at tt).
-     - Not fixed. See the variants below.
-
-Tank bench variants at typical, each one change to the core of commit f8bea5b (scratch copies of the tank bench, .ac):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Variant
-     - Highest edge Q
-     - Lowest edge Q
-     - Lowest edge (GHz)
-   * - as built
-     - 10.09
-     - 9.05
-     - 4.46
-   * - band switches 1.5 times wider
-     - 7.79
-     - 9.35
-     - 4.26
-   * - varactors l = 0.35 um
-     - 9.79
-     - 9.27
-     - 4.62
-   * - main varactor in 26 fingers
-     - 10.16
-     - 9.05
-     - 4.46
-   * - coupling cap as bare cap_cmim (not allowed, for the share)
-     - 10.93
-     - 9.70
-     - 4.51
-   * - C1 and C2 as bare cap_cmim (not allowed, for the share)
-     - 10.45
-     - 9.32
-     - 4.47
-   * - coupling cap 4 pF
-     - 9.86
-     - 9.11
-     - 4.49
-   * - base bias resistors ten times larger
-     - 10.08
-     - 9.23
-     - 4.45
-   * - rest resistors 200 kOhm
-     - 11.05
-     - 9.23
-     - 4.45
-   * - rest resistors 50 kOhm
-     - 10.83
-     - 9.16
-     - 4.46
-   * - C1 = C2 = 1.2 pF
-     - 6.95
-     - 8.26
-     - 4.25
-   * - C1 = C2 = 0.45 pF
-     - 11.81
-     - 9.82
-     - 4.70
-   * - C1 = C2 = 0.45 pF and 6% more inductance
-     - 11.32
-     - 9.58
-     - 4.56
-   * - C1 = C2 = 0.34 pF
-     - 12.20
-     - 10.11
-     - 4.81
-   * - coil without loss (for the share)
-     - 70.3
-     - 35.5
-     - 4.50
-
-Smaller C1 and C2 raise the Q but also the resistance at the bases (469 against
-338 Ohm at the lowest edge with 0.45 pF and 6% more inductance), which lowers the
-signal power at a given swing: the Leeson term gets about 0.9 dB worse for 6% more
-Q. With C1 = C2 = 0.34 pF the lowest edge reaches 10.1, but at 4.81 GHz, above the
-4.8 GHz that the coverage rows need with corner margin.
 
 Tank Q
 ------

@@ -102,7 +102,8 @@ on the list in `signoff/pending`, which CI prints.
 | `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 63 CPU minutes) |
 | `make cal-mismatch` | outside CI: the cal bench with 10 fixed-seed mismatch samples at slow_cold, printing the spread of the calibrated swing (about 170 CPU minutes) |
 | `make bias-mismatch` | outside CI: the bias bench with 200 fixed-seed mismatch samples at each corner, printing the mean, sigma and mean over sigma of bias_ok's current margin (about 30 CPU minutes) |
-| `make crossings` | outside CI: the block benches at the crossings (slow and cold at high supply, fast and hot at low supply, passives against transistors), results in build/crossings/ (about 13 CPU minutes without the tank) |
+| `make crossings` | outside CI: the block benches at the crossings (slow and cold at high supply, fast and hot at low supply, passives against transistors), results in build/crossings/; `CROSSING_BENCHES` picks the benches (the block benches took about 13 CPU minutes) |
+| `make leeson` | outside CI: the phase-noise estimate at every band edge and corner, the tank term with F from the HBTs' .noise plus the tuning term (about 25 CPU minutes) |
 
 `.ci/run` installs what the checks use and calls `make test`.
 

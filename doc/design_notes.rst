@@ -808,6 +808,27 @@ Tank bench variants at typical, each one change to the core of commit f8bea5b (s
      - 70.3
      - 35.5
      - 4.50
+   * - band switches 0.7 times as wide
+     - 11.10
+     - 8.51
+     - 4.61
+   * - band switches with half their drain and source areas (for the share)
+     - 10.80
+     - 9.05
+     - 4.53
+   * - band varactors as bare cap_cmim (for the share)
+     - 10.37
+     - 9.26
+     - 4.51
+   * - no n-well diodes on the band nodes (for the share)
+     - 10.89
+     - 8.96
+     - 4.51
+
+The band switches set the trade between the two edges: open, their junctions load
+the highest edge (0.7 times as wide gives 197 against 169 Ohm there), closed, their
+resistance loads the lowest. The last four rows were run on the core of commit
+7d60d99, whose two Nx 6 devices a side give the first row within 0.1%.
 
 Smaller C1 and C2 raise the Q but also the resistance at the bases (469 against
 338 Ohm at the lowest edge with 0.45 pF and 6% more inductance), which lowers the

@@ -296,9 +296,9 @@ The detector threshold holds with little room at the passives crossings, 8 mV
 above its minimum and 10 mV below its maximum, without mismatch.
 
 The repaired tank was run there on commit 8318f64 (``make crossings
-CROSSING_BENCHES="tank top"``, the DAC extracted, the core schematic). Every figure
-below is at code 10000 from the pins for top; tank_q misses at every crossing, as it
-does at the corners.
+CROSSING_BENCHES="tank top"`` and ``"tune stress"``, the DAC extracted, the core
+schematic). top and tune run at code 10000 from the pins. tank_q misses at every
+crossing, as it does at the corners.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +328,37 @@ does at the corners.
      - 0.9998, 0.062
      - 1.0005, 0.107
      - 1.0003, 0.057
+   * - lowest and highest frequency (coverage rows, at most 4.8 and at least 5.3 GHz)
+     - 4.443, 5.660
+     - 4.651, 5.889
+     - 4.718, 5.917
+     - 4.389, 5.646
+   * - least overlap of adjacent bands (MHz)
+     - 125
+     - 170
+     - 181
+     - 136
+   * - stress swing, code from the pins (stress_swing, at least 1.0 Vppd)
+     - 1.021
+     - not finished
+     - 1.030
+     - 1.015
+   * - most forward tank junction (junction_forward, at most 0.3 V)
+     - 0.226
+     - not finished
+     - 0.189
+     - 0.164
+   * - largest oxide or junction voltage (oxide_stress, at most 1.5 V)
+     - 1.534, missed
+     - not finished
+     - 1.409
+     - 1.482
+
+Two stress cases fail there and are on the pending list. At slow and cold with high
+supply the oxide figure reaches 1.534 V at band 00, vtune 0.1 V, 1.025 Vppd. At fast
+and hot with low supply the four code-from-the-pins cases ran (1.026 to 1.041 Vppd),
+but the fifth, the first code at band 00, vtune 1.1 V, did not finish within
+signoff's 30 minutes.
 
 The start-up row is the specification's at slow and cold only; at fast and hot the
 first code starts the highest edge more slowly, because the start threshold rises
@@ -362,6 +393,35 @@ rows:
 
 The awk that prints the spread read the wrong log in that run; it was fixed and the
 figures above were taken from the same run's logs by hand.
+
+On the repaired tank with the band leg (commit 158bc0d, schematic, ``make
+cal-mismatch CAL_JOBS=3`` in a copy of that commit) both band edges of all 10
+samples again met their rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range over 10 samples and both edges
+     - Limit
+   * - base swing after calibration
+     - 0.691 to 0.762 Vppd (mean 0.728, sigma 0.020)
+     - 0.64 to 0.96
+   * - cycles from enable or the band change to cal_done
+     - 20.26 to 21.51
+     - at most 40
+   * - LO swing after calibration
+     - 0.429 to 0.517 Vppd
+     - at least 0.3
+   * - supply current, highest and lowest edge
+     - 7.25 to 7.62 mA, 4.53 to 4.81 mA
+     - at most 11 at typical
+   * - final code, highest and lowest edge
+     - 14 to 19, 5 to 8
+     -
+
+Each ngspice run took 385 to 438 s of CPU, three samples at a time beside other
+simulations.
 
 Tank repair, first steps
 ------------------------
@@ -1285,8 +1345,14 @@ usually with other simulations running (user time of ngspice, or of the whole
      - about 5 min (eight transients in one run)
      - tt, earlier runs
    * - cal, each band edge
-     - 323 to 432 s (mean 354 s at tt, 402 s at slow_cold, 369 s at fast_hot)
-     - the 18 cal runs of the CI run on commit e1d2900
+     - 357 to 565 s
+     - the 18 cal runs of the CI run on commit 7da5fde, a loaded machine
+   * - cal, each band edge, 10 samples at slow_cold
+     - 385 to 438 s
+     - ``make cal-mismatch`` on commit 158bc0d, three samples at a time
+   * - leeson, each corner
+     - 247 to 258 s, and 3 s for its .noise deck
+     - ``make leeson`` on commit 3811cd5
    * - stress
      - about 165 s (four to eight transients)
      - tt, commit 91bb047
@@ -1306,7 +1372,17 @@ usually with other simulations running (user time of ngspice, or of the whole
      - 1.5 to 4.4 s
      - three corners, the DAC's own runs
 
-``.ci/run`` on a clean clone of commit 5c75dbd, with an empty HOME, took 24.1
+``.ci/run`` on a clean clone of commit 7da5fde (the repaired tank), with an empty
+HOME, exited 0 after 37.0 minutes of wall time and 205 CPU minutes (12261 s user,
+44 s system). core.toml and forgeclapp.toml both ended ``SIGNOFF OPEN`` with every
+failure on the pending list. Two stress runs of ``make crossings`` ran beside it
+the whole time, one of them stalled, so the machine had ten busy processes on eight
+cores. The 18 cal runs took 357 to 565 s of CPU each, 135 minutes in all: the
+highest edge now runs longer than before, and the longest run is above the 8 CPU
+minutes a CI run may take. The whole run is above the 180 CPU minutes that CI may
+take and the 30 minutes it aims at. Both are on the pending list (ci_time).
+
+The earlier run on commit 5c75dbd (the landed tank) follows for comparison. ``.ci/run`` on a clean clone of commit 5c75dbd, with an empty HOME, took 24.1
 minutes of wall time and 152 CPU minutes (9098 s user, 36 s system), of which the 18
 cal runs took 108. It ended ``SIGNOFF PASS`` for core.toml and ``SIGNOFF OPEN`` for
 forgeclapp.toml with every failure on the pending list, and the same table to the

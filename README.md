@@ -23,12 +23,13 @@ mixer's LO port.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 5c75dbd,
-with an empty HOME (an earlier run on e1d2900 gave the same table to the digit): `signoff run` of `signoff/core.toml` (SIGNOFF PASS) and of
-`signoff/forgeclapp.toml` (SIGNOFF OPEN, every failure on the pending list). The
-whole-circuit benches simulate the schematic (hand-written netlists with estimated
-wire loads); only the tail DAC is drawn, and it is judged extracted in its own
-configuration. The corners are those of the specification: tt (1.5 V, 27 C),
+Every figure below comes from one `.ci/run` on a clean clone of commit 7da5fde, with
+an empty HOME: `signoff run` of `signoff/core.toml` and of `signoff/forgeclapp.toml`,
+both SIGNOFF OPEN with every failure on the pending list. The whole-circuit benches
+simulate the schematic (hand-written netlists with estimated wire loads). The Clapp
+core and the tail DAC are drawn and are judged extracted in their own configuration,
+core.toml; the whole-circuit benches do not simulate them extracted yet (see
+`signoff/pending`). The corners are those of the specification: tt (1.5 V, 27 C),
 slow_cold (ss, 1.43 V, -40 C, passives and HBT wcs) and fast_hot (ff, 1.57 V, 85 C,
 bcs). The calibration rows ran three fixed-seed mismatch samples at each corner.
 "Worst" is the worst value over those runs, and "where" names its corner.
@@ -36,38 +37,40 @@ bcs). The calibration rows ran three fixed-seed mismatch samples at each corner.
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | LO swing from enable, code 10000, highest band edge, typical (`oscillates_typical`) | at least 0.3 V | 0.439 V | tt | top bench, schematic |
-| the same at every corner (`oscillates`) | at least 0.3 V | 0.416 V | fast_hot | top bench, schematic |
-| lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.63 GHz | fast_hot | tune bench, schematic |
-| highest frequency (`coverage_high`) | at least 5.3 GHz | 5.47 GHz | slow_cold | tune bench, schematic |
-| least overlap of adjacent bands (`band_overlap`) | at least 0 | 47 MHz | slow_cold | tune bench, schematic |
-| enable to 90% of the final swing (`startup`) | at most 30 ns | 22.4 ns | slow_cold | top bench, schematic |
+| the same at every corner (`oscillates`) | at least 0.3 V | 0.414 V | fast_hot | top bench, schematic |
+| lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.68 GHz | fast_hot | tune bench, schematic |
+| highest frequency (`coverage_high`) | at least 5.3 GHz | 5.66 GHz | slow_cold | tune bench, schematic |
+| least overlap of adjacent bands (`band_overlap`) | at least 0 | 123 MHz | fast_hot | tune bench, schematic |
+| enable to 90% of the final swing (`startup`) | at most 30 ns | 22.3 ns | slow_cold | top bench, schematic |
 | cycles from enable to cal_done (`cal_cycles`) | at most 40 | 21.5 | slow_cold | cal bench, schematic, mismatch |
-| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.703 to 0.847 V | slow_cold | cal bench, schematic, mismatch |
-| LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.417 V | fast_hot | cal bench, schematic, mismatch |
-| supply current after calibration (`supply_current`) | at most 11 mA | 6.44 mA | tt | cal bench, schematic, mismatch |
-| phase noise at 1 MHz (`phase_noise`) | at most -110 dBc/Hz | not measured | | the model is not built yet |
+| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.698 to 0.834 V | slow_cold | cal bench, schematic, mismatch |
+| LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.412 V | fast_hot | cal bench, schematic, mismatch |
+| supply current after calibration (`supply_current`) | at most 11 mA | 7.76 mA | tt | cal bench, schematic, mismatch |
+| phase noise at 1 MHz (`phase_noise`) | at most -110 dBc/Hz | not measured | | the model is not built yet; the recorded estimate (`make leeson`) is -107.6 dBc/Hz at worst |
 | model against transistors (`model_agreement`) | at most 1.5% | not measured | | the model is not built yet |
 | calibration logic bench, reset test, flow | | not measured | | not built yet |
-| stretch: 4.7 to 5.4 GHz | | 4.63 to 5.47 GHz, met | | tune bench, schematic |
+| stretch: 4.7 to 5.4 GHz | | 4.68 to 5.66 GHz, met | | tune bench, schematic |
 
 The project's own rows, from the same run:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| tuning slope times the noise at the varactors (`tuning_noise`) | at most -114 dBc/Hz | -107.8 dBc/Hz, missed | fast_hot | tuning_noise bench, schematic, estimate from .noise |
-| most forward tank junction at 1.0 Vppd (`junction_forward`) | at most 0.3 V | 0.83 V, missed | fast_hot | stress bench, schematic |
-| largest tank oxide or junction voltage at 1.0 Vppd (`oxide_stress`) | at most 1.5 V | 1.89 V, missed | fast_hot | stress bench, schematic |
-| swing of those stress runs (`stress_swing`) | at least 1.0 V | 1.004 V | slow_cold | stress bench, schematic |
-| tank Q with the tail off (`tank_q`) | at least 10 | 10.06 | slow_cold | tank bench, schematic |
+| tank Q with the tail off (`tank_q`) | at least 10 | 8.91, missed | slow_cold | tank bench, schematic |
+| the same, drawn core and DAC (`tank_q_extracted`) | at least 10 | 8.23, missed | fast_hot | tank bench, extracted (core.toml) |
+| tuning slope times the noise at the varactors (`tuning_noise`) | at most -114 dBc/Hz | -110.8 dBc/Hz, missed | fast_hot | tuning_noise bench, schematic, estimate from .noise |
+| most forward tank junction at 1.0 Vppd and at the first code (`junction_forward`) | at most 0.3 V | 0.229 V | slow_cold | stress bench, schematic |
+| largest tank oxide or junction voltage, the same cases (`oxide_stress`) | at most 1.5 V | 1.456 V | tt | stress bench, schematic |
+| swing of those stress runs (`stress_swing`) | at least 1.0 V | 1.004 V | fast_hot | stress bench, schematic |
 | bias_ok margin spread over 30 samples (`bias_ok_margin`) | sigma/mean at most 0.2 | 0.098 | fast_hot | bias bench, schematic, mismatch |
 | detector threshold (`detector_threshold`) | 0.775 to 0.874 V | 0.783 V | slow_cold | peak detector bench, schematic |
 | comparator, 1 mV (`comparator_resolve`, crossings row) | at most 5 and 10 ns | 0.91 and 1.39 ns | tt, slow_cold | comparator bench, schematic |
-| side balance and in-phase mode | 0.95 to 1.05, at most 0.25 | 1.0005, 0.066 | fast_hot | top bench, schematic |
-| DAC smallest step (`dac_monotonic`, `dac_monotonic_mismatch`) | at least 0.5 LSB | 0.991, and 0.799 with 10 mismatch samples | slow_cold, tt | DAC bench, extracted (core.toml) |
+| side balance and in-phase mode | 0.95 to 1.05, at most 0.25 | 1.0005, 0.094 | slow_cold | top bench, schematic |
+| DAC smallest step (`dac_monotonic`, `dac_monotonic_mismatch`) | at least 0.5 LSB | 0.991, and 0.839 with 10 mismatch samples | slow_cold, tt | DAC bench, extracted (core.toml) |
 
-The three missed rows are the tank findings that the repaired tank addresses; it
-is not kept yet (`doc/design_notes.rst`). Open items are listed in
-`signoff/pending`.
+Both drawn cells pass DRC and LVS in core.toml, and its planted layout fault is
+caught. The misses, the crossings' two stress misses and the CI run's time (37.0
+minutes, 205 CPU minutes, beside two other simulations) are on `signoff/pending`,
+with the design notes' account of what was tried (`doc/design_notes.rst`).
 
 ## Pins
 
@@ -77,9 +80,9 @@ is not kept yet (`doc/design_notes.rst`). Open items are listed in
 | vdd | supply | 1.14 to 1.26 V | comparator, calibration logic, logic drivers |
 | vss | ground | 0 V | |
 | en | input, vdd CMOS | | enables the tail and the buffer; with the reference present, its rise starts the calibration |
-| band0, band1 | input, vdd CMOS | | band select, 00 is the highest band; a change while en is high restarts the calibration |
+| band0, band1 | input, vdd CMOS | | band select, 00 is the highest band and also turns on the tail's band leg; a change while en is high restarts the calibration |
 | vtune | analog input | 0.1 to 1.1 V | fine tune, into the coil's centre tap through 50 Ohm; the frequency falls as vtune rises |
-| iref | current input | 20 uA sunk | reference for every mirror; present before en for the 40-cycle calibration, otherwise cal_done comes about 4.6 us after it (`make cal-late`) |
+| iref | current input | 20 uA sunk | reference for every mirror; present before en for the 40-cycle calibration, otherwise cal_done comes about 4.6 us after it (`make cal-late`, last run on the landed tank) |
 | clk | input, vdd CMOS | 50 MHz | calibration and comparator clock |
 | cal_en | input, vdd CMOS | | 1: the search sets the code; 0: code_in sets it |
 | code_in0 to code_in4 | input, vdd CMOS | | manual tail code |

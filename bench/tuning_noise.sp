@@ -266,11 +266,12 @@ while run < 3
     let level1 = 0
     meas tran level0 avg v(band0_common) from=24n to=30n
     meas tran level1 avg v(band1_common) from=24n to=30n
+    * stop with no figure, so that the row fails rather than read a sensitivity of 0
     if first_edge < 0 or last_edge < 0
       echo "tuning_noise: no oscillation at the noise point"
-    else
-      let f_inject[run] = 20 / (last_edge - first_edge)
+      quit
     end
+    let f_inject[run] = 20 / (last_edge - first_edge)
     let v_inject[2 * run] = level0
     let v_inject[2 * run + 1] = level1
     destroy

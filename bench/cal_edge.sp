@@ -7,7 +7,10 @@
 .csparam window_from={window_from}
 .csparam stop={stop}
 .csparam restart={restart}
-.option method=gear
+* Trapezoidal: gear's numerical damping lowers the simulated swing, so the search ended one
+* code higher with gear at 4 ps and two higher at 5 ps; trap gives the same code from 3 to
+* 8 ps and needs fewer steps (design notes, cal CPU time).
+.option method=trap reltol=2e-3
 
 * stimulus and device under test
 .include cal_circuit.sp
@@ -18,7 +21,6 @@ rref vcc iref 1meg
 .control
 save v(xdut.bp) v(xdut.bn) v(lo_p) v(lo_n) v(cal_done) i(vcc) i(vdd)
 save v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(vdd) v(xdut.vbn)
-* The 4 ps cap holds the figures: with 6 ps the high edge ends one code higher.
 tran 4p $&stop 0 4p
 let base = v(xdut.bp) - v(xdut.bn)
 let lo = v(lo_p) - v(lo_n)

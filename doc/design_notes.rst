@@ -204,7 +204,18 @@ Failures and fixes
        5%; 8 ps was slower.
      - XSPICE sets trtol to 1, and gear's damping of the swing depends on the
        step.
-     - The step cap stays at 4 ps.
+     - The step cap stays at 4 ps (superseded by the next row).
+   * - With gear the calibrated code depended on the step: at tt the highest edge
+       ended on code 17 at 2 and 4 ps and on 18 at 5 ps, and gear with trtol 15
+       and an 8 ps cap on 18 (scratch copies of the cal deck, commit bdd2f1f).
+     - Gear's numerical damping takes swing out of the oscillator, more the
+       longer the step, so the search asks for more current.
+     - The cal deck integrates with trap at 4 ps and reltol 2e-3. At tt trap ends
+       on code 16 at 3, 4, 5, 6 and 8 ps with 0.7526 to 0.7535 Vppd, and reltol
+       2e-3 changes the swing by 0.3 mV. The high edge took 337 s of CPU against
+       494 s with gear. ``signoff sim ... cal --samples 0`` on commit dc83e35,
+       three corners at once: codes 16 (high edge) and 6 to 9 (low edge), 0.728
+       to 0.815 Vppd, 21.5 cycles, 312 to 370 s of CPU an edge.
    * - Repeating the old bit-0 device as the DAC unit left bit 4 4.3% low.
      - The old wide-finger legs carried more current per um.
      - A 3.41 um unit with a 15-unit base leg: base, LSB and full scale within 2%

@@ -107,6 +107,7 @@ on the list in `signoff/pending`, which CI prints.
 | `make bias-mismatch` | outside CI: the bias bench with 200 fixed-seed mismatch samples at each corner, printing the mean, sigma and mean over sigma of bias_ok's current margin (about 30 CPU minutes) |
 | `make crossings` | outside CI: the block benches at the crossings (slow and cold at high supply, fast and hot at low supply, passives against transistors), results in build/crossings/; `CROSSING_BENCHES` picks the benches (the block benches took about 13 CPU minutes) |
 | `make leeson` | outside CI: the phase-noise estimate at every band edge and corner, the tank term with F from the HBTs' .noise plus the tuning term (about 25 CPU minutes) |
+| `make swing-drift` | outside CI: code 10000 held at the pins in each band at both vtune ends, at tt, slow_cold and fast_hot, printing the base swing, the frequency and the swing ratio between the vtune ends (table in doc/design_notes.rst) |
 
 `.ci/run` installs what the checks use and calls `make test`.
 
@@ -116,7 +117,7 @@ on the list in `signoff/pending`, which CI prints.
 |---|---|
 | design/ | one subcircuit a file; `forgeclapp.sp` is the top level and `cal_logic.sp` holds the co-simulation bridges |
 | rtl/ | `cal_sar.sv`, its co-simulation wrapper and the build of its Verilator library |
-| bench/ | ngspice decks: top, tune, tank, stress, tuning_noise and the block benches; `cal.sh` runs `cal_edge.sp` once for each band edge, built on `cal_circuit.sp`, which `cal_late.sp` shares |
+| bench/ | ngspice decks: top, tune, tank, stress, swing_drift, tuning_noise and the block benches; `cal.sh` runs `cal_edge.sp` once for each band edge, built on `cal_circuit.sp`, which `cal_late.sp` shares |
 | signoff/ | the configurations (forgeclapp.toml for the whole IP, core.toml for the drawn cells), the specification's locked limits and the pending list |
 | layout/ | the klayout.db script that draws the core's cells, and the script of the layout picture |
 | tests/ | planted faults (faults/) and test decks (cases/) |

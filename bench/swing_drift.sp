@@ -52,20 +52,21 @@ ikick 0 bp pulse(0 200u 1n 100p 100p 1n 1)
 * Probes
 .control
 save v(bp) v(bn)
-tran 2p 46n 0 2p
+tran 2p 146n 0 2p
 let wave = v(bp) - v(bn)
 
 * -1 marks a meas that failed
-* swing 40 to 45 ns after enable, and 5 ns earlier to show that it has settled
+* The swing still falls by 1 to 2% from 40 to 140 ns after enable, so it is read 140 to
+* 145 ns after enable, and 50 ns earlier to show what is left of that fall.
 let swing = -1
-meas tran swing pp wave from=41n to=46n
+meas tran swing pp wave from=141n to=146n
 let swing_early = -1
-meas tran swing_early pp wave from=36n to=41n
-* frequency over 20 periods from 41 ns
+meas tran swing_early pp wave from=91n to=96n
+* frequency over 20 periods from 141 ns
 let first_rise = -1
-meas tran first_rise when wave=0 rise=1 td=41n
+meas tran first_rise when wave=0 rise=1 td=141n
 let last_rise = -1
-meas tran last_rise when wave=0 rise=21 td=41n
+meas tran last_rise when wave=0 rise=21 td=141n
 
 let band_level = band
 let tune_level = vtune_level

@@ -70,8 +70,51 @@ cal-late`` at tt with the bias block of commit 276cb0c: bias_ok at 2356 ns, cal_
 at 4690 ns, 116.7 cycles later, code 20, 0.783 Vppd, vbn 544.8 mV at cal_done). That
 run is a make target outside CI, because it takes about 63 minutes of CPU. Its
 ``vbn_final_mv`` figure did not print in that run, because the measure sat at the
-end time; the deck now runs to 5.2 us and measures at 5.19 us, and it has not been
-rerun since.
+end time; the deck now runs to 5.2 us and measures at 5.19 us.
+
+On the repaired tank, ``make cal-late`` ran on commit a8a6e81, which gives the deck
+the kit's diode library: since commit e13be77 the well diodes of cal_circuit.sp had
+stopped the target on an unknown ddnwpsub. It exited 0 after 3710 s of CPU (3700 s
+user, 10 s system, one ngspice beside other simulations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Repaired tank, commit a8a6e81
+     - Landed tank, bias of commit 276cb0c
+   * - bias_ok_ns
+     - 2390.76
+     - 2356
+   * - done_ns
+     - 4730.23
+     - 4690
+   * - done_after_bias_ns
+     - 2339.46
+     -
+   * - cycles (after bias_ok)
+     - 116.97
+     - 116.7
+   * - final_code
+     - 17
+     - 20
+   * - swing_vppd
+     - 0.753
+     - 0.783
+   * - early_done
+     - 0
+     -
+   * - vbn_at_done_mv
+     - 544.90
+     - 544.8
+   * - vbn_final_mv
+     - 545.62
+     - not printed
+
+The swing is inside the 0.64 to 0.96 Vppd of cal_swing, and cal_done did not rise
+before bias_ok. The 117 cycles are the 96-cycle wait after a late bias_ok and about
+21 of search, as designed; the 40 cycles of cal_cycles count from enable with the
+reference present. vbn at cal_done is 0.72 mV below its value at 5.19 us.
 
 Failures and fixes
 ------------------
@@ -422,6 +465,100 @@ samples again met their rows:
 
 Each ngspice run took 385 to 438 s of CPU, three samples at a time beside other
 simulations.
+
+Swing drift at a fixed code
+---------------------------
+
+The calibration holds the code that it found at one vtune, and a PLL then moves
+vtune over 0.1 to 1.1 V. ``bench/swing_drift.sp`` holds the search's first code
+(10000, 16) at the DAC pins of the analog blocks without the logic, in each band at
+both vtune ends, and reads the differential base swing 140 to 145 ns after enable
+and the frequency over 20 periods from there. ``make swing-drift`` on commit
+6a8fabe (schematic, tt, slow_cold and fast_hot, two runs at a time) gave:
+
+.. list-table:: Base swing in Vppd (frequency in GHz) at code 16
+   :header-rows: 1
+
+   * - Band
+     - vtune (V)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 00
+     - 0.1
+     - 0.750 (5.75)
+     - 0.741 (5.66)
+     - 0.792 (5.78)
+   * - 00
+     - 1.1
+     - 1.315 (5.25)
+     - 1.239 (5.16)
+     - 1.340 (5.39)
+   * - 00
+     - ratio 1.1 / 0.1
+     - 1.752
+     - 1.673
+     - 1.691
+   * - 01
+     - 0.1
+     - 0.692 (5.42)
+     - 0.695 (5.30)
+     - 0.681 (5.51)
+   * - 01
+     - 1.1
+     - 1.063 (4.97)
+     - 1.016 (4.86)
+     - 1.062 (5.10)
+   * - 01
+     - ratio 1.1 / 0.1
+     - 1.536
+     - 1.462
+     - 1.559
+   * - 10
+     - 0.1
+     - 0.813 (5.13)
+     - 0.810 (5.01)
+     - 0.792 (5.23)
+   * - 10
+     - 1.1
+     - 1.115 (4.70)
+     - 1.075 (4.60)
+     - 1.099 (4.84)
+   * - 10
+     - ratio 1.1 / 0.1
+     - 1.371
+     - 1.328
+     - 1.387
+   * - 11
+     - 0.1
+     - 0.889 (4.96)
+     - 0.884 (4.83)
+     - 0.865 (5.06)
+   * - 11
+     - 1.1
+     - 1.133 (4.55)
+     - 1.105 (4.45)
+     - 1.103 (4.68)
+   * - 11
+     - ratio 1.1 / 0.1
+     - 1.275
+     - 1.250
+     - 1.275
+
+At code 16 the swing is inside the 0.64 to 0.96 Vppd calibration window at vtune
+0.1 V in every band and corner (0.681 to 0.889 Vppd), and above it at 1.1 V in every
+band and corner (1.016 to 1.340 Vppd), by 0.056 Vppd at the least (slow_cold,
+band 01) and 0.380 Vppd at the most (fast_hot, band 00). The window spans a ratio of
+1.5 (0.96 / 0.64); the ratio at code 16 exceeds it in band 00 at every corner and in
+band 01 at tt and fast_hot. Only the two vtune ends ran, so where between them the
+swing crosses 0.96 Vppd is not known, and the ratio was read at code 16 alone, not at
+the codes that the calibration ends on.
+
+The amplitude settles slowly. The first run of the target, on commit a96bafc, read
+40 to 45 ns after enable; copies of three of its runs taken to 150 ns (tt band 00 at
+both vtune ends, slow_cold band 01 at 1.1 V) fell by 1.3 to 2.3% from there to 140 to
+145 ns, so the bench now reads there. On commit 6a8fabe the swing 90 to 95 ns after
+enable is 0.17 to 0.75% above the tabled one.
 
 Tank repair, first steps
 ------------------------
@@ -1371,6 +1508,12 @@ usually with other simulations running (user time of ngspice, or of the whole
    * - DAC bench (core.toml)
      - 1.5 to 4.4 s
      - three corners, the DAC's own runs
+   * - swing_drift (``make swing-drift``, outside CI), each corner
+     - 1113 to 1235 s (eight 146 ns transients, whole ``signoff sim``)
+     - three corners, commit 6a8fabe, two runs at a time
+   * - cal_late (``make cal-late``, outside CI)
+     - 3710 s (one 5.2 us transient)
+     - tt, commit a8a6e81
 
 ``.ci/run`` on a clean clone of commit 7da5fde (the repaired tank), with an empty
 HOME, exited 0 after 37.0 minutes of wall time and 205 CPU minutes (12261 s user,

@@ -82,7 +82,7 @@ with the design notes' account of what was tried (`doc/design_notes.rst`).
 | en | input, vdd CMOS | | enables the tail and the buffer; with the reference present, its rise starts the calibration |
 | band0, band1 | input, vdd CMOS | | band select, 00 is the highest band and also turns on the tail's band leg; a change while en is high restarts the calibration |
 | vtune | analog input | 0.1 to 1.1 V | fine tune, into the coil's centre tap through 50 Ohm; the frequency falls as vtune rises |
-| iref | current input | 20 uA sunk | reference for every mirror; present before en for the 40-cycle calibration, otherwise cal_done comes about 4.6 us after it (`make cal-late`, last run on the landed tank) |
+| iref | current input | 20 uA sunk | reference for every mirror; present before en for the 40-cycle calibration, otherwise cal_done comes about 4.6 us after it (`make cal-late` on commit a8a6e81, the repaired tank: 4.63 us) |
 | clk | input, vdd CMOS | 50 MHz | calibration and comparator clock |
 | cal_en | input, vdd CMOS | | 1: the search sets the code; 0: code_in sets it |
 | code_in0 to code_in4 | input, vdd CMOS | | manual tail code |
@@ -102,12 +102,12 @@ on the list in `signoff/pending`, which CI prints.
 | `make sim` | builds the logic for co-simulation and simulates the whole IP at typical from enable (band 00, vtune 0.1 V, code 10000), printing the frequency `f_ghz`, the base swing `swing_vppd` and the LO swing `lo_vppd` |
 | `make layout` | draws the DAC and the Clapp core with `layout/draw.py` into `build/gds/tail_dac.gds` and `build/gds/clapp_core.gds` |
 | `make test` | builds everything from source, then runs `signoff run` on `signoff/core.toml` (the drawn DAC and core: DRC, LVS, the DAC bench and the tank bench on them, the DAC's layout fault) and on `signoff/forgeclapp.toml` (every bench at every corner, schematic) |
-| `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 63 CPU minutes) |
+| `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 62 CPU minutes) |
 | `make cal-mismatch` | outside CI: the cal bench with 10 fixed-seed mismatch samples at slow_cold, printing the spread of the calibrated swing (about 170 CPU minutes) |
 | `make bias-mismatch` | outside CI: the bias bench with 200 fixed-seed mismatch samples at each corner, printing the mean, sigma and mean over sigma of bias_ok's current margin (about 30 CPU minutes) |
 | `make crossings` | outside CI: the block benches at the crossings (slow and cold at high supply, fast and hot at low supply, passives against transistors), results in build/crossings/; `CROSSING_BENCHES` picks the benches (the block benches took about 13 CPU minutes) |
 | `make leeson` | outside CI: the phase-noise estimate at every band edge and corner, the tank term with F from the HBTs' .noise plus the tuning term (about 25 CPU minutes) |
-| `make swing-drift` | outside CI: code 10000 held at the pins in each band at both vtune ends, at tt, slow_cold and fast_hot, printing the base swing, the frequency and the swing ratio between the vtune ends (table in doc/design_notes.rst) |
+| `make swing-drift` | outside CI: code 10000 held at the pins in each band at both vtune ends, at tt, slow_cold and fast_hot, printing the base swing, the frequency and the swing ratio between the vtune ends, table in doc/design_notes.rst (about 58 CPU minutes) |
 
 `.ci/run` installs what the checks use and calls `make test`.
 

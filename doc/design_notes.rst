@@ -1473,6 +1473,85 @@ swing (run by hand while sizing the tank), was within 3% of the transistors. The
 large-signal capacitance, or a fit from the transient, to meet the 1.5% agreement
 row.
 
+The drawn cells in the whole-circuit benches
+--------------------------------------------
+
+Magic writes every finger and unit of the drawn cells as a device of its own: 250 MOS in
+the DAC and 110 MOS and 24 HBTs in the core, against 62 MOS, and 12 MOS and 4 HBTs, in
+the schematics. The PSP evaluations set the cost of a whole-circuit step (with the
+schematic DAC replaced by two current sources a 60 ns cal run took 0.53 ms of load time
+an iteration against 0.82 ms), so with the extracted DAC one cal edge took 735 s of CPU.
+``make extract`` now writes Magic's netlists with each group of parallel MOS with the same
+nets and size merged into one instance with m (``layout/merge_parallel.py``; junction
+areas kept in sum, HBTs, resistors, capacitors and wiring capacitance unchanged): 79
+MOS in the DAC, 12 in the core. ``make extracted-check`` runs top and tank at the three
+corners on the sign-off configuration with both cells extracted that way and no wire
+estimate inside the core. A top run took about 70 s of CPU, as on the schematic.
+
+Results of ``make extracted-check`` on commit cdcb938 (tank Q and resistance at the bases
+at the highest and lowest edge; t90 from enable at code 10000, band 00, vtune 0.1 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tank Q (highest, lowest edge)
+     - Resistance at the bases (Ohm)
+     - top: t90, base swing at 45 to 50 ns
+   * - tt
+     - 8.76, 8.76
+     - 137, 301
+     - did not start: 0.020 Vppd
+   * - slow_cold
+     - 8.60 to 8.94
+     - 134, 289
+     - 42.3 ns, 0.469 Vppd
+   * - fast_hot
+     - 8.34 to 8.82
+     - 138, 309
+     - did not start: no edge found
+
+The schematic gives 169 Ohm at the highest edge at typical. The tank bench on the
+extracted core at typical with some of Magic's capacitors left out (scratch copies of
+its cells, the coupling capacitors always kept) shows where the highest edge's
+resistance goes: with no capacitor to ground 179 Ohm, then with only the ones on x 161,
+on the bases 168, on the emitters 176, on the coil ends 169 (and 150 MHz lower), on the
+band nodes 176. With x's 45 fF to ground cut to 15 fF (about the 30 fF that the
+extraction counts twice under each coupling cap, see signoff/pending) it gives 147 Ohm.
+
+Start-up at fast_hot (top bench, scratch copies with the extracted core and schematic
+DAC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - t90 at fast_hot
+   * - none
+     - did not start
+   * - band leg 20 units (typical: did not start; slow_cold 35.6 ns)
+     - did not start
+   * - band leg 30 units (typical 44.1 ns, slow_cold 32.1 ns)
+     - did not start
+   * - HBTs as the schematic's two Nx 6 a side
+     - did not start
+   * - coupling caps turned round, bottom plate on the base, and 30 fF of x's
+       wiring moved there
+     - did not start
+   * - no wiring capacitance to ground on x
+     - 44.0 ns
+   * - no wiring capacitance to ground anywhere in the core
+     - 21.2 ns
+   * - no wiring capacitance at all in the core
+     - 29.4 ns
+
+So the drawn core does not start at its highest edge at typical and fast_hot: the
+wiring to ground on x, on the bases and on the coil ends takes the start-up margin that
+the schematic had, and more tail current does not buy it back at fast_hot. The
+whole-circuit benches stay on the schematics with wire estimates (signoff/pending,
+extracted_cells_in_benches) until the core's layout carries less capacitance on x and
+the bases, or the tank is re-sized for it.
+
 CPU time
 --------
 

@@ -108,6 +108,8 @@ on the list in `signoff/pending`, which CI prints.
 | `make crossings` | outside CI: the block benches at the crossings (slow and cold at high supply, fast and hot at low supply, passives against transistors), results in build/crossings/; `CROSSING_BENCHES` picks the benches (the block benches took about 13 CPU minutes) |
 | `make leeson` | outside CI: the phase-noise estimate at every band edge and corner, the tank term with F from the HBTs' .noise plus the tuning term (about 25 CPU minutes) |
 | `make swing-drift` | outside CI: code 10000 held at the pins in each band at both vtune ends, at tt, slow_cold and fast_hot, printing the base swing, the frequency and the swing ratio between the vtune ends, table in doc/design_notes.rst (about 58 CPU minutes) |
+| `make extract` | writes the drawn cells' extracted netlists (`signoff extract`) and, with `layout/merge_parallel.py`, copies with each group of parallel MOS fingers merged into one instance, in build/extracted/merged/ |
+| `make extracted-check` | outside CI: top and tank at tt, slow_cold and fast_hot with the core and DAC extracted (merged) and no wire estimate inside the core; the drawn core does not start at its highest edge yet (doc/design_notes.rst, about 5 CPU minutes) |
 
 `.ci/run` installs what the checks use and calls `make test`.
 
@@ -119,6 +121,6 @@ on the list in `signoff/pending`, which CI prints.
 | rtl/ | `cal_sar.sv`, its co-simulation wrapper and the build of its Verilator library |
 | bench/ | ngspice decks: top, tune, tank, stress, swing_drift, tuning_noise and the block benches; `cal.sh` runs `cal_edge.sp` once for each band edge, built on `cal_circuit.sp`, which `cal_late.sp` shares |
 | signoff/ | the configurations (forgeclapp.toml for the whole IP, core.toml for the drawn cells), the specification's locked limits and the pending list |
-| layout/ | the klayout.db script that draws the core's cells, and the script of the layout picture |
+| layout/ | the klayout.db script that draws the core's cells, the script of the layout picture, and the merge of parallel fingers in extracted netlists |
 | tests/ | planted faults (faults/) and test decks (cases/) |
 | doc/ | design review, design notes, the drawn DAC and core and their pictures (plots/) |

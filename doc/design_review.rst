@@ -95,7 +95,8 @@ Plan review
        after a late bias_ok.
      - ``make cal-late``: iref 100 ns after en, at typical, outside CI. cal_done
        comes 117 cycles after bias_ok at code 20 and 0.779 Vppd, as in the normal
-       case (design notes).
+       case (design notes). On the repaired tank (commit a8a6e81): 117.0 cycles,
+       code 17, 0.753 Vppd.
 
 Second reading of the plan
 --------------------------
@@ -131,7 +132,8 @@ Second reading of the plan
        unfiltered master. That proved loose (vbn 4.4% low), so cal_sar also waits 96
        cycles after a late bias_ok.
      - ``make cal-late``, at typical, outside CI: code 20 and 0.779 Vppd, with vbn
-       0.7 mV from its final value at cal_done.
+       0.7 mV from its final value at cal_done; on the repaired tank (commit
+       a8a6e81) code 17, 0.753 Vppd and 0.72 mV.
    * - S4
      - A band change after calibration keeps the old code.
      - serious

@@ -61,10 +61,10 @@ xsb0_p db0_p band0 xp vss sg13_lv_nmos w=52u l=0.13u ng=10 as=15.6p ad=15.6p ps=
 xsb0_n db0_n band0 xn vss sg13_lv_nmos w=52u l=0.13u ng=10 as=15.6p ad=15.6p ps=104u pd=104u
 xsb1_p db1_p band1 xp vss sg13_lv_nmos w=104u l=0.13u ng=20 as=31.2p ad=31.2p ps=208u pd=208u
 xsb1_n db1_n band1 xn vss sg13_lv_nmos w=104u l=0.13u ng=20 as=31.2p ad=31.2p ps=208u pd=208u
-* An open band node rests at 0.8 V through 20 kOhm. The coil end swings it about 0.65 V
-* either way at 1.0 Vppd, so its junctions stay reverse-biased and its oxides under 1.5 V.
-* Held at vdd it would reach 1.9 V. A PMOS gated by the band bit cuts the rest path of a
-* closed switch, because vvar's 250 kOhm filter cannot take its current.
+* An open band node rests at 0.72 V (0.6 of vdd) through 20 kOhm. The coil end swings it
+* about 0.69 V either way at 1.0 to 1.37 Vppd, so its junctions stay reverse-biased and its
+* oxides under 1.5 V. Held at vdd it would reach 1.9 V. A PMOS gated by the band bit cuts
+* the rest path of a closed switch, because vvar's 250 kOhm filter cannot take its current.
 * The open band varactors tune too (40 and 80 MHz/V at band 00), so the rest path's noise is
 * tuning noise: 200 kOhm gave about 40 nV/rtHz on the band nodes at 1 MHz. 20 kOhm costs about
 * 4% of the tank loss at band 00, and the rest node is decoupled far below 1 MHz.
@@ -74,9 +74,15 @@ xpull0_p db0_p rest0 vss rhigh w=0.5u l=7.33u
 xpull0_n db0_n rest0 vss rhigh w=0.5u l=7.33u
 xpull1_p db1_p rest1 vss rhigh w=0.5u l=7.33u
 xpull1_n db1_n rest1 vss rhigh w=0.5u l=7.33u
-* rest level, 0.67 of vdd at 5 uA, 20 pF: 150 kHz corner
+* Rest level, 0.6 of vdd at 6 uA, 20 pF: 170 kHz corner. At 0.67 an open band node peaked
+* at 1.53 V (ss, -40 C, vdd 1.26 V). At 0.6 it peaks at 1.44 V there, below the main
+* varactor (1.47 V) and a closed band switch's gate to x (1.45 V), which this level does not
+* set, and dips to 0.05 V at vdd 1.14 V. A lower level gains the oxide row nothing and moves
+* the band node toward the junction limit.
+* top, 80 kOhm
 xrest_top vdd rest vss rhigh w=0.5u l=29.3u
-xrest_bottom rest vss vss rhigh w=0.5u l=58.7u
+* bottom, 120 kOhm: 0.6 of vdd
+xrest_bottom rest vss vss rhigh w=0.5u l=44u
 xrest_filter1 rest vss cap_cmim w=81.5u l=81.5u
 xrest_filter2 rest vss cap_cmim w=81.5u l=81.5u
 

@@ -13,6 +13,9 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.5 vdd_logic=1.2
 .option method=gear
+* KLU: the same figures for about 10% less CPU (first code, ff, 85 C, 1.43 V). The whole run is
+* 9 to 13 transients of 45 ns and must end within signoff's 30 minutes on a loaded machine.
+.option klu
 
 * Stimulus
 vcc vcc_source 0 {vdd}
@@ -150,6 +153,8 @@ while condition < 5
     let wave = v(bp) - v(bn)
     meas tran swing pp wave from=40n to=45n
     let tries = tries + 1
+    * progress, so that a run cut off by the time-out shows where it was
+    echo "band $&band vtune $&tune try $&tries code $&code: $&swing Vppd"
     if tries >= last_try
       break
     end

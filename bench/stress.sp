@@ -14,7 +14,7 @@
 .param vdd=1.5 vdd_logic=1.2
 .option method=gear
 * KLU: the same figures for about 10% less CPU (first code, ff, 85 C, 1.43 V). The whole run is
-* 9 to 13 transients of 45 ns and must end within signoff's 30 minutes on a loaded machine.
+* 7 to 13 transients of 45 ns and must end within signoff's 30 minutes on a loaded machine.
 .option klu
 
 * Stimulus

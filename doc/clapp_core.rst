@@ -8,9 +8,9 @@ resistors, the 6 pF coupling caps Cc from each base to its x node, and on each x
 node the series branch to the coil end: Cf and the main varactor, and the two
 band steps (a cap, a varactor and an NMOS switch to x each). The rest network
 (two PMOS rest switches of 4 um, the rest divider, four rhigh pull-ups of 20
-kOhm and a 20 pF filter on the rest node) holds an open band node at 0.8 V. The
-coil stays a model outside the cell (``design/coil.sp``); cp and cn are ports at
-the cell's bottom edge.
+kOhm and a 20 pF filter on the rest node) holds an open band node at 0.72 V, 0.6
+of vdd. The coil stays a model outside the cell (``design/coil.sp``); cp and cn
+are ports at the cell's bottom edge.
 
 ``layout/draw.py`` reads every device size from ``design/clapp_core.sp``, so a
 size change is an edit of the netlist alone. Positions follow the sizes, and a
@@ -135,6 +135,11 @@ Results
      - no value: the bench also takes the extracted tail_dac, whose layout
        failed LVS in this run (its ports band0 and band1 have no label), so
        the row did not run
+
+The same run on commit b32f927, with the rest divider's bottom resistor at 44 um
+(rest level 0.6 of vdd, design notes): DRC 0 errors, LVS match (42 devices and 13
+ports), 615.8 fF of wiring, tank_q_extracted 8.17 at fast_hot, highest edge
+(missed). The cell keeps its size. The node loads below were not rerun.
 
 Extracted wiring capacitance of each RF node, one side (fF; sums of the C
 elements on each node of ``build/extracted/clapp_core.spice`` from ``signoff

@@ -23,9 +23,9 @@ swings about 0.27 V either way at 1.0 Vppd. vtune from 0.1 to 1.1 V moves the ga
 from depletion into accumulation, so the frequency falls as vtune rises. Each band
 step is a fixed cap_cmim and a varactor switched together (band0: 0.13 pF and
 15 um, band1: 0.27 pF and 40 um) by NMOS switches at x, so every band keeps about
-the same vtune range. An open band node rests at 0.8 V through 20 kOhm of rhigh
-from a rest node decoupled by 20 pF, fed through a PMOS that the band bit opens, so
-a closed switch puts no current into vvar's 250 kOhm filter. The benches add the
+the same vtune range. An open band node rests at 0.72 V (0.6 of vdd) through 20
+kOhm of rhigh from a rest node decoupled by 20 pF, fed through a PMOS that the band
+bit opens, so a closed switch puts no current into vvar's 250 kOhm filter. The benches add the
 kit's ddnwpsub diode on every varactor well, 20 fF on each coil end and 10 fF on
 each x, base and emitter.
 
@@ -358,11 +358,202 @@ Two stress cases fail there and are on the pending list. At slow and cold with h
 supply the oxide figure reaches 1.534 V at band 00, vtune 0.1 V, 1.025 Vppd. At fast
 and hot with low supply the four code-from-the-pins cases ran (1.026 to 1.041 Vppd),
 but the fifth, the first code at band 00, vtune 1.1 V, did not finish within
-signoff's 30 minutes.
+signoff's 30 minutes. Both are fixed on commits de12c67 and b32f927 (next section),
+which also records a new stop at ff with wcs.
 
 The start-up row is the specification's at slow and cold only; at fast and hot the
 first code starts the highest edge more slowly, because the start threshold rises
 to about 4.3 mA there (design notes, band leg).
+
+Stress at the crossings: rest level and run length
+--------------------------------------------------
+
+The two stress cases that failed in ``make crossings`` on commit 8318f64 (above).
+Runs: ``signoff sim signoff/forgeclapp.toml stress --corner C --samples 0`` at the
+corners, and ``signoff sim build/crossings/crossings.toml stress --corner C
+--samples 0`` at the crossings (configuration from ``make crossings-config``), the
+core and the DAC schematic. Before: commit bdd2f1f. After: commit de12c67 (tt,
+slow_cold, fast_hot, ss cold high supply) and commit b32f927 (the three other
+crossings, and tt again, which gave the same figures to the digit). Node levels are
+from scratch copies of a run's deck with one condition, 45 ns, every node and
+pair printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Oxide 1.534 V at ss, -40 C, 1.57 V (1.529 V with the schematic DAC on
+       commit bdd2f1f), band 00, vtune 0.1 V, 1.03 Vppd, against 1.5.
+     - The open band1 nodes (db1_p, db1_n). They rest at 0.84 V, 0.67 of the
+       1.26 V logic supply, and the coil end swings them from 0.21 to 1.53 V.
+       The 1.53 V stands across the band1 switch's drain and the band1
+       varactor's n-well to the substrate, and 1.52 V across the switch's gate
+       (at 0 V) to its drain. Band0's nodes reach 1.51 V.
+     - Rest level 0.6 of vdd: xrest_bottom 44 um instead of 58.7 um, 6 uA. The
+       band1 nodes then rest at 0.76 V there and swing from 0.13 to 1.44 V.
+   * - At ff, 85 C, 1.43 V the run stopped in its fifth case (first code,
+       band 00, vtune 1.1 V), which did not finish within 30 minutes.
+     - Not a stall: the run as a whole ran out of time (below). The bench, not
+       the circuit.
+     - The benches run the schematic DAC since commit 6a59a40: 455 s of CPU
+       there. KLU for about 10% less CPU, and a log line for each trial.
+
+Band1 node of the open bank, lowest and highest over 40 to 45 ns (the node that
+sets the oxide figure at band 00):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Rest level
+     - Lowest, highest (V)
+   * - ss, -40 C, 1.57 V, band 00, vtune 0.1 V, code 23 (1.03 Vppd)
+     - 0.84 V (0.67)
+     - 0.207, 1.529
+   * - the same
+     - 0.76 V (0.6)
+     - 0.129, 1.439
+   * - ss, -40 C, 1.57 V, first code, vtune 1.1 V (1.37 Vppd)
+     - 0.84 V (0.67)
+     - 0.165, 1.526
+   * - the same
+     - 0.76 V (0.6)
+     - 0.085, 1.439
+   * - ff, 85 C, 1.43 V, first code, vtune 1.1 V (1.27 Vppd)
+     - 0.76 V (0.67)
+     - 0.165, 1.329
+   * - slow_cold, band 00, vtune 0.1 V, code 28 (1.04 Vppd)
+     - 0.68 V (0.6)
+     - 0.053, 1.370
+   * - slow_cold, first code, vtune 1.1 V (1.26 Vppd)
+     - 0.68 V (0.6)
+     - 0.069, 1.312
+
+The band node swings 0.63 to 0.69 V either way about its rest level at 1.0 to
+1.37 Vppd. Against 1.5 V and the junction row's 0.3 V that leaves rest levels from
+0.38 to 0.81 V, or 0.33 to 0.64 of a logic supply between 1.14 and 1.26 V. At 0.6
+the band node is no longer the worst pair: at ss, -40 C, 1.57 V the oxide figure
+is the main varactor's gate to well at the first code (cp to x, 1.472 V), and in
+band 11 a closed band switch's gate (band1, at the 1.26 V logic supply) to x
+(1.451 V); the rest level sets neither. A lower level would gain the oxide row nothing, and it raises
+the band varactors' slope and the band nodes' noise (tuning_noise, below). The
+junction figure is x's, the main varactor's well (-0.245 V at that crossing, first
+code), and did not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - stress_swing (at least 1.0 Vppd), before, after
+     - junction_forward (at most 0.3 V), before, after
+     - oxide_stress (at most 1.5 V), before, after
+   * - tt
+     - 1.030, 1.025
+     - 0.208, 0.207
+     - 1.456, 1.409
+   * - slow_cold
+     - 1.019, 1.019
+     - 0.229, 0.228
+     - 1.452, 1.443
+   * - fast_hot
+     - 1.004, 1.016
+     - 0.150, 0.150
+     - 1.449, 1.365
+   * - ss, cold, high supply
+     - 1.029, 1.026
+     - 0.246, 0.245
+     - 1.529 (missed), 1.472
+   * - ff, hot, low supply
+     - 1.008, 1.002
+     - 0.147, 0.147
+     - 1.357, 1.326
+   * - ss with bcs
+     - not run, 1.002
+     - not run, 0.209
+     - not run, 1.404
+   * - ff with wcs
+     - not run, no value (1.005 without the first code)
+     - not run, no value (0.143)
+     - not run, no value (1.410)
+
+The ff, hot, low supply "before" column is a standalone run of the crossing's deck
+on commit bdd2f1f (ngspice, not signoff). The passives crossings were not run on
+commit bdd2f1f; on commit 8318f64 (DAC extracted, rest 0.67) they gave 1.409 and
+1.482 V of oxide.
+
+A new failure, not fixed: at ff with wcs (ff, 85 C, 1.57 V) the first-code case
+stops with "timestep too small" in the LO buffer's HBT (xbuffer.xpair_n) at 12.5 ns,
+and the run gives no stress figures; the four code-from-the-pins cases ran (in
+brackets above). At that instant the base swing is 1.23 Vppd and the buffer's
+HBT is saturated, its base 0.65 V above its collector (1.84 against 1.19 V). The
+case alone (15 ns copies of the run's deck) stops at 12.1 to 12.5 ns with either
+rest level, with KLU or the default solver, with reltol 1e-4, method trap, a 1 ps
+step cap, gmin 1e-10, and with the buffer HBTs' self-heating off, so neither the
+rest level nor KLU nor the numerics is the cause. It ran on commit 8318f64 with
+the DAC extracted. The buffer's saturation at the first code is the circuit's,
+like the stop at Nx 8 in the first repaired tank (above); the cure (buffer
+headroom, or a lower first code in band 00) is not done.
+
+What the rest level costs, at typical unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0.67 of vdd (bdd2f1f)
+     - 0.6 of vdd (de12c67)
+   * - tank, highest edge: f, Q, resistance at the bases
+     - 5.638 GHz, 10.09, 168.7 Ohm
+     - 5.626 GHz, 10.05, 168.0 Ohm
+   * - tank, lowest edge
+     - 4.4605 GHz, 9.06, 338.3 Ohm
+     - the same
+   * - tuning_noise (limit -114 dBc/Hz), tt and fast_hot
+     - -111.24, -110.83
+     - -111.08, -110.72
+   * - band nodes' noise at 1 MHz, band0 and band1 (nV/rtHz)
+     - 15.6, 15.3
+     - 16.2, 15.9
+   * - band varactors' tuning slope, band0 and band1 (MHz/V)
+     - 54.7, 59.2
+     - 57.4, 62.0
+
+The rest switches see 0.08 V less gate drive and the open band varactors sit nearer
+their steep region, so the tuning term of an already missed row is 0.1 to 0.2 dB
+worse. Not run with the new level: tune, top, cal and the tank at slow_cold and
+fast_hot, and the whole ``make crossings``.
+
+``make layout`` draws the shorter bottom resistor in the same 164.8 by 241.5 um
+cell. ``signoff run -j 2 signoff/core.toml`` on commit b32f927 (documents aside):
+DRC 0 errors and LVS match for both cells, 615.8 fF of the core's wiring (617.6 on
+commit e5f98ec), and tank_q_extracted 8.17 at fast_hot, highest edge, against 8.23
+on commit 4ea28fc (missed, pending); 87 s of CPU.
+
+The fifth case at ff, 85 C, 1.43 V does not stall:
+
+- Alone (a copy of the run's deck with the first code only, 45 ns) it took 102 s
+  of CPU with the DAC extracted and 47 s with it schematic. Its 22,520 time points
+  are those of the 2 ps step cap: no rejected steps and no "timestep too small".
+  The HBT model's note on a NaN temperature comes once, before the first
+  operating point, in every stress run at every corner alike.
+- The whole run on commit 8318f64's configuration (the DAC extracted; a scratch
+  configuration under build/) ended through signoff in 23.5 minutes of wall time
+  at a load of 5 to 7 on 8 cores and met its rows (1.026 Vppd, 0.129 V, 1.378 V).
+  It ran 13 transients, three for each code search and one for the first code,
+  against 9 to 10 at the other corners: the fixed first guesses fit ff worst.
+- The crossing run of commit 8318f64 had ten busy processes on eight cores (CPU
+  time, below), so its 30 minutes ran out during the fifth case, the last to print.
+
+On commit b32f927 the run at that crossing takes 455 s of CPU (11 transients) and
+meets its rows. KLU gave the same swing to the digit for 47.0 against 41.7 s of CPU
+(schematic) and 94.3 against 85.9 s (DAC extracted), one transient of the first
+code, the two solvers side by side. A 4 ps step cap would halve the time but reads
+the swing 21 mV lower (1.253 against 1.274 Vppd, the same case), so the 2 ps cap
+stays. With the DAC extracted the run still needs about 20 CPU minutes there
+(pending, extracted_cells_in_benches).
 
 Calibration over mismatch
 -------------------------
@@ -1354,8 +1545,8 @@ usually with other simulations running (user time of ngspice, or of the whole
      - 247 to 258 s, and 3 s for its .noise deck
      - ``make leeson`` on commit 3811cd5
    * - stress
-     - about 165 s (four to eight transients)
-     - tt, commit 91bb047
+     - 322 to 509 s (7 to 13 transients; whole ``signoff sim``)
+     - the three corners and the four crossings, commits de12c67 and b32f927
    * - tuning_noise
      - about 100 s (44 .ac, six .noise, four transients)
      - tt, commit ce847bb

@@ -68,9 +68,16 @@ The project's own rows, from the same run:
 | DAC smallest step (`dac_monotonic`, `dac_monotonic_mismatch`) | at least 0.5 LSB | 0.991, and 0.839 with 10 mismatch samples | slow_cold, tt | DAC bench, extracted (core.toml) |
 
 Both drawn cells pass DRC and LVS in core.toml, and its planted layout fault is
-caught. The misses, the crossings' two stress misses and the CI run's time (37.0
-minutes, 205 CPU minutes, beside two other simulations) are on `signoff/pending`,
-with the design notes' account of what was tried (`doc/design_notes.rst`).
+caught. The misses and the CI run's time (37.0 minutes, 205 CPU minutes, beside
+two other simulations) are on `signoff/pending`, with the design notes' account of
+what was tried (`doc/design_notes.rst`).
+
+Since that run the open band nodes rest at 0.6 of vdd (commit de12c67), which fixes
+the crossings' oxide miss, and the stress bench runs with KLU (commit b32f927). The
+stress rows at the three corners are then at worst 1.016 Vppd (fast_hot), 0.228 V
+and 1.443 V (slow_cold), and `tuning_noise` -110.72 dBc/Hz at fast_hot (`signoff
+sim` of each bench, design notes, stress at the crossings). The other rows were not
+rerun.
 
 ## Pins
 

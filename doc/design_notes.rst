@@ -1762,7 +1762,10 @@ usually with other simulations running (user time of ngspice, or of the whole
    * - tune
      - about 5 min (eight transients in one run)
      - tt, earlier runs
-   * - cal, each band edge
+   * - cal, each band edge (trap)
+     - 312 to 370 s
+     - ``signoff sim`` at the three corners at once, commit dc83e35
+   * - cal, each band edge (gear, before)
      - 357 to 565 s
      - the 18 cal runs of the CI run on commit 7da5fde, a loaded machine
    * - cal, each band edge, 10 samples at slow_cold

@@ -1799,6 +1799,17 @@ usually with other simulations running (user time of ngspice, or of the whole
      - 3710 s (one 5.2 us transient)
      - tt, commit a8a6e81
 
+``.ci/run`` on a clean clone of commit 384adfc (trap in the cal deck, rest level 0.6 of
+vdd), with an empty HOME and nothing else running, exited 0 after 32.6 minutes of wall
+time and 195 CPU minutes (11658 s user, 44 s system). core.toml and forgeclapp.toml
+both ended ``SIGNOFF OPEN`` with every failure on the pending list. With eight runs at
+once the 18 cal runs took 332 to 494 s of CPU each, 121 minutes in all, about a fifth
+more than the same runs three at a time. Wall times of the other long runs, each one
+ngspice thread: stress 483 to 611 s a corner, tune 350 to 401 s, tuning_noise 265 to
+314 s, top 74 to 84 s. The whole run, the longest cal run and stress at fast_hot are
+above the 180 CPU minutes and the 8 CPU minutes a run that CI may take (pending,
+ci_time).
+
 ``.ci/run`` on a clean clone of commit 7da5fde (the repaired tank), with an empty
 HOME, exited 0 after 37.0 minutes of wall time and 205 CPU minutes (12261 s user,
 44 s system). core.toml and forgeclapp.toml both ended ``SIGNOFF OPEN`` with every

@@ -23,7 +23,7 @@ mixer's LO port.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 7da5fde, with
+Every figure below comes from one `.ci/run` on a clean clone of commit 384adfc, with
 an empty HOME: `signoff run` of `signoff/core.toml` and of `signoff/forgeclapp.toml`,
 both SIGNOFF OPEN with every failure on the pending list. The whole-circuit benches
 simulate the schematic (hand-written netlists with estimated wire loads). The Clapp
@@ -39,45 +39,40 @@ bcs). The calibration rows ran three fixed-seed mismatch samples at each corner.
 | LO swing from enable, code 10000, highest band edge, typical (`oscillates_typical`) | at least 0.3 V | 0.439 V | tt | top bench, schematic |
 | the same at every corner (`oscillates`) | at least 0.3 V | 0.414 V | fast_hot | top bench, schematic |
 | lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.68 GHz | fast_hot | tune bench, schematic |
-| highest frequency (`coverage_high`) | at least 5.3 GHz | 5.66 GHz | slow_cold | tune bench, schematic |
-| least overlap of adjacent bands (`band_overlap`) | at least 0 | 123 MHz | fast_hot | tune bench, schematic |
-| enable to 90% of the final swing (`startup`) | at most 30 ns | 22.3 ns | slow_cold | top bench, schematic |
+| highest frequency (`coverage_high`) | at least 5.3 GHz | 5.65 GHz | slow_cold | tune bench, schematic |
+| least overlap of adjacent bands (`band_overlap`) | at least 0 | 126 MHz | fast_hot | tune bench, schematic |
+| enable to 90% of the final swing (`startup`) | at most 30 ns | 22.6 ns | slow_cold | top bench, schematic |
 | cycles from enable to cal_done (`cal_cycles`) | at most 40 | 21.5 | slow_cold | cal bench, schematic, mismatch |
-| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.698 to 0.834 V | slow_cold | cal bench, schematic, mismatch |
-| LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.412 V | fast_hot | cal bench, schematic, mismatch |
-| supply current after calibration (`supply_current`) | at most 11 mA | 7.76 mA | tt | cal bench, schematic, mismatch |
+| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.674 to 0.819 V | slow_cold | cal bench, schematic, mismatch |
+| LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.410 V | fast_hot | cal bench, schematic, mismatch |
+| supply current after calibration (`supply_current`) | at most 11 mA | 7.72 mA | tt | cal bench, schematic, mismatch |
 | phase noise at 1 MHz (`phase_noise`) | at most -110 dBc/Hz | not measured | | the model is not built yet; the recorded estimate (`make leeson`) is -107.6 dBc/Hz at worst |
 | model against transistors (`model_agreement`) | at most 1.5% | not measured | | the model is not built yet |
 | calibration logic bench, reset test, flow | | not measured | | not built yet |
-| stretch: 4.7 to 5.4 GHz | | 4.68 to 5.66 GHz, met | | tune bench, schematic |
+| stretch: 4.7 to 5.4 GHz | | 4.68 to 5.65 GHz, met | | tune bench, schematic |
 
 The project's own rows, from the same run:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | tank Q with the tail off (`tank_q`) | at least 10 | 8.91, missed | slow_cold | tank bench, schematic |
-| the same, drawn core and DAC (`tank_q_extracted`) | at least 10 | 8.23, missed | fast_hot | tank bench, extracted (core.toml) |
-| tuning slope times the noise at the varactors (`tuning_noise`) | at most -114 dBc/Hz | -110.8 dBc/Hz, missed | fast_hot | tuning_noise bench, schematic, estimate from .noise |
-| most forward tank junction at 1.0 Vppd and at the first code (`junction_forward`) | at most 0.3 V | 0.229 V | slow_cold | stress bench, schematic |
-| largest tank oxide or junction voltage, the same cases (`oxide_stress`) | at most 1.5 V | 1.456 V | tt | stress bench, schematic |
-| swing of those stress runs (`stress_swing`) | at least 1.0 V | 1.004 V | fast_hot | stress bench, schematic |
+| the same, drawn core and DAC (`tank_q_extracted`) | at least 10 | 8.34, missed | fast_hot | tank bench, extracted (core.toml) |
+| tuning slope times the noise at the varactors (`tuning_noise`) | at most -114 dBc/Hz | -110.7 dBc/Hz, missed | fast_hot | tuning_noise bench, schematic, estimate from .noise |
+| most forward tank junction at 1.0 Vppd and at the first code (`junction_forward`) | at most 0.3 V | 0.228 V | slow_cold | stress bench, schematic |
+| largest tank oxide or junction voltage, the same cases (`oxide_stress`) | at most 1.5 V | 1.443 V | slow_cold | stress bench, schematic |
+| swing of those stress runs (`stress_swing`) | at least 1.0 V | 1.016 V | fast_hot | stress bench, schematic |
 | bias_ok margin spread over 30 samples (`bias_ok_margin`) | sigma/mean at most 0.2 | 0.098 | fast_hot | bias bench, schematic, mismatch |
 | detector threshold (`detector_threshold`) | 0.775 to 0.874 V | 0.783 V | slow_cold | peak detector bench, schematic |
 | comparator, 1 mV (`comparator_resolve`, crossings row) | at most 5 and 10 ns | 0.91 and 1.39 ns | tt, slow_cold | comparator bench, schematic |
-| side balance and in-phase mode | 0.95 to 1.05, at most 0.25 | 1.0005, 0.094 | slow_cold | top bench, schematic |
+| side balance and in-phase mode | 0.95 to 1.05, at most 0.25 | 1.0004, 0.095 | fast_hot, slow_cold | top bench, schematic |
 | DAC smallest step (`dac_monotonic`, `dac_monotonic_mismatch`) | at least 0.5 LSB | 0.991, and 0.839 with 10 mismatch samples | slow_cold, tt | DAC bench, extracted (core.toml) |
 
 Both drawn cells pass DRC and LVS in core.toml, and its planted layout fault is
-caught. The misses and the CI run's time (37.0 minutes, 205 CPU minutes, beside
-two other simulations) are on `signoff/pending`, with the design notes' account of
-what was tried (`doc/design_notes.rst`).
-
-Since that run the open band nodes rest at 0.6 of vdd (commit de12c67), which fixes
-the crossings' oxide miss, and the stress bench runs with KLU (commit b32f927). The
-stress rows at the three corners are then at worst 1.016 Vppd (fast_hot), 0.228 V
-and 1.443 V (slow_cold), and `tuning_noise` -110.72 dBc/Hz at fast_hot (`signoff
-sim` of each bench, design notes, stress at the crossings). The other rows were not
-rerun.
+caught. The misses and the CI run's time (32.6 minutes, 195 CPU minutes, its
+longest ngspice run 494 s) are on `signoff/pending`, with the design notes' account
+of what was tried (`doc/design_notes.rst`). The calibration bench integrates with
+trap since commit dc83e35, and the open band nodes rest at 0.6 of vdd since commit
+de12c67; both are in this run.
 
 ## Pins
 

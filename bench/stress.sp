@@ -12,7 +12,8 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.5 vdd_logic=1.2
-.option method=gear
+* Trapezoidal at 4 ps: the same figures as gear at 2 ps in half the CPU (design notes).
+.option method=trap
 * KLU: the same figures for about 10% less CPU (first code, ff, 85 C, 1.43 V). The whole run is
 * 7 to 13 transients of 45 ns and must end within signoff's 30 minutes on a loaded machine.
 .option klu
@@ -149,7 +150,7 @@ while condition < 5
       alter rcode0_high = 1e9
     end
 
-    tran 2p 45n 0 2p
+    tran 4p 45n 0 4p
     let wave = v(bp) - v(bn)
     meas tran swing pp wave from=40n to=45n
     let tries = tries + 1

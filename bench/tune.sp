@@ -16,7 +16,8 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.5 vdd_logic=1.2
-.option method=gear
+* Trapezoidal at 4 ps: the same figures as gear at 2 ps in half the CPU (design notes).
+.option method=trap
 
 * supplies
 vcc vcc_source 0 {vdd}
@@ -90,7 +91,7 @@ foreach bit1 0 1
     end
     foreach tune 0.1 1.1
       alter vtune dc = $tune
-      tran 2p 30n 0 2p
+      tran 4p 30n 0 4p
       let base = v(xdut.bp) - v(xdut.bn)
       meas tran first_edge when base=0 rise=1 from=24n
       meas tran last_edge when base=0 rise=21 from=24n

@@ -12,7 +12,8 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.5 vdd_logic=1.2
-.option method=gear
+* Trapezoidal at 4 ps: the same figures as gear at 2 ps in half the CPU (design notes).
+.option method=trap
 
 * Stimulus
 * The analog blocks of forgeclapp.sp without the logic, code 10000 held at the DAC pins.
@@ -179,7 +180,7 @@ let j = 0
 while j < 4
   let tune = vtune_list[first + j]
   alter vtune dc = $&tune
-  tran 2p 30n 0 2p
+  tran 4p 30n 0 4p
   let base = v(bp) - v(bn)
   let first_edge = -1
   let last_edge = -1
@@ -256,7 +257,7 @@ while run < 3
     let wanted = open[run - 1]
   end
   if wanted = 1
-    tran 2p 30n 0 2p
+    tran 4p 30n 0 4p
     let base = v(bp) - v(bn)
     let first_edge = -1
     let last_edge = -1

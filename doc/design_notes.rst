@@ -259,6 +259,16 @@ Failures and fixes
        494 s with gear. ``signoff sim ... cal --samples 0`` on commit dc83e35,
        three corners at once: codes 16 (high edge) and 6 to 9 (low edge), 0.728
        to 0.815 Vppd, 21.5 cycles, 312 to 370 s of CPU an edge.
+   * - stress, tune and tuning_noise took 483 to 611, 350 to 401 and 265 to 314 s a
+       corner in the CI run on commit 384adfc, stress at fast_hot above the 8 minutes
+       a CI run may take.
+     - Gear at a 2 ps cap; at 4 ps gear's damping read the stress swing 21 mV low.
+     - Trap at 4 ps, as in the cal deck. At tt (``signoff sim``, scratch copy of
+       commit 384adfc against main, side by side): stress 248 s against 457 s of
+       CPU, 1.0303 Vppd, 0.2076 V and 1.4104 V against 1.0245, 0.2068 and 1.4093;
+       tune 210 s against 386 s, 4.5547 to 5.7369 GHz and 164.72 MHz against
+       4.5548 to 5.7386 and 164.87; tuning_noise 129 s, -111.10 dBc/Hz against
+       -111.085 in the CI run.
    * - Repeating the old bit-0 device as the DAC unit left bit 4 4.3% low.
      - The old wide-finger legs carried more current per um.
      - A 3.41 um unit with a 15-unit base leg: base, LSB and full scale within 2%

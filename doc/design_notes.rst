@@ -1809,6 +1809,15 @@ usually with other simulations running (user time of ngspice, or of the whole
      - 3710 s (one 5.2 us transient)
      - tt, commit a8a6e81
 
+``.ci/run`` on a clean clone of commit c6f263b (trap at 4 ps in stress, tune and
+tuning_noise too), with an empty HOME and nothing else running, exited 0 after 25.8
+minutes of wall time and 166 CPU minutes (9938 s user, 40 s system), both
+configurations ``SIGNOFF OPEN`` with every failure on the pending list. The 18 cal runs
+took 318 to 480 s of CPU each (123 minutes); wall times of single runs: stress 211 to
+244 s a corner, tune 191 to 242 s, tuning_noise 122 to 157 s, top 72 to 82 s. The
+longest run is at the 8 CPU minutes a run may take, and 14 of the 180 CPU minutes are
+left (pending, ci_time). The earlier run on commit 384adfc follows.
+
 ``.ci/run`` on a clean clone of commit 384adfc (trap in the cal deck, rest level 0.6 of
 vdd), with an empty HOME and nothing else running, exited 0 after 32.6 minutes of wall
 time and 195 CPU minutes (11658 s user, 44 s system). core.toml and forgeclapp.toml

@@ -23,7 +23,7 @@ mixer's LO port.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 384adfc, with
+Every figure below comes from one `.ci/run` on a clean clone of commit c6f263b, with
 an empty HOME: `signoff run` of `signoff/core.toml` and of `signoff/forgeclapp.toml`,
 both SIGNOFF OPEN with every failure on the pending list. The whole-circuit benches
 simulate the schematic (hand-written netlists with estimated wire loads). The Clapp
@@ -58,9 +58,9 @@ The project's own rows, from the same run:
 | tank Q with the tail off (`tank_q`) | at least 10 | 8.91, missed | slow_cold | tank bench, schematic |
 | the same, drawn core and DAC (`tank_q_extracted`) | at least 10 | 8.34, missed | fast_hot | tank bench, extracted (core.toml) |
 | tuning slope times the noise at the varactors (`tuning_noise`) | at most -114 dBc/Hz | -110.7 dBc/Hz, missed | fast_hot | tuning_noise bench, schematic, estimate from .noise |
-| most forward tank junction at 1.0 Vppd and at the first code (`junction_forward`) | at most 0.3 V | 0.228 V | slow_cold | stress bench, schematic |
-| largest tank oxide or junction voltage, the same cases (`oxide_stress`) | at most 1.5 V | 1.443 V | slow_cold | stress bench, schematic |
-| swing of those stress runs (`stress_swing`) | at least 1.0 V | 1.016 V | fast_hot | stress bench, schematic |
+| most forward tank junction at 1.0 Vppd and at the first code (`junction_forward`) | at most 0.3 V | 0.229 V | slow_cold | stress bench, schematic |
+| largest tank oxide or junction voltage, the same cases (`oxide_stress`) | at most 1.5 V | 1.444 V | slow_cold | stress bench, schematic |
+| swing of those stress runs (`stress_swing`) | at least 1.0 V | 1.003 V | fast_hot | stress bench, schematic |
 | bias_ok margin spread over 30 samples (`bias_ok_margin`) | sigma/mean at most 0.2 | 0.098 | fast_hot | bias bench, schematic, mismatch |
 | detector threshold (`detector_threshold`) | 0.775 to 0.874 V | 0.783 V | slow_cold | peak detector bench, schematic |
 | comparator, 1 mV (`comparator_resolve`, crossings row) | at most 5 and 10 ns | 0.91 and 1.39 ns | tt, slow_cold | comparator bench, schematic |
@@ -68,11 +68,11 @@ The project's own rows, from the same run:
 | DAC smallest step (`dac_monotonic`, `dac_monotonic_mismatch`) | at least 0.5 LSB | 0.991, and 0.839 with 10 mismatch samples | slow_cold, tt | DAC bench, extracted (core.toml) |
 
 Both drawn cells pass DRC and LVS in core.toml, and its planted layout fault is
-caught. The misses and the CI run's time (32.6 minutes, 195 CPU minutes, its
-longest ngspice run 494 s) are on `signoff/pending`, with the design notes' account
-of what was tried (`doc/design_notes.rst`). The calibration bench integrates with
-trap since commit dc83e35, and the open band nodes rest at 0.6 of vdd since commit
-de12c67; both are in this run.
+caught. The misses are on `signoff/pending`, with the design notes' account of what
+was tried (`doc/design_notes.rst`). The CI run took 25.8 minutes and 166 CPU minutes
+on 8 cores, its longest ngspice run (a cal band edge) 480 s. The cal, stress, tune
+and tuning_noise decks integrate with trap at 4 ps (commits dc83e35 and c6f263b), and
+the open band nodes rest at 0.6 of vdd (commit de12c67).
 
 ## Pins
 

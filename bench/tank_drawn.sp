@@ -1,4 +1,4 @@
-* forgeclapp tank, extracted core: differential impedance at the bases with the tail off, Q at both band edges
+* forgeclapp tank, drawn core: differential impedance at the bases with the tail off, Q at both band edges
 * The extraction holds the wires inside the core, so this deck adds no estimate there.
 .include ../design/clapp_core.sp
 .include ../design/coil.sp

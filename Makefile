@@ -24,8 +24,11 @@ extract: layout
 		$(PYTHON_EXE) layout/merge_parallel.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
 	done
 
+# one bench at one corner, for example make sim BENCH=comparator CORNER=slow_cold
+BENCH ?= top
+CORNER ?= tt
 sim: all
-	$(SIGNOFF) sim $(CONFIG) top --corner tt
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 # every configuration runs, and a failed one fails the target at the end
 test: all
@@ -34,7 +37,7 @@ test: all
 clean:
 	rm -rf build
 
-# Late reference at power-up, run by hand: not a sign-off bench. The deck's copy
+# Late reference at power-up, outside CI: not a sign-off bench. The deck's copy
 # takes absolute includes and a cal_logic.sp with $ROOT filled in.
 CAL_LATE_FIGURES := bias_ok_ns done_ns done_after_bias_ns cycles final_code swing_vppd early_done vbn_at_done_mv vbn_final_mv
 
@@ -53,7 +56,7 @@ cal-late: cosim
 		grep -E "^$$figure = -?[0-9]" build/cal_late/run.log || { echo "cal-late: no $$figure"; exit 1; }; \
 	done
 
-# bias_ok's current margin over mismatch, run by hand: fixed-seed samples of the bias
+# bias_ok's current margin over mismatch, outside CI: fixed-seed samples of the bias
 # bench at each corner, one ngspice thread a run. Mean over sigma must be at least 5.
 BIAS_SAMPLES ?= 200
 BIAS_JOBS ?= 2
@@ -80,7 +83,7 @@ bias-mismatch:
 		|| exit 1; \
 	done
 
-# Crossings, run by hand before the corners count as closed: each block's shortest bench
+# Crossings, outside CI, before the corners count as closed: each block's shortest bench
 # once at slow and cold with high supply, fast and hot with low supply, and passives
 # against transistors (each at its process corner's own supply and temperature).
 # The configuration is generated under build/, so that CI, which runs every configuration
@@ -198,7 +201,7 @@ crossings: crossings-config
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi
 
-# The drawn cells in the whole-circuit benches, run by hand until the tank meets its rows
+# The drawn cells in the whole-circuit benches, outside CI, until the tank meets its rows
 # extracted: the sign-off configuration with the core and the DAC extracted (make
 # extract) and no wire estimate inside the core, whose extraction holds those wires.
 EXTRACTED_CONFIG := build/extracted/check.toml
@@ -240,7 +243,7 @@ extracted-check: extract cosim
 	done; \
 	if [ -n "$$failed" ]; then echo "extracted-check: missed or failed:$$failed"; fi
 
-# Calibration over mismatch at slow_cold, run by hand: fixed-seed samples of the cal
+# Calibration over mismatch at slow_cold, outside CI: fixed-seed samples of the cal
 # bench, each sample two ngspice runs one after the other. Prints the spread of
 # swing_vppd over both band edges.
 CAL_SAMPLES ?= 10
@@ -262,7 +265,7 @@ cal-mismatch: cosim
 			mean = sum / n; sigma = sqrt((squares - n * mean * mean) / (n - 1)); \
 			printf "slow_cold: %d samples, swing_vppd %.3f to %.3f V, mean %.3f V, sigma %.4f V\n", samples, low, high, mean, sigma }'
 
-# Phase-noise estimate of the tank, run by hand: the tank term of the Leeson formula at the
+# Phase-noise estimate of the tank, outside CI: the tank term of the Leeson formula at the
 # eight band edges of each corner (bench/leeson.sh, F from the HBTs' .noise), with the
 # tuning_noise bench's term added in power. The configuration is generated under build/,
 # so that CI never runs it. signoff sim of tuning_noise exits 1 on its missed row, so the
@@ -312,7 +315,7 @@ leeson: leeson-config
 leeson-table:
 	$(PYTHON_EXE) bench/leeson.py table build/leeson
 
-# Swing drift at a fixed code, run by hand: code 10000 held at the pins in each band at both
+# Swing drift at a fixed code, outside CI: code 10000 held at the pins in each band at both
 # vtune ends, since the calibration holds the code that it found while a PLL moves vtune.
 # One run for each band and vtune end (--at), each corner timed. The configuration is
 # generated under build/, so that CI never runs it.

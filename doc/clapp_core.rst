@@ -223,8 +223,8 @@ The highest edge is vtune 0.1 V in band 00, the lowest vtune 1.1 V in band 11.
 The extraction lowers the highest edge by 6.2% and the lowest by 3.1% at tt.
 
 What each part costs, at tt: a copy of the tt deck with one group of the
-extracted wiring capacitors removed, or with a resistor added, run by hand in
-ngspice (not a sign-off bench). All wiring removed gives 5.694 and 4.579 GHz,
+extracted wiring capacitors removed, or with a resistor added, run in
+ngspice outside the benches (not a sign-off bench). All wiring removed gives 5.694 and 4.579 GHz,
 Q 11.14 and 9.29.
 
 .. list-table::

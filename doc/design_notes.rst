@@ -160,7 +160,7 @@ Failures and fixes
        samples: 0.88 to 0.95 Vppd), although the detector's threshold was
        0.824 Vppd in its block bench.
      - The comparator read low whenever det - rep was below about 40 mV (cal at tt,
-       waveforms by hand). Its clock kickback lands on det, a 1.5 pF hold, and on
+       det and rep read from the run's saved waveforms). Its clock kickback lands on det, a 1.5 pF hold, and on
        rep, a bare emitter that only a 40 uA sink pulls down, so rep jumped far more
        than det at each decision. The block bench fed both inputs through equal
        5 kOhm, which hid this.
@@ -647,7 +647,7 @@ rows:
      -
 
 The awk that prints the spread read the wrong log in that run; it was fixed and the
-figures above were taken from the same run's logs by hand.
+figures above were read from the swing_vppd lines of the same run's logs.
 
 On the repaired tank with the band leg (commit 158bc0d, schematic, ``make
 cal-mismatch CAL_JOBS=3`` in a copy of that commit) both band edges of all 10
@@ -1580,7 +1580,7 @@ Every edge misses -110 dBc/Hz. The worst is -107.6 dBc/Hz at fast_hot, band 10, 
 F is 2.07 to 2.41 at tt, 2.48 to 2.77 at slow_cold and 1.68 to 2.18 at fast_hot. It
 changes fast with the frequency at which it is read: at f0 instead of the oscillation it
 is 1.84 to 2.19 at tt, and 2.6 at the tail-on small-signal noise peak (5.87 GHz, tt, band 00,
-vtune 0.1 V, by hand). It changes by about 2% between codes 10 and 18 there. A .noise at
+vtune 0.1 V, a single .noise deck outside the benches). It changes by about 2% between codes 10 and 18 there. A .noise at
 the operating point leaves out the HBTs' cyclostationary noise and the tail's noise near
 2 f0 and at 1 MHz that the pair mixes to the carrier. The tank and tuning terms are about
 equal at the low edges, so neither alone brings the total inside -111.
@@ -1613,7 +1613,7 @@ The half circuit gives f = 1/(2 pi sqrt(Lodd Chalf)) with
 1/Chalf = 1/C1 + 1/C2 + 1/Cc + 1/Cpar, where Cpar is the varactor, the fixed
 0.3 pF and the band caps (an open switch leaves 29 and 55 fF of them). The
 varactor's small-signal capacitance at 5 GHz is 92 fF at vtune 0.1 V and 308 fF
-at 1.1 V (an .ac of the 50 um PMOS alone at typical, run by hand). The tune bench
+at 1.1 V (an .ac of the 50 um PMOS alone at typical, a single deck outside the benches). The tune bench
 is the tune run at tt in ``.ci/run`` on commit 6529924, at code 10000.
 
 .. list-table::
@@ -1670,7 +1670,7 @@ tail DAC's drains, the HBTs' own capacitances and, above all, the varactor under
 a large swing: with about 0.5 V of RF across it, the gate spends part of each
 cycle in inversion, so its mean capacitance is well above the small-signal value.
 A half-circuit .ac with the HBT at 3 mA, which keeps everything but the large
-swing (run by hand while sizing the tank), was within 3% of the transistors. The model will need the varactor's
+swing (a single deck run while sizing the tank, not kept), was within 3% of the transistors. The model will need the varactor's
 large-signal capacitance, or a fit from the transient, to meet the 1.5% agreement
 row.
 

@@ -263,6 +263,8 @@ module cal_sar_bench;
     int moves;
     held  = code;
     moves = 0;
+    check(swing > LowerVppd && swing < UpperVppd,
+          $sformatf("%s: swing %.3f Vppd outside the dead band", where, swing));
     repeat (100) begin
       @(negedge clk);
       if (code != held || !cal_done) moves++;

@@ -11,10 +11,11 @@ cd "$work"
 rm -rf obj_dir
 
 command -v verilator > /dev/null || { echo "sar_bench: verilator not found"; exit 1; }
+# The run takes under a second, so the C++ is built unoptimised: half the build's CPU.
 start=$(date +%s)
 if ! /usr/bin/time -f "%U %S" -o build.time \
     verilator --binary --timing --timescale 1ns/1ps --top-module cal_sar_bench \
-    --build-jobs 2 -o cal_sar_bench \
+    --build-jobs 2 -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" -o cal_sar_bench \
     "$root/rtl/cal_sar.sv" "$root/rtl/bench/cal_sar_bench.sv" > build.log 2>&1; then
     tail -30 build.log
     echo "sar_bench: the Verilator build failed; see $work/build.log"

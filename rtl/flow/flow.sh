@@ -34,8 +34,9 @@ if [ "$status" -ne 0 ]; then
 fi
 
 problems=""
-# the derate must have reached the routed design's constraints
-for sdc in "$results/5_route.sdc" "$results/6_final.sdc"; do
+# the derate must have reached the constraints of the routed design and of the
+# final report (6_report reads 6_1_fill.sdc)
+for sdc in "$results/5_route.sdc" "$results/6_1_fill.sdc" "$results/6_final.sdc"; do
     if [ ! -f "$sdc" ]; then
         problems+=$'\n'"flow: no $sdc"
     elif ! grep -qE 'set_timing_derate .*-early.* 0\.95' "$sdc" \

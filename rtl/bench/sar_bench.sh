@@ -24,15 +24,15 @@ fi
 read -r build_user build_system < <(tail -1 build.time)
 
 status=0
-/usr/bin/time -f "%U %S" -o run.time obj_dir/cal_sar_bench > run.log 2>&1 || status=$?
+/usr/bin/time -f "%U %S" -o run.time obj_dir/cal_sar_bench > simulation.log 2>&1 || status=$?
 read -r run_user run_system < <(tail -1 run.time) || true
 echo "sar_bench: cpu ${build_user}+${build_system} s build, ${run_user:-?}+${run_system:-?} s run, $(( $(date +%s) - start )) s wall"
 # The figure counts only from a run that finished; anything else voids it.
-figures=$(grep -cE '^failures = [0-9]+$' run.log || true)
-if [ "$status" -ne 0 ] || [ "$figures" -ne 1 ] || ! grep -q -- '- .*: Verilog \$finish' run.log; then
-    grep -vE '^failures = ' run.log | tail -30
-    echo "sar_bench: the run failed (exit $status, $figures figure lines); see $work/run.log"
+figures=$(grep -cE '^failures = [0-9]+$' simulation.log || true)
+if [ "$status" -ne 0 ] || [ "$figures" -ne 1 ] || ! grep -q -- '- .*: Verilog \$finish' simulation.log; then
+    grep -vE '^failures = ' simulation.log | tail -30
+    echo "sar_bench: the run failed (exit $status, $figures figure lines); see $work/simulation.log"
     exit 1
 fi
-grep -vE '^failures = ' run.log
-grep -E '^failures = [0-9]+$' run.log
+grep -vE '^failures = ' simulation.log
+grep -E '^failures = [0-9]+$' simulation.log

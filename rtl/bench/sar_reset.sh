@@ -21,14 +21,14 @@ fi
 read -r build_user build_system < <(tail -1 build.time)
 
 status=0
-/usr/bin/time -f "%U %S" -o run.time vvp -n cal_sar_reset.vvp > run.log 2>&1 || status=$?
+/usr/bin/time -f "%U %S" -o run.time vvp -n cal_sar_reset.vvp > simulation.log 2>&1 || status=$?
 read -r run_user run_system < <(tail -1 run.time) || true
 echo "sar_reset: cpu ${build_user}+${build_system} s build, ${run_user:-?}+${run_system:-?} s run"
-figures=$(grep -cE '^unknown_outputs = [0-9]+$' run.log || true)
-if [ "$status" -ne 0 ] || [ "$figures" -ne 1 ] || grep -qiE '^(error|.*: error)' run.log; then
-    grep -vE '^unknown_outputs = ' run.log | tail -30
-    echo "sar_reset: the run failed (exit $status, $figures figure lines); see $work/run.log"
+figures=$(grep -cE '^unknown_outputs = [0-9]+$' simulation.log || true)
+if [ "$status" -ne 0 ] || [ "$figures" -ne 1 ] || grep -qiE '^(error|.*: error)' simulation.log; then
+    grep -vE '^unknown_outputs = ' simulation.log | tail -30
+    echo "sar_reset: the run failed (exit $status, $figures figure lines); see $work/simulation.log"
     exit 1
 fi
-grep -vE '^unknown_outputs = ' build.log run.log | sed 's/^[^:]*://' || true
-grep -E '^unknown_outputs = [0-9]+$' run.log
+grep -vE '^unknown_outputs = ' build.log simulation.log | sed 's/^[^:]*://' || true
+grep -E '^unknown_outputs = [0-9]+$' simulation.log

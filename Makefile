@@ -9,6 +9,7 @@ CONFIGS := signoff/core.toml $(CONFIG)
 all: cosim layout
 
 include rtl/cosim.mk
+include bench/tracking.mk
 
 # drawn core, GDS in build/gds
 layout:

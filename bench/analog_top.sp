@@ -15,12 +15,13 @@ cwire_cp cp 0 20f
 cwire_cn cn 0 20f
 xcoil cp cn ct coil
 xrtune vtune ct 0 rppd w=2u l=0.4u
-xdetector vcc 0 bp bn vbn det rep peak_detector
+xdetector vcc 0 bp bn vbn det rep_upper rep_lower peak_detector
 xbuffer vcc 0 bp bn lo_p lo_n vbn enable lo_buffer
 
-* LO load and comparator inputs
+* LO load and comparator inputs (det feeds both comparators)
 cload_p lo_p 0 100f
 cload_n lo_n 0 100f
 rload lo_p lo_n 1k
-cdet det 0 25f
-crep rep 0 25f
+cdet det 0 50f
+crep_upper rep_upper 0 25f
+crep_lower rep_lower 0 25f

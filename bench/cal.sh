@@ -13,11 +13,13 @@ sed "s|\$ROOT|$root|g" design/cal_logic.sp > "$SIGNOFF_DIR/cal_logic.sp"
 # figures that each edge deck must print
 figures="vbn_mv cycles swing_vppd lo_vppd itotal_ma final_code"
 failed=0
-# Highest edge: band 00, vtune 0.1 V, search from enable at 5 ns, done near 405 ns.
-# Lowest edge: vtune 1.1 V, band 00 at enable and 11 from 20 ns; the search starts at the
-# 50 ns clock edge, sees the band change at 70 ns and restarts, done near 450 ns.
-edge_high="vtune_level=0.1 band_time=1 start=5n window_from=420n stop=440n restart=0"
-edge_low="vtune_level=1.1 band_time=20n start=20n window_from=460n stop=480n restart=1"
+# Both edges search from enable at 5 ns: the first decision comes at the 150 ns clock edge,
+# cal_done near 410 ns, and the first tracking decision cannot come before the 450 ns edge.
+# The swing is read from 412 to 422 ns, just after cal_done with tracking running, 22 ns
+# after the last code change. Highest edge: band 00, vtune 0.1 V. Lowest edge: band 11 from
+# 1 ns (before enable), vtune 1.1 V; the logic bench covers a band change mid-search.
+edge_high="vtune_level=0.1 band_time=1 start=5n window_from=412n stop=422n restart=0"
+edge_low="vtune_level=1.1 band_time=1n start=5n window_from=412n stop=422n restart=0"
 for edge in high low; do
     deck=$SIGNOFF_DIR/cal_$edge.sp
     log=$SIGNOFF_DIR/cal_$edge.log

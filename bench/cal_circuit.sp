@@ -1,5 +1,6 @@
 * forgeclapp cal benches: supplies, vtune, clock and logic inputs, the whole circuit and its loads
-* The deck sets vtune_level and band_time (band goes from 00 to 11), and gives iref.
+* The deck sets vtune_level and band_time (band goes from 00 to 11), vtune's move (vtune_end,
+* move_from, move_to; the tracking bench), and gives iref.
 .include wells.sp
 
 * supplies
@@ -8,8 +9,9 @@ rcc vcc_source vcc 0.1
 vdd vdd_source 0 {vdd_logic}
 rdd vdd_source vdd 0.1
 
-* vtune through the loop filter, whose capacitor grounds the pin at RF
-vtune vtune_source 0 {vtune_level}
+* vtune through the loop filter, whose capacitor grounds the pin at RF; a straight ramp from
+* vtune_level to vtune_end between move_from and move_to
+vtune vtune_source 0 pwl(0 {vtune_level} {move_from} {vtune_level} {move_to} {vtune_end})
 rtune vtune_source vtune 1k
 ctune vtune 0 20p
 

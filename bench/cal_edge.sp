@@ -1,8 +1,8 @@
 * forgeclapp cal, one band edge; bench/cal.sh sets the edge's parameters and includes it after
 * the models, the cells, forgeclapp.sp and cal_logic.sp.
 * vtune_level, band_time: the stimulus (band goes from 00 to 11 at band_time)
-* start: what the cycles count from; window_from, stop: the swing window, 10 to 30 ns after
-* cal_done; restart: 1 where the band change must restart the search
+* start: what the cycles count from; window_from, stop: the swing window, just after cal_done
+* and before the first tracking decision; restart: 1 where a band change must restart the search
 .csparam start={start}
 .csparam window_from={window_from}
 .csparam stop={stop}
@@ -12,7 +12,8 @@
 * 8 ps and needs fewer steps (design notes, cal CPU time).
 .option method=trap reltol=2e-3
 
-* stimulus and device under test
+* stimulus and device under test; vtune holds still
+.param vtune_end={vtune_level} move_from=1 move_to=2
 .include cal_circuit.sp
 * reference, 20 uA with 1 MOhm of source resistance
 iref vcc iref 20u

@@ -19,7 +19,7 @@
 .option method=gear
 
 * stimulus and device under test: band 00, vtune 0.1 V
-.param vtune_level=0.1 band_time=1
+.param vtune_level=0.1 band_time=1 vtune_end=0.1 move_from=1 move_to=2
 .include cal_circuit.sp
 * late reference: 0 until 100 ns, then 20 uA within 1 ns, 1 MOhm of source resistance
 iref vcc iref pwl(0 0 100n 0 101n 20u)

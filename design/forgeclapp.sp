@@ -16,10 +16,13 @@ xcoil cp cn ct coil
 xrtune vtune ct vss rppd w=2u l=0.4u
 
 * swing loop
-xdetector vcc vss bp bn vbn det rep peak_detector
-xcomparator vdd vss det rep clk cmp_raw comparator
-xcmp_driver vdd vss cmp_raw cmp logic_driver
-xlogic clk en bias_ok cal_en cmp band0 band1 code_in0 code_in1 code_in2 code_in3 code_in4
+xdetector vcc vss bp bn vbn det rep_upper rep_lower peak_detector
+* cmp_upper is high above about 0.83 Vppd, cmp_lower above about 0.76 Vppd
+xcomparator_upper vdd vss det rep_upper clk cmp_upper_raw comparator
+xcmp_upper_driver vdd vss cmp_upper_raw cmp_upper logic_driver
+xcomparator_lower vdd vss det rep_lower clk cmp_lower_raw comparator
+xcmp_lower_driver vdd vss cmp_lower_raw cmp_lower logic_driver
+xlogic clk en bias_ok cal_en cmp_upper cmp_lower band0 band1 code_in0 code_in1 code_in2 code_in3 code_in4
 + code_raw0 code_raw1 code_raw2 code_raw3 code_raw4 done_raw cal_logic
 xcode_driver0 vdd vss code_raw0 code_out0 logic_driver
 xcode_driver1 vdd vss code_raw1 code_out1 logic_driver

@@ -1,5 +1,5 @@
 * peak detector with matched replica
-.subckt peak_detector vcc vss bp bn vbn det rep
+.subckt peak_detector vcc vss bp bn vbn det rep_upper rep_lower
 
 * divider, 41 matched units of 1.5 kOhm
 * The threshold is the drop across the 5 middle units, 5/41 of vcc, so it tracks
@@ -77,15 +77,20 @@ xbleed det vss vss rhigh w=0.5u l=300u b=0 ; 970 kOhm: under 5% of the sink at e
 * The replica runs at 40 uA, about 0.6 of the followers' peak current per device,
 * which cancels most of the threshold's temperature drift.
 xbias_replica tap_replica base_replica vss rppd w=0.5u l=10u b=0 ; same base current drop as the followers
-xreplica1 vcc base_replica rep vss npn13G2 Nx=1 ; matches the follower quad
-xreplica2 vcc base_replica rep vss npn13G2 Nx=1
-xreplica3 vcc base_replica rep vss npn13G2 Nx=1
-xreplica4 vcc base_replica rep vss npn13G2 Nx=1
-xreplica_sink1 rep vbn vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2x master: 40 uA
-xreplica_sink2 rep vbn vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreplica1 vcc base_replica rep_upper vss npn13G2 Nx=1 ; matches the follower quad
+xreplica2 vcc base_replica rep_upper vss npn13G2 Nx=1
+xreplica3 vcc base_replica rep_upper vss npn13G2 Nx=1
+xreplica4 vcc base_replica rep_upper vss npn13G2 Nx=1
 
-* wire estimate, 30 um to the comparator
-cwire_det det vss 3f
-cwire_rep rep vss 3f
+* lower threshold
+* The replica's own 40 uA through 330 Ohm sets rep_lower a fixed drop under rep_upper.
+xlower rep_upper rep_lower vss rppd w=1u l=1u b=0 ; 330 Ohm: 13 mV, lower threshold 0.06 Vppd under the upper
+xreplica_sink1 rep_lower vbn vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2x master: 40 uA
+xreplica_sink2 rep_lower vbn vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire estimate, 30 um to each comparator
+cwire_det det vss 6f
+cwire_rep_upper rep_upper vss 3f
+cwire_rep_lower rep_lower vss 3f
 
 .ends peak_detector

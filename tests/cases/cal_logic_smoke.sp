@@ -18,21 +18,24 @@ vcode_in2 code_in2 0 0
 vcode_in1 code_in1 0 0
 vcode_in0 code_in0 0 0
 
-xlogic clk en bias_ok cal_en cmp band0 band1 code_in0 code_in1 code_in2 code_in3 code_in4
+xlogic clk en bias_ok cal_en cmp_upper cmp_lower band0 band1 code_in0 code_in1 code_in2 code_in3 code_in4
 + code0 code1 code2 code3 code4 cal_done cal_logic
 
-* stand-in comparator
-* cmp is 1 above 10110 in band 00 and above 01101 in band 01, decided on the
-* rising clock edge and held for the cycle like the StrongARM latch.
+* stand-in comparators
+* cmp_upper is 1 above 10110 in band 00 and above 01101 in band 01, cmp_lower two codes
+* lower (a dead band of two codes), each decided on the rising clock edge and held for
+* the cycle like the StrongARM latch.
 bcode code_value 0 V = 16*u(v(code4)-vdd_logic/2) + 8*u(v(code3)-vdd_logic/2)
 + + 4*u(v(code2)-vdd_logic/2) + 2*u(v(code1)-vdd_logic/2) + u(v(code0)-vdd_logic/2)
 bthreshold threshold 0 V = 22 - 9*u(v(band0)-vdd_logic/2)
-bdecision decision 0 V = vdd_logic*u(v(code_value)-v(threshold)-0.5)
-acompare_in [decision clk] [d_decision d_clk] compare_in
+bdecision_upper decision_upper 0 V = vdd_logic*u(v(code_value)-v(threshold)-0.5)
+bdecision_lower decision_lower 0 V = vdd_logic*u(v(code_value)-v(threshold)+1.5)
+acompare_in [decision_upper decision_lower clk] [d_decision_upper d_decision_lower d_clk] compare_in
 .model compare_in adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=10p fall_delay=10p
-acompare d_decision d_clk null null d_cmp d_cmp_n compare_latch
+acompare_upper d_decision_upper d_clk null null d_cmp_upper d_cmp_upper_n compare_latch
+acompare_lower d_decision_lower d_clk null null d_cmp_lower d_cmp_lower_n compare_latch
 .model compare_latch d_dff clk_delay=200p set_delay=200p reset_delay=200p rise_delay=10p fall_delay=10p ic=0
-acompare_out [d_cmp] [cmp] compare_out
+acompare_out [d_cmp_upper d_cmp_lower] [cmp_upper cmp_lower] compare_out
 .model compare_out dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2}
 + input_load=1f t_rise=50p t_fall=50p
 

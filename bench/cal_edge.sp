@@ -11,6 +11,8 @@
 * code higher with gear at 4 ps and two higher at 5 ps; trap gives the same code from 3 to
 * 8 ps and needs fewer steps (design notes, cal CPU time).
 .option method=trap reltol=2e-3
+* KLU: the same figures for about 7% less CPU (cal deck, highest edge, tt)
+.option klu
 
 * stimulus and device under test; vtune holds still
 .param vtune_end={vtune_level} move_from=1 move_to=2

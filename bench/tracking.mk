@@ -26,24 +26,37 @@ minutes = 120
 endef
 export TRACKING_SETUP
 
-.PHONY: tracking tracking-config tracking-table
+.PHONY: tracking tracking-config tracking-run tracking-table
 tracking-config:
 	rm -rf build/tracking
 	mkdir -p build/tracking
 	echo "$$TRACKING_SETUP" > $(TRACKING_CONFIG)
 	$(SIGNOFF) validate $(TRACKING_CONFIG)
 
+# one run: make tracking-run TRACKING_CORNER=tt TRACKING_LEVEL=0.1 (after tracking-config);
 # time writes a line on the exit status first when it is not 0
+TRACKING_CORNER ?= tt
+TRACKING_LEVEL ?= 0.1
+TRACKING_RUN := build/tracking/$(TRACKING_CORNER)_$(TRACKING_LEVEL)
+tracking-run:
+	test -f $(TRACKING_CONFIG) || { echo "tracking: no $(TRACKING_CONFIG) (make tracking-config)"; exit 1; }
+	status=0; \
+	/usr/bin/time -f "%U %S" -o $(TRACKING_RUN).time \
+		$(SIGNOFF) sim $(TRACKING_CONFIG) tracking --corner $(TRACKING_CORNER) --samples 0 \
+		--at vtune_level=$(TRACKING_LEVEL) --out $(TRACKING_RUN) > $(TRACKING_RUN).txt 2>&1 || status=1; \
+	tail -1 $(TRACKING_RUN).time \
+	| awk '{ printf "tracking: $(TRACKING_CORNER), search at vtune $(TRACKING_LEVEL) V: %.0f CPU seconds\n", $$1 + $$2 }'; \
+	exit $$status
+
+# both directions of a corner at once, the corners one after the other
 tracking: cosim tracking-config
 	failed=""; \
 	for corner in $(TRACKING_CORNERS); do \
-		/usr/bin/time -f "%U %S" -o build/tracking/$$corner.time \
-			$(SIGNOFF) sim $(TRACKING_CONFIG) tracking --corner $$corner --samples 0 \
-			--at vtune_level=0.1,1.1 -j $(TRACKING_JOBS) \
-			--out build/tracking/$$corner > build/tracking/$$corner.txt 2>&1 \
-			|| failed="$$failed $$corner"; \
-		tail -1 build/tracking/$$corner.time \
-		| awk -v corner=$$corner '{ printf "tracking: %s: %.0f CPU seconds, both runs\n", corner, $$1 + $$2 }'; \
+		$(MAKE) --no-print-directory tracking-run TRACKING_CORNER=$$corner TRACKING_LEVEL=0.1 & \
+		up=$$!; \
+		$(MAKE) --no-print-directory tracking-run TRACKING_CORNER=$$corner TRACKING_LEVEL=1.1 \
+			|| failed="$$failed $${corner}_1.1"; \
+		wait $$up || failed="$$failed $${corner}_0.1"; \
 	done; \
 	$(MAKE) --no-print-directory tracking-table || failed="$$failed table"; \
 	if [ -n "$$failed" ]; then echo "tracking: failed:$$failed"; exit 1; fi
@@ -53,10 +66,11 @@ tracking: cosim tracking-config
 tracking-table:
 	status=0; \
 	for corner in $(TRACKING_CORNERS); do \
-		for log in build/tracking/$$corner/spec/tracking/*/run.log; do \
-			test -f $$log || { echo "tracking: $$corner: no run log"; status=1; continue; }; \
-			grep -E "^step at " $$log | sed "s|^|tracking $$corner $$(basename $$(dirname $$log)): |"; \
-			awk -v corner=$$corner -v run=$$(basename $$(dirname $$log)) -v figures="$(TRACKING_FIGURES)" \
+		for level in 0.1 1.1; do \
+			log=$$(ls build/tracking/$${corner}_$$level/spec/tracking/*/run.log 2>/dev/null | head -1); \
+			test -n "$$log" || { echo "tracking: $$corner $$level: no run log"; status=1; continue; }; \
+			grep -E "^step at " $$log | sed "s|^|tracking $$corner search at $$level V: |"; \
+			awk -v corner=$$corner -v run=search_at_$$level -v figures="$(TRACKING_FIGURES)" \
 				'$$2 == "=" && $$3 ~ /^-?[0-9]/ { value[$$1] = $$3 } \
 				END { \
 					n = split(figures, names, " "); line = "tracking corner=" corner " run=" run; missing = 0; \

@@ -20,6 +20,8 @@
 .param vdd=1.5 vdd_logic=1.2
 * As in the cal deck: trap at 4 ps (design notes, cal CPU time).
 .option method=trap reltol=2e-3
+* KLU: the same figures for about 7% less CPU (cal deck, highest edge, tt)
+.option klu
 
 * Stimulus: band 00 throughout; cal_done near 410 ns. The ramp starts at 430 ns and takes
 * 1.5 us for the whole 1 V. Calibration leaves the code about 14 LSB away from where the

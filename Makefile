@@ -10,6 +10,7 @@ all: cosim layout
 
 include rtl/cosim.mk
 include rtl/logic.mk
+include bench/tracking.mk
 
 # drawn core, GDS in build/gds
 layout:

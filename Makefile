@@ -33,7 +33,7 @@ sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 # every configuration runs, and a failed one fails the target at the end
-test: all
+test: all cal-logic-smoke
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
@@ -386,3 +386,22 @@ swing-drift-table:
 		|| status=1; \
 	done; \
 	exit $$status
+
+# The co-simulation bridges of design/cal_logic.sp around the Verilator library, with a
+# stand-in comparator: bit order, search, band restart and manual mode (under a second).
+SMOKE_EXPECTED := final_code=22 cycles=21 idle_code_after_band=16 restart_code=13 \
+	manual_code_min=16 manual_code_max=16 manual_cal_done_max=0
+
+.PHONY: cal-logic-smoke
+cal-logic-smoke: cosim
+	rm -rf build/smoke
+	mkdir -p build/smoke/design build/smoke/tests/cases
+	sed 's|\$$ROOT|$(CURDIR)|g' design/cal_logic.sp > build/smoke/design/cal_logic.sp
+	cp tests/cases/cal_logic_smoke.sp build/smoke/tests/cases/
+	cd build/smoke/tests/cases && $(NGSPICE) -b cal_logic_smoke.sp > run.log 2>&1 || (tail -20 run.log; false)
+	for pair in $(SMOKE_EXPECTED); do \
+		name=$${pair%%=*}; value=$${pair#*=}; \
+		grep -qE "^$$name = $$value\$$" build/smoke/tests/cases/run.log \
+			|| { echo "cal-logic-smoke: $$name is not $$value"; grep -E "^$$name = " build/smoke/tests/cases/run.log; exit 1; }; \
+	done
+	@echo "cal-logic-smoke: every figure as expected"

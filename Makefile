@@ -51,7 +51,7 @@ cal-late: cosim
 	echo 'set num_threads=1' >> build/cal_late/.spiceinit
 	sed 's|\$$ROOT|$(CURDIR)|g' design/cal_logic.sp > build/cal_late/cal_logic.sp
 	sed -e 's|\.\./design/cal_logic\.sp|cal_logic.sp|' -e 's|\.\./design/|$(CURDIR)/design/|' \
-		-e 's|^\.include cal_circuit\.sp|.include $(CURDIR)/bench/cal_circuit.sp|' \
+		-e 's|^\.include fixture\.sp|.include $(CURDIR)/bench/fixture.sp|' \
 		bench/cal_late.sp > build/cal_late/cal_late.sp
 	cd build/cal_late && PDK=ihp-sg13g2 $(NGSPICE) -b cal_late.sp > run.log 2>&1 || (tail -20 run.log; false)
 	for figure in $(CAL_LATE_FIGURES); do \
@@ -405,3 +405,17 @@ cal-logic-smoke: cosim
 			|| { echo "cal-logic-smoke: $$name is not $$value"; grep -E "^$$name = " build/smoke/tests/cases/run.log; exit 1; }; \
 	done
 	@echo "cal-logic-smoke: every figure as expected"
+
+# The datasheet's curves at typical, written into doc/plots by doc/curves.py from the model
+# bench, the top bench and the tracking run that calibrates at vtune 0.1 V (about 40 CPU
+# minutes, most of it the tracking run). A bench whose rows miss still writes its output, so
+# a missed row does not stop the target; a missing output does, in doc/curves.py.
+
+.PHONY: curves
+curves: all
+	test -f $(TRACKING_CONFIG) || $(MAKE) --no-print-directory tracking-config
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/curves/model || echo "curves: a model row is missed"
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --out build/curves/top || echo "curves: a top row is missed"
+	$(MAKE) --no-print-directory tracking-run TRACKING_CORNER=tt TRACKING_LEVEL=0.1 || echo "curves: the tracking run is outside its window"
+	python3 doc/curves.py build/curves/model/spec/model/tt build/curves/top/spec/top/tt/run.log \
+		"$$(ls build/tracking/tt_0.1/spec/tracking/*/run.log | head -1)" doc/plots

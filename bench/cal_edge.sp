@@ -1,6 +1,7 @@
 * forgeclapp cal, one band edge; bench/cal.sh sets the edge's parameters and includes it after
 * the models, the cells, forgeclapp.sp and cal_logic.sp.
-* vtune_level, band_time: the stimulus (band goes from 00 to 11 at band_time)
+* vtune_level, band0_bit, band1_bit, band_time: the stimulus (the band bits go to their level
+* at band_time)
 * start: what the cycles count from; window_from, stop: the swing window, just after cal_done
 * and before the first tracking decision; restart: 1 where a band change must restart the search
 .csparam start={start}
@@ -15,8 +16,9 @@
 .option klu
 
 * stimulus and device under test; vtune holds still
-.param vtune_end={vtune_level} move_from=1 move_to=2
-.include cal_circuit.sp
+.param vtune_end={vtune_level} move_from=1 move_to=2 enable_time=5n
+.param cal_en_bit=1 code_level=0 kick_current=20u
+.include fixture.sp
 * reference, 20 uA with 1 MOhm of source resistance
 iref vcc iref 20u
 rref vcc iref 1meg

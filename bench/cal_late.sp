@@ -19,8 +19,9 @@
 .option method=gear
 
 * stimulus and device under test: band 00, vtune 0.1 V
-.param vtune_level=0.1 band_time=1 vtune_end=0.1 move_from=1 move_to=2
-.include cal_circuit.sp
+.param vtune_level=0.1 vtune_end=0.1 move_from=1 move_to=2 enable_time=5n
+.param band0_bit=0 band1_bit=0 band_time=1 cal_en_bit=1 code_level=0 kick_current=20u
+.include fixture.sp
 * late reference: 0 until 100 ns, then 20 uA within 1 ns, 1 MOhm of source resistance
 iref vcc iref pwl(0 0 100n 0 101n 20u)
 rref vcc iref 1meg

@@ -9,7 +9,6 @@
 .include ../design/comparator.sp
 .include ../design/logic_driver.sp
 .include ../design/lo_buffer.sp
-.include wells.sp
 .include ../design/cal_logic.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
@@ -18,50 +17,13 @@
 .param vdd=1.5 vdd_logic=1.2
 .option method=gear
 
-* supplies
-vcc vcc_source 0 {vdd}
-rcc vcc_source vcc 0.1
-vdd vdd_source 0 {vdd_logic}
-rdd vdd_source vdd 0.1
-
+* stimulus and device under test: band 00, vtune 0.1 V, code 10000 from the pins, enable at 5 ns
+.param vtune_level=0.1 vtune_end=0.1 move_from=1 move_to=2 enable_time=5n
+.param band0_bit=0 band1_bit=0 band_time=1 cal_en_bit=0 code_level=16 kick_current=20u
+.include fixture.sp
 * reference, 20 uA with 1 MOhm of source resistance
 iref vcc iref 20u
 rref vcc iref 1meg
-
-* vtune 0.1 V through the loop filter, whose capacitor grounds the pin at RF
-vtune vtune_source 0 0.1
-rtune vtune_source vtune 1k
-ctune vtune 0 20p
-
-* logic inputs through 1 kOhm, 100 ps edges
-ven en_source 0 pulse(0 {vdd_logic} 5n 100p 100p 1 2)
-ren en_source en 1k
-vclk clk_source 0 pulse(0 {vdd_logic} 10n 100p 100p 9.9n 20n)
-rclk clk_source clk 50
-vlow low 0 0
-vhigh high 0 {vdd_logic}
-rband0 low band0 1k
-rband1 low band1 1k
-rcal_en low cal_en 1k
-rcode0 low code_in0 1k
-rcode1 low code_in1 1k
-rcode2 low code_in2 1k
-rcode3 low code_in3 1k
-rcode4 high code_in4 1k
-
-xdut vcc vdd 0 en band0 band1 vtune iref clk cal_en code_in0 code_in1 code_in2 code_in3 code_in4
-+ lo_p lo_n cal_done code_out0 code_out1 code_out2 code_out3 code_out4 forgeclapp
-xwells xdut.xcore.xp xdut.xcore.xn xdut.xcore.db0_p xdut.xcore.db0_n xdut.xcore.db1_p xdut.xcore.db1_n 0 varactor_wells
-
-* kick at enable, 1 ns of 20 uA into one tank node
-ikick 0 xdut.bp pulse(0 20u 5n 100p 100p 1n 1)
-
-* LO load: mixer port
-cload_p lo_p 0 100f
-cload_n lo_n 0 100f
-rload lo_p lo_n 1k
-* logic output loads
-cdone cal_done 0 20f
 
 .control
 save v(xdut.bp) v(xdut.bn) v(lo_p) v(lo_n) v(xdut.vbn)
@@ -90,6 +52,17 @@ echo "f_ghz = $&f_ghz"
 echo "vbn_dip_mv = $&vbn_dip_mv"
 echo "balance = $&balance"
 echo "common_ratio = $&common_ratio"
+
+* start-up envelope for the datasheet: base swing of each 1 ns window
+let window = 0
+while window < 50
+  let from = window * 1n
+  let to = from + 1n
+  let piece = -1
+  meas tran piece pp base from=$&from to=$&to
+  echo "envelope_ns $&window swing_vppd $&piece"
+  let window = window + 1
+end
 quit
 .endc
 .end

@@ -28,10 +28,11 @@
 * other end needs it, and the logic steps at most once in 3 cycles (60 ns), so 14 steps need
 * at least 840 ns; the 1.5 us leave room for a slope steeper than the average. 1 kOhm and
 * 20 pF (20 ns) smooth the ramp's corners as a loop filter would.
-.param band_time=1 vtune_end={1.2 - vtune_level} move_from=430n move_to=1930n
+.param band0_bit=0 band1_bit=0 band_time=1 vtune_end={1.2 - vtune_level} move_from=430n move_to=1930n
+.param enable_time=5n cal_en_bit=1 code_level=0 kick_current=20u
 .csparam stop=2130n
 .csparam vtune_level={vtune_level}
-.include cal_circuit.sp
+.include fixture.sp
 * reference, 20 uA with 1 MOhm of source resistance
 iref vcc iref 20u
 rref vcc iref 1meg
@@ -46,6 +47,21 @@ let code = (v(code_out0) + 2 * v(code_out1) + 4 * v(code_out2) + 8 * v(code_out3
 * varactor gate to well, both sides
 let oxide_p = abs(v(xdut.cp) - v(xdut.xcore.xp))
 let oxide_n = abs(v(xdut.cn) - v(xdut.xcore.xn))
+
+* trace for the datasheet's curve: every 10 ns, the swing of a 5 ns window, the code and vtune
+let from = 0
+while from + 5n <= stop
+  let to = from + 5n
+  let piece = -1
+  let code_now = -1
+  let vtune_now = -1
+  meas tran piece pp base from=$&from to=$&to
+  meas tran code_now find code at=$&to
+  meas tran vtune_now find v(vtune) at=$&from
+  let from_ns = from / 1n
+  echo "trace_ns $&from_ns swing_vppd $&piece code $&code_now vtune_v $&vtune_now"
+  let from = from + 10n
+end
 
 * -1 marks a meas that failed
 let done = -1
@@ -143,6 +159,7 @@ echo "oxide_peak_v = $&oxide_peak"
 let vtune_end_v = -1
 meas tran vtune_end_v find v(vtune) at=$&stop
 echo "vtune_end_v = $&vtune_end_v"
+
 rusage all
 * Quit here, because batch mode otherwise runs the transient a second time.
 quit

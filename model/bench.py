@@ -195,7 +195,11 @@ def main():
         for level in ("low", "target"):
             code = point[level + "_code"]
             point[level + "_f"] = f_model(band, vtune, code)
-            point[level + "_k"] = abs(f_model(band, above, code) - f_model(band, below, code)) / (above - below)
+            # the steeper of the two 0.1 V steps beside the point, at the same code
+            centre = point[level + "_f"]
+            steps = [abs(f_model(band, other, code) - centre) / abs(other - vtune)
+                     for other in (below, above) if other != vtune]
+            point[level + "_k"] = max(steps)
         # open band nodes: the frequency's sensitivity to each, from the branch run with 1 uA
         # into one node (both nodes of band 00 move, since they share the rest node)
         code = point["low_code"]
@@ -255,6 +259,7 @@ def main():
 
     # slope check: transistors' 0.1 V step against the model's slope at that code
     slope_lines = []
+    slope_errors = []
     for run, windows in measured.values():
         if run["kind"] != "slope":
             continue
@@ -262,6 +267,7 @@ def main():
         (f_first, swing_first), (f_second, swing_second) = windows
         k_transistors = abs(f_second - f_first) / abs(run["vtune_second"] - run["vtune_first"])
         k_model = abs(f_model(band, run["vtune_second"], code) - f_model(band, run["vtune_first"], code)) / 0.1
+        slope_errors.append(100 * (k_model - k_transistors) / k_transistors)
         slope_lines.append("slope band %s vtune %.1f to %.1f code %d transistors %.3f GHz/V at %.3f to %.3f Vppd, "
                            "model %.3f GHz/V at %.3f to %.3f Vppd"
                            % (band, run["vtune_first"], run["vtune_second"], code, k_transistors / 1e9,
@@ -279,7 +285,10 @@ def main():
     figure("tracked_swing_max_vppd", max(tracked))
     figure("f_min_ghz", min(point["target_f"] for point in points) / 1e9)
     figure("f_max_ghz", max(point["target_f"] for point in points) / 1e9)
+    figure("slope_error_pct", max(slope_errors, key=abs), 2)
     figure("fundamental_ratio", ratio)
+    figure("amplitude_fit_error_pct", max(abs(equations.amplitude(tail, r_ohm, ratio) / swing_seen - 1) * 100
+                                          for swing_seen, tail, r_ohm in fit_points), 2)
     figure("worst_tank_dbc", worst["tank_dbc"], 2)
     figure("worst_tuning_dbc", worst["tuning_dbc"], 2)
     figure("cpu_ngspice_s", sum(runner.cpu.values()), 1)

@@ -358,10 +358,15 @@ def varactor_noise_deck(signoff_header, signoff_netlist, root, points):
         lines += ["alter vband_word dc = %d" % int(band, 2),
                   "alter vtune dc = %.2f" % vtune,
                   "alter vcode_word dc = %d" % code]
-        for probe in ("common", "band0_common", "band1_common"):
+        # a closed band's node sits on x, whose noise the main probe holds
+        open_nodes = [probe for probe, bit in (("band0_common", band[1]), ("band1_common", band[0])) if bit == "0"]
+        for probe in ["common"] + open_nodes:
             lines += ["noise v(%s) vtune lin 1 1e6 1e6" % probe,
                       "let density = noise1.onoise_spectrum",
                       'echo "noise varactor %s band %s vtune %.1f code %d v_rthz $&density"' % (probe, band, vtune, code),
                       "destroy all"]
+        for probe in ("band0_common", "band1_common"):
+            if probe not in open_nodes:
+                lines.append('echo "noise varactor %s band %s vtune %.1f code %d v_rthz 0"' % (probe, band, vtune, code))
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)

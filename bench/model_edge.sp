@@ -61,6 +61,7 @@ cdone cal_done 0 20f
 .ic v(xdut.cp)={vtune_first + ic_coil} v(xdut.cn)={vtune_first - ic_coil}
 
 * Probes
+* frequency over 12 periods in each window (2.8 ns at 4.3 GHz), swing over the window
 .control
 save v(xdut.bp) v(xdut.bn) i(vcc)
 tran 4p $&stop 0 4p
@@ -70,11 +71,11 @@ let last_edge = -1
 let swing = -1
 meas tran swing pp base from=$&window_from to=$&window_to
 meas tran first_edge when base=0 rise=1 from=$&window_from
-meas tran last_edge when base=0 rise=16 from=$&window_from
+meas tran last_edge when base=0 rise=13 from=$&window_from
 if first_edge < 0 or last_edge < 0 or last_edge > window_to + 1n
   echo "model_edge: no oscillation in the first window"
 else
-  let f_first = 15 / (last_edge - first_edge)
+  let f_first = 12 / (last_edge - first_edge)
   echo "model_edge first f_hz = $&f_first swing_vppd = $&swing"
 end
 if second_from > 0
@@ -83,11 +84,11 @@ if second_from > 0
   let last_second = -1
   meas tran swing_second pp base from=$&second_from to=$&stop
   meas tran first_second when base=0 rise=1 from=$&second_from
-  meas tran last_second when base=0 rise=16 from=$&second_from
+  meas tran last_second when base=0 rise=13 from=$&second_from
   if first_second < 0 or last_second < 0
     echo "model_edge: no oscillation in the second window"
   else
-    let f_second = 15 / (last_second - first_second)
+    let f_second = 12 / (last_second - first_second)
     echo "model_edge second f_hz = $&f_second swing_vppd = $&swing_second"
   end
 end

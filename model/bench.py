@@ -23,10 +23,10 @@ EDGE_SWINGS_VPPD = (0.64, 0.9)
 EDGES = [(band, vtune) for band in decks.BANDS for vtune in (0.1, 1.1)]
 # .ic on the coil ends for a swing, V per V pk-pk at the bases (tt, band 00: 20 mV gave 0.53)
 IC_COIL_PER_VPPD = 0.036
-# windows of the transients, s: the edges read 6 to 9.5 ns; a slope run reads 4.5 to 8 ns,
+# windows of the transients, s: the edges read 4.5 to 8 ns; a slope run reads the same,
 # steps vtune at 8 ns and reads again 12 ns later, when x and the bases have settled
 # (the slope read 6 ns after the step was 5% below the one read 26 ns after, tt, band 00)
-EDGE_WINDOW = (6e-9, 9.5e-9)
+EDGE_WINDOW = (4.5e-9, 8e-9)
 SLOPE_FIRST = (4.5e-9, 8e-9)
 SLOPE_STEP_AT = 8e-9
 SLOPE_SECOND = (20e-9, 23.5e-9)
@@ -150,10 +150,13 @@ def main():
         if run["kind"] == "edge":
             r_ohm = tank[(run["band"], run["vtune_first"])][2]
             fit_points.append((windows[0][1], blocks.tail_current(run["band"], run["code"]), r_ohm))
-    ratio = equations.fit_ratio(fit_points)
+    # A ratio alone (no knee) read 19% (tt) to 32% (fast_hot) off the transients at the low
+    # codes; with the knee current 13 to 18%.
+    ratio, knee = equations.fit_amplitude(fit_points)
+    ratio_alone = equations.fit_ratio(fit_points)
 
     def swing(band, code, vtune):
-        return equations.amplitude(blocks.tail_current(band, code), tank[(band, vtune)][2], ratio)
+        return equations.amplitude(blocks.tail_current(band, code), tank[(band, vtune)][2], ratio, knee)
 
     # the model against the transistors at the band edges
     edge_rows = []
@@ -283,12 +286,25 @@ def main():
     figure("tuning_noise_dbc", worst_tuning["tuning_dbc"], 2)
     figure("tracked_swing_min_vppd", min(tracked))
     figure("tracked_swing_max_vppd", max(tracked))
-    figure("f_min_ghz", min(point["target_f"] for point in points) / 1e9)
-    figure("f_max_ghz", max(point["target_f"] for point in points) / 1e9)
+    # coverage from the transistors' edge runs (two codes at each edge), and from the model
+    seen = {}
+    for run, windows in measured.values():
+        if run["kind"] == "edge":
+            seen.setdefault(run["band"], []).append(windows[0][0])
+    figure("f_min_ghz", min(min(values) for values in seen.values()) / 1e9)
+    figure("f_max_ghz", max(max(values) for values in seen.values()) / 1e9)
+    # band 00 is the highest, so band k+1 must reach above the bottom of band k
+    figure("overlap_min_mhz", min(max(seen[decks.BANDS[k + 1]]) - min(seen[decks.BANDS[k]])
+                                  for k in range(len(decks.BANDS) - 1)) / 1e6, 1)
+    figure("model_f_min_ghz", min(point["target_f"] for point in points) / 1e9)
+    figure("model_f_max_ghz", max(point["target_f"] for point in points) / 1e9)
     figure("slope_error_pct", max(slope_errors, key=abs), 2)
     figure("fundamental_ratio", ratio)
-    figure("amplitude_fit_error_pct", max(abs(equations.amplitude(tail, r_ohm, ratio) / swing_seen - 1) * 100
+    figure("knee_ma", knee * 1e3, 3)
+    figure("amplitude_fit_error_pct", max(abs(equations.amplitude(tail, r_ohm, ratio, knee) / swing_seen - 1) * 100
                                           for swing_seen, tail, r_ohm in fit_points), 2)
+    figure("ratio_alone_error_pct", max(abs(equations.amplitude(tail, r_ohm, ratio_alone) / swing_seen - 1) * 100
+                                        for swing_seen, tail, r_ohm in fit_points), 2)
     figure("worst_tank_dbc", worst["tank_dbc"], 2)
     figure("worst_tuning_dbc", worst["tuning_dbc"], 2)
     figure("cpu_ngspice_s", sum(runner.cpu.values()), 1)
@@ -301,8 +317,8 @@ def main():
           % (worst_tuning["band"], worst_tuning["vtune"], worst_tuning["tuning_dbc"], worst_tuning["low_k"] / 1e9,
              worst_tuning["low_swing"], worst_tuning["low_code"], worst_tuning["target_code"],
              worst_tuning["target_swing"], worst_tuning["target_k"] / 1e9, worst_tuning["tuning_target_dbc"]))
-    print("model: fundamental ratio %.4f fitted at this corner from %d edge transients (swing = ratio x tail x R)"
-          % (ratio, len(fit_points)))
+    print("model: fundamental ratio %.4f and knee %.3f mA fitted at this corner from %d edge transients "
+          "(swing = ratio x (tail - knee) x R)" % (ratio, knee * 1e3, len(fit_points)))
     print("point columns: band vtune f_ghz k_ghz_per_v q r_ohm swing_vppd code noise_factor tank_dbc tuning_dbc "
           "total_dbc | k_ghz_per_v swing_vppd code at the 0.8 Vppd code")
     for point in points:

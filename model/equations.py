@@ -241,14 +241,24 @@ def frequency(blocks, band, vtune, code, swing_vppd, large_signal_pair=True, inj
     return f_hz, gm, across
 
 
-def amplitude(tail_a, r_ohm, ratio):
-    """Differential base swing, V pk-pk: tail current x R at the bases x a fundamental
-    ratio fitted at the corner from the whole-circuit transients at two codes."""
-    return ratio * tail_a * r_ohm
+def amplitude(tail_a, r_ohm, ratio, knee_a=0.0):
+    """Differential base swing, V pk-pk: the tail current above a knee, times R at the
+    bases, times a fundamental ratio; ratio and knee fitted at the corner from the
+    whole-circuit transients at two codes at each band edge (fit_amplitude)."""
+    return ratio * (tail_a - knee_a) * r_ohm
+
+
+def fit_amplitude(points):
+    """Least-squares ratio and knee current over (swing, tail current, R) of the
+    transients: swing = ratio R I - ratio R Iknee, linear in ratio and ratio Iknee."""
+    columns = np.array([[tail * r_ohm, -r_ohm] for _, tail, r_ohm in points])
+    swings = np.array([swing for swing, _, _ in points])
+    (ratio, product), *_ = np.linalg.lstsq(columns, swings, rcond=None)
+    return float(ratio), float(product / ratio)
 
 
 def fit_ratio(points):
-    """Least-squares ratio over (swing, tail current, R) of the transients."""
+    """Least-squares ratio with no knee, over (swing, tail current, R) of the transients."""
     x = np.array([tail * r for _, tail, r in points])
     y = np.array([swing for swing, _, _ in points])
     return float(np.dot(x, y) / np.dot(x, x))

@@ -73,6 +73,11 @@ def test_amplitude_and_its_fit():
     assert equations.amplitude(5e-3, 200.0, 0.75) == pytest.approx(0.75)
     points = [(0.75 * i * r, i, r) for i, r in ((4e-3, 250.0), (6e-3, 170.0))]
     assert equations.fit_ratio(points) == pytest.approx(0.75)
+    # with a knee of 1 mA: 0.75 x (5 - 1) mA x 200 Ohm = 0.6 Vppd, and the fit finds both
+    assert equations.amplitude(5e-3, 200.0, 0.75, 1e-3) == pytest.approx(0.6)
+    points = [(0.75 * (i - 1e-3) * r, i, r) for i, r in ((4e-3, 250.0), (6e-3, 170.0), (5e-3, 300.0))]
+    ratio, knee = equations.fit_amplitude(points)
+    assert ratio == pytest.approx(0.75) and knee == pytest.approx(1e-3)
 
 
 def test_cycle_average_of_a_linear_cv():

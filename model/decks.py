@@ -319,8 +319,8 @@ def edge_deck(signoff_header, signoff_netlist, root, cal_logic, run):
 def varactor_noise_deck(signoff_header, signoff_netlist, root, points):
     """The IP's own common-mode noise across the varactors and the open band varactors at
     1 MHz: the analog blocks of the top level with the IP's bias block (bench/analog_top.sp),
-    en high and the code at the DAC pins, vtune from a noiseless source. points: (band,
-    vtune, code)."""
+    tail off, vtune from a noiseless source. points: (band, vtune, code); the code is
+    printed with each point and held at the DAC pins."""
     lines = [header(signoff_header, signoff_netlist, root, "varactor noise at every band point"),
              "* Stimulus",
              "vcc vcc_source 0 {vdd}", "rcc vcc_source vcc 0.1",
@@ -329,7 +329,12 @@ def varactor_noise_deck(signoff_header, signoff_netlist, root, points):
              "* noiseless vtune: the loop filter's noise belongs to the PLL",
              "vtune vtune 0 dc 0.1 ac 1",
              "vhigh high 0 {vdd_logic}",
-             "ren high en 1k",
+             "* Tail off (en low), as the tuning_noise bench read it: with en high the operating",
+             "* point failed to converge at fast_hot, band 00, vtune 0.7 V and above at the",
+             "* low codes; at tt the tail added 0.9 to 1.1 dB to the main varactors' noise (4.15 to",
+             "* 4.46 against 3.76 to 3.92 nV/rtHz).",
+             "vlow low 0 0",
+             "ren low en 1k",
              "* band and code words as DC levels decoded to logic levels, through 1 kOhm",
              "vband_word band_word 0 0",
              "bband0 band0_source 0 v = v(high) * (floor(v(band_word) + 0.5) - 2 * floor(v(band_word) / 2 + 0.25))",

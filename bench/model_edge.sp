@@ -1,8 +1,8 @@
-* forgeclapp model: one whole-circuit transient for the model bench. bench/model.sh includes
+* forgeclapp model: one whole-circuit transient for the model bench. model/decks.py includes
 * it after the models, the cells, forgeclapp.sp and cal_logic.sp, with .param lines for
-* band_bit0, band_bit1, code (0 to 31), vtune_first, vtune_second, step_at, ic_half
-* (half the differential base swing that .ic sets), window_from, window_to, second_from and
-* stop. An edge run keeps vtune still (step_at past stop); a slope run steps it by 0.1 V.
+* band_bit0, band_bit1, code (0 to 31), vtune_first, vtune_second, step_at, ic_coil (the
+* coil ends' offset that .ic sets), window_from, window_to, second_from and stop. An edge
+* run keeps vtune still (step_at past stop); a slope run steps it by 0.1 V.
 * The run starts from .ic near its final swing, since it measures frequency and swing, not
 * start-up. The code comes from the pins with cal_en low.
 .option method=trap reltol=2e-3

@@ -20,6 +20,7 @@
 
 * stimulus and device under test: band 00, vtune 0.1 V
 .param vtune_level=0.1 vtune_end=0.1 move_from=1 move_to=2 enable_time=5n
+.param tune_resistance=1k tune_capacitance=20p en_initial_bit=0 code_time=0.5n band_initial_bit=0
 .param band0_bit=0 band1_bit=0 band_time=1 cal_en_bit=1 code_level=0 kick_current=20u
 .include fixture.sp
 * late reference: 0 until 100 ns, then 20 uA within 1 ns, 1 MOhm of source resistance

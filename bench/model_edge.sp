@@ -11,50 +11,18 @@
 .csparam second_from={second_from}
 .csparam stop={stop}
 
-* Stimulus
-* supplies through 0.1 Ohm
-vcc vcc_source 0 {vdd}
-rcc vcc_source vcc 0.1
-vdd vdd_source 0 {vdd_logic}
-rdd vdd_source vdd 0.1
+* stimulus and device under test: en high from the start, so that the tail is on at the
+* operating point; code from the pins at once; vtune through 100 Ohm into 5 pF (0.5 ns), fast
+* enough for the slope step
+.param vtune_level={vtune_first} vtune_end={vtune_second} move_from={step_at} move_to={step_at+100p}
+.param tune_resistance=100 tune_capacitance=5p en_initial_bit=1 enable_time=0
+.param band0_bit={band_bit0} band1_bit={band_bit1} band_initial_bit=1 band_time=0 cal_en_bit=0
+.param code_level={code} code_time=0 kick_current=0
+.include fixture.sp
 * reference, 20 uA with 1 MOhm of source resistance
 iref vcc iref 20u
 rref vcc iref 1meg
-* vtune through 100 Ohm into 5 pF at the pin (0.5 ns), fast enough for the slope step
-vtune vtune_source 0 pwl(0 {vtune_first} {step_at} {vtune_first} {step_at+100p} {vtune_second})
-rtune vtune_source vtune 100
-ctune vtune 0 5p
-* logic inputs through 1 kOhm; en high from the start, so the tail is on at the operating point
-vlow low 0 0
-vhigh high 0 {vdd_logic}
-ren high en 1k
-vclk clk_source 0 pulse(0 {vdd_logic} 10n 100p 100p 9.9n 20n)
-rclk clk_source clk 50
-rcal_en low cal_en 1k
-vband0 band0_source 0 {band_bit0 * vdd_logic}
-rband0 band0_source band0 1k
-vband1 band1_source 0 {band_bit1 * vdd_logic}
-rband1 band1_source band1 1k
-vcode0 code0_source 0 {vdd_logic * (code - 2 * floor(code / 2))}
-vcode1 code1_source 0 {vdd_logic * (floor(code / 2) - 2 * floor(code / 4))}
-vcode2 code2_source 0 {vdd_logic * (floor(code / 4) - 2 * floor(code / 8))}
-vcode3 code3_source 0 {vdd_logic * (floor(code / 8) - 2 * floor(code / 16))}
-vcode4 code4_source 0 {vdd_logic * floor(code / 16)}
-rcode0 code0_source code_in0 1k
-rcode1 code1_source code_in1 1k
-rcode2 code2_source code_in2 1k
-rcode3 code3_source code_in3 1k
-rcode4 code4_source code_in4 1k
 
-* Device under test
-xdut vcc vdd 0 en band0 band1 vtune iref clk cal_en code_in0 code_in1 code_in2 code_in3 code_in4
-+ lo_p lo_n cal_done code_out0 code_out1 code_out2 code_out3 code_out4 forgeclapp
-xwells xdut.xcore.xp xdut.xcore.xn xdut.xcore.db0_p xdut.xcore.db0_n xdut.xcore.db1_p xdut.xcore.db1_n 0 varactor_wells
-* LO load: mixer port
-cload_p lo_p 0 100f
-cload_n lo_n 0 100f
-rload lo_p lo_n 1k
-cdone cal_done 0 20f
 * Start near the final swing. A node held through the operating point is a DC state of the
 * loop, which does not ring, so the coil ends are held apart instead: the coil's series loss
 * then carries a DC current that rings the tank when released, ic_coil / r_half.

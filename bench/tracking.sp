@@ -30,6 +30,7 @@
 * 20 pF (20 ns) smooth the ramp's corners as a loop filter would.
 .param band0_bit=0 band1_bit=0 band_time=1 vtune_end={1.2 - vtune_level} move_from=430n move_to=1930n
 .param enable_time=5n cal_en_bit=1 code_level=0 kick_current=20u
+.param tune_resistance=1k tune_capacitance=20p en_initial_bit=0 code_time=0.5n band_initial_bit=0
 .csparam stop=2130n
 .csparam vtune_level={vtune_level}
 .include fixture.sp

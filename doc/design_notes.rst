@@ -59,6 +59,13 @@ Changes from the plan
      - See the calibration offset below.
    * - bias_ok waits for vbn to settle, not only for the reference.
      - A late reference must not start the search on a starved tail.
+   * - The peak detector has two replica outputs, rep_upper and rep_lower, and
+       two comparators compare det with them; cal_sar has cmp_upper and cmp_lower.
+     - After cal_done the logic tracks the swing as vtune moves, and tracking needs
+       a dead band (design review, V6 and W1).
+   * - en low resets cal_sar, and a rise of cal_en starts a fresh search.
+     - The logic had no defined start, and a late cal_en used a stale code (design
+       review, V7 and V8).
 
 Late reference
 --------------
@@ -1753,6 +1760,104 @@ whole-circuit benches stay on the schematics with wire estimates (signoff/pendin
 extracted_cells_in_benches) until the core's layout carries less capacitance on x and
 the bases, or the tank is re-sized for it.
 
+The model
+---------
+
+The model (``model/``, run by the ``model`` bench at each corner) solves the half
+circuit for the frequency where its admittance at the base vanishes: the imaginary
+part sets f and the real part the pair's fundamental transconductance. Every block
+value is a block simulation at that corner (coil, C1, C2, the coupling cap, the HBTs
+at several emitter currents, the DAC's output, the detector and buffer loads, and the
+varactor branch with the band network at each DC voltage across it). Its phase noise
+is the modified Leeson formula at every 0.1 V of vtune in every band, at the lowest
+swing calibration and tracking may leave (0.64 Vppd), plus the tuning term. The
+study that fixed its form, at tt on the branch that built it (``signoff sim`` of the
+model bench, commits 7e962c8 to 50c577a):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Choice
+     - Measured against the transistors
+   * - The varactor's large-signal admittance is its small-signal one averaged over
+       the RF cycle with the weight 2 sin^2 theta (the describing function of a
+       nonlinear capacitor).
+     - Equal time at every phase was up to 2.2% off at band 00, vtune 0.1 V,
+       1 Vppd; the weighted average is within 0.4% at all 16 edge points.
+   * - The pair enters the frequency equation with its large-signal
+       transconductance, solved from Re Y = 0 on the lower root.
+     - The small-signal half circuit without it read 2.6 to 3.3% low.
+   * - Amplitude V = k (I_tail - I_knee) R, k and I_knee fitted at the corner from
+       the 16 edge transients.
+     - A ratio alone read 11.6 to 29.5% off at the low codes; with the knee the fit
+       is 6.5 to 17.6% off (the bench prints it). The amplitude feeds only the
+       tracked-swing row and the curves, not the phase noise, which is read at
+       0.64 Vppd by the code that gives it.
+   * - The varactor noise is read with the tail off.
+     - With en high the operating point did not converge at fast_hot (band 00,
+       vtune 0.7 V and above, low codes). At tt the tail on adds 0.9 to 1.1 dB to the
+       main varactor noise, so phase noise reads -107.05 instead of -107.62 dBc/Hz.
+
+What failed on the way:
+
+* An .ic on the bases did not ring the tank: a node held through the operating
+  point is a DC state of the loop. Holding the coil ends apart does, because the
+  coil's series loss then carries a DC current that rings the tank when released
+  (0.53 Vppd at 2 ns, within 1% of the final swing by 6 ns).
+* Read on the Leeson deck's circuit, the tuning term came out at -100.9 dBc/Hz,
+  because that deck's vvar comes through an unfiltered 20 kOhm. The varactor noise
+  is now read on ``bench/analog_top.sp`` with the IP's own bias block.
+* Averaging the varactor inside the resonance search found false crossings (20%
+  off). The varactor's amplitude is now iterated outside the search.
+* The slope read 6 ns after the vtune step was 5% low, because x and the bases were
+  still settling. It is read 12 ns after the step.
+* Fifteen periods did not fit in 3.5 ns at 4.39 GHz (slow_cold, band 11); the
+  windows hold 12 periods.
+
+Figures of the model bench (commit 50c577a, ``signoff sim`` at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase noise (dBc/Hz)
+     - Worst point, tank and tuning terms (dBc/Hz)
+     - Edge error (%)
+     - Tuning term (dBc/Hz)
+     - Tracked swing (Vppd)
+   * - tt
+     - -107.62
+     - band 00, 1.0 V: -112.63 and -109.27
+     - 0.413
+     - -109.27
+     - 0.762 to 0.830
+   * - slow_cold
+     - -108.32
+     - band 00, 1.0 V: -113.99 and -109.69
+     - 0.388
+     - -109.69
+     - 0.761 to 0.830
+   * - fast_hot
+     - -106.82
+     - band 00, 1.0 V: -111.35 and -108.71
+     - 0.688
+     - -108.71
+     - 0.761 to 0.830
+
+At the worst point (fast_hot) f is 5.46 GHz, Q 10.9, R 275 Ohm and F 2.19, and the
+slope is 1.15 GHz/V at the lowest code there (0.68 Vppd); at the code that gives
+0.8 Vppd it is 1.09 GHz/V and the point reads -109.1 dBc/Hz. The tuning term is the
+larger at every worst point. In the four vtune-step runs the model's slope is 3 to
+10% steeper than the transistors', so the tuning term leans pessimistic. With the
+band bits swapped where the top level wires them to the core (the planted fault),
+the edge error was 5.63% at tt, 5.90% at slow_cold and 5.56% at fast_hot.
+Those runs tracked with the plan's nominal thresholds, 0.76 and 0.83 Vppd. The model
+now takes the detector's at typical, 0.766 and 0.826 Vppd, and runs its edge
+transients on the shared bench fixture: at tt on commit 33c3024 with these changes
+(``signoff sim``) it gave -107.62 dBc/Hz, 0.411% and a tracked swing of 0.766 to
+0.825 Vppd.
+
 CPU time
 --------
 
@@ -1792,7 +1897,7 @@ usually with other simulations running (user time of ngspice, or of the whole
      - tt, commit ce847bb
    * - bias
      - 2.9 s a mismatch sample, 90 samples in CI
-     - helper run on commit 276cb0c
+     - a run of the bias bench on commit 276cb0c
    * - comparator, peak_detector, tank
      - 21 s, 39 s, 1.4 s
      - tt, earlier runs

@@ -159,9 +159,9 @@ Review of the first circuit as built
 
 The first complete circuit was reviewed by reading its netlists, benches and logic
 and by probing its waveforms at typical, and the repair plan was read once more.
-The tank findings are handled here; V6 to V8 belong to the logic and are not
-started. Figures are from the whole ``signoff run signoff/forgeclapp.toml`` on
-commit f8bea5b (schematic) unless named otherwise.
+V1 to V5, V9 and V10 were handled with the repaired tank, V6 to V8 with the
+calibration logic and its tracking. Figures are from the whole ``signoff run
+signoff/forgeclapp.toml`` on commit f8bea5b (schematic) unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +237,90 @@ commit f8bea5b (schematic) unless named otherwise.
        HBTs' .noise, plus the tuning term) misses -110 dBc/Hz at every one of the
        24 edges and corners, worst -107.6 at fast_hot, band 10, vtune 1.1 V (design
        notes).
-     - Recorded estimate in the design notes; ``phase_noise`` waits for the model.
+     - Recorded estimate in the design notes, and now the model's ``phase_noise``
+       row at every corner (pending list).
+   * - V6
+     - The calibrated swing holds only at the vtune where the search ran: code 20,
+       band 00 gives 0.81 Vppd at vtune 0.1 V and 1.20 Vppd at 1.1 V.
+     - blocking in the application
+     - Tracking after cal_done with a dead band: a second threshold (rep_lower,
+       330 Ohm under the replica's emitter, a second comparator), and the code steps
+       one LSB down while the swing is above the upper threshold (0.826 Vppd at
+       typical) and one up while it is below the lower one (0.766 Vppd), at most once
+       in three cycles.
+     - Logic bench (``sar_bench``): tracking both ways at both band edges and the
+       code still for 2 us inside the dead band. Model row ``tracked_swing`` at every
+       corner. ``make tracking`` at transistor level (design notes).
+   * - V7
+     - cal_en rising after enable: the search has already run against code_in and
+       its code is used at once with cal_done high.
+     - serious
+     - cal_en low clears the search at once, its rise passes a synchroniser and
+       starts a fresh search, and cal_done is low while cal_en is low.
+     - Logic bench cases: cal_en rising 3 us after enable, toggled mid-search, and
+       falling after done.
+   * - V8
+     - cal_sar has no reset, so the settle counter can hold the search for up to 127
+       cycles and done can start high.
+     - serious
+     - en low resets every register at once; its rise reaches the logic through a
+       two-stage synchroniser. The settle wait is armed only from the second cycle
+       after reset, so that the two synchronisers leaving reset one edge apart cannot
+       arm it with the reference already present.
+     - Icarus reset test (``sar_reset``, every output bit from the fall of en on);
+       logic bench cases with en toggled mid-search and a 5 ns glitch after done.
+
+Review of the repair plan
+-------------------------
+
+The repairs above, as planned, were read by one more reviewer with only the
+specification, the plan and these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Tracking with one threshold has no dead band, so the code would toggle by one
+       LSB near 1 MHz for as long as the part runs.
+     - serious
+     - Two thresholds from the same followers and replica, 0.06 Vppd apart at
+       typical, which is 1.5 to 2.3 LSB of swing (one LSB moves the swing 26 to
+       39 mV near 0.8 Vppd, B5).
+     - Logic bench: the code holds still for 2 us after every cal_done.
+       Peak detector bench: rows ``detector_threshold_upper`` and
+       ``detector_threshold_lower`` at every corner.
+   * - W2
+     - The junction and oxide rows at "the largest swing" were unbounded.
+     - serious
+     - Both rows are read at 1.0 Vppd and at the first code; tracking keeps the
+       swing below 0.96 Vppd once vtune moves.
+     - Stress bench rows; model row ``tracked_swing``; ``make tracking`` prints the
+       varactor oxide's peak.
+   * - W3
+     - Adding the vtune sequence to cal would cost 280 to 350 CPU minutes.
+     - serious
+     - One bench named cal; the tracked swing is held in CI by the model, and the
+       transistor-level sequence is ``make tracking``, outside CI.
+     - CI time in the design notes.
+   * - W4
+     - "bias_ok rises in every one of 200 samples" passes a 3-sigma design 44% of
+       the time.
+     - serious
+     - The settled margin is printed as a figure.
+     - ``make bias-mismatch`` (mean over sigma at least 5) and the ``bias_ok_margin``
+       row in CI.
+   * - W5
+     - The bench and the model defined the varactor noise differently.
+     - minor
+     - Both take the IP's own noise, vtune from a noiseless source; the tuning-noise
+       row is now computed by the model alone.
+     - Model row ``tuning_noise``.
 
 Review of the band leg
 ----------------------
@@ -293,8 +376,9 @@ change with its tail-current table. The DAC was then resized once more (unit
        follows the band pins directly, two clock cycles before the restart. A change
        between 01 and 10 can pass through 00 for the pins' skew and pulse the band
        leg for that time.
-     - cal bench, lowest edge: band 00 to 11 at 20 ns, the search restarts and
-       meets the cal rows.
+     - Logic bench: a band change mid-search and after done restarts the search
+       from 10000. The cal bench's lowest edge now starts in band 11 (the
+       restart is no longer simulated at transistor level, to save CPU time).
    * - B5
      - If the swing rose 0.62 V/mA near 0.8 Vppd at fast_hot, one LSB would be a
        65 mV step and the swing budget would reach 21.4%.

@@ -302,10 +302,10 @@ def worst(points, key):
     return chosen
 
 
-# Tracking thresholds of the detector, V differential pk-pk. Nominal values from the plan;
-# the second threshold is built by another work order, so these stay parameters here.
-TRACK_LOWER_VPPD = 0.76
-TRACK_UPPER_VPPD = 0.83
+# Tracking thresholds, V differential pk-pk: the peak detector's at typical (its block
+# bench). The detector rows hold each within 6% of these at every corner.
+TRACK_LOWER_VPPD = 0.766
+TRACK_UPPER_VPPD = 0.826
 
 
 def track(swing_at, vtune_start, vtune_end, lower=None, upper=None, codes=32):

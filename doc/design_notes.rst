@@ -1854,7 +1854,7 @@ band bits swapped where the top level wires them to the core (the planted fault)
 the edge error was 5.63% at tt, 5.90% at slow_cold and 5.56% at fast_hot.
 Those runs tracked with the plan's nominal thresholds, 0.76 and 0.83 Vppd. The model
 now takes the detector's at typical, 0.766 and 0.826 Vppd, and runs its edge
-transients on the shared bench fixture: at tt on commit 33c3024 with these changes
+transients on the shared bench fixture: at tt on commit f9e999b
 (``signoff sim``) it gave -107.62 dBc/Hz, 0.411% and a tracked swing of 0.766 to
 0.825 Vppd.
 

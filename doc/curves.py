@@ -83,6 +83,31 @@ def gain(points, out):
     save(figure, out / "tuning_gain.png")
 
 
+def vtune_noise_for_one_db(row, offset_hz=1e6):
+    """Noise density at vtune (V/rtHz) whose tuning term, (K v)^2 / (2 fm^2), adds 1 dB to the
+    point's phase noise: that term equals (10^0.1 - 1) times the point's own total."""
+    total = 10 ** (float(row["total_dbc"]) / 10)
+    slope = float(row["k_ghz_per_v"]) * 1e9
+    return (2 * offset_hz ** 2 * (10 ** 0.1 - 1) * total) ** 0.5 / slope
+
+
+def vtune_noise(points, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for band in BANDS:
+        rows = [r for r in points if r["band"] == band]
+        axes.plot([float(r["vtune_v"]) for r in rows], [vtune_noise_for_one_db(r) * 1e9 for r in rows],
+                  "o-", color=COLOURS[band], label=f"band {band}")
+    tightest = min(points, key=vtune_noise_for_one_db)
+    print("curves: vtune noise for 1 dB at 1 MHz, tightest: %.2f nV/rtHz at band %s, vtune %s V"
+          % (vtune_noise_for_one_db(tightest) * 1e9, tightest["band"], tightest["vtune_v"]))
+    axes.set_yscale("log")
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("nV/rtHz at 1 MHz")
+    axes.set_title("Noise at vtune that adds 1 dB to the phase noise (model)", fontsize=9)
+    axes.legend(fontsize=7)
+    save(figure, out / "vtune_noise.png")
+
+
 def phase_noise(points, out):
     figure, grid = plt.subplots(2, 2, figsize=(7.0, 5.0), sharex=True, sharey=True)
     for band, axes in zip(BANDS, grid.flat):
@@ -165,6 +190,7 @@ def main(model_dir, top_log, tracking_log, out):
     amplitude = read_csv(model_dir / "amplitude.csv", ["band", "vtune_v", "code", "swing_vppd"])
     frequency(points, edges, out)
     gain(points, out)
+    vtune_noise(points, out)
     phase_noise(points, out)
     swing(amplitude, edges, out)
     startup(top_log, out)

@@ -245,7 +245,7 @@ def tank_deck(signoff_header, signoff_netlist, root):
     """Tank .ac with the tail off at every band and every 0.1 V of vtune: the parallel
     resonance at the bases, its Q = (f/2) dphi/df and R = |Z| there (the tank bench's way)."""
     lines = [header(signoff_header, signoff_netlist, root, "tank at every band point"),
-             ".include %s/bench/leeson.sp" % root, "", ".control", "save v(bp) v(bn)"]
+             ".include %s/bench/model_tank.sp" % root, "", ".control", "save v(bp) v(bn)"]
     for band_index, band in enumerate(BANDS):
         for vtune in VTUNES:
             lines += [
@@ -270,11 +270,11 @@ def tank_deck(signoff_header, signoff_netlist, root):
 
 def noise_deck(signoff_header, signoff_netlist, root, points):
     """Tail on at each point's code (operating point, the oscillator not started), on the
-    Leeson estimate's circuit (bench/leeson.sp, the tank bench's core and coil with the
+    tank circuit (bench/model_tank.sp, the tank bench's core and coil with the
     DAC and the bias block behind vbn): the noise at the bases at the model's frequency
     with every device's part, for F. points: (band, vtune, code, f_hz)."""
     lines = [header(signoff_header, signoff_netlist, root, "noise at every band point"),
-             ".include %s/bench/leeson.sp" % root,
+             ".include %s/bench/model_tank.sp" % root,
              "", ".control", "alter venable_hold dc = $&logic_level"]
     for band, vtune, code, f_hz in points:
         lines += [

@@ -1,6 +1,6 @@
-* forgeclapp leeson: circuit of the phase-noise estimate, the tank bench's core and coil
-* with the tail DAC that the bench can turn on. bench/leeson.sh includes it after the
-* models, cells and wells.sp, then bench/leeson_tank.sp or bench/leeson_noise.sp for the analyses.
+* forgeclapp model: the tank bench's core and coil with the tail DAC that the model can turn on,
+* for the tank .ac and the .noise runs. model/decks.py includes it after the models, cells
+* and wells.sp.
 .option method=gear
 
 * Stimulus

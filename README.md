@@ -6,19 +6,21 @@ npn13G2 devices drive a series branch of coupling cap, MOS varactor and coil
 between their bases, so they see a small fraction of the coil's impedance and run
 with narrow current pulses. At enable a successive-approximation search sets a
 five-bit tail DAC until a peak detector, compared with a matched replica, reports
-0.8 Vpp differential at the bases. A differential npn13G2 buffer drives the
-mixer's LO port.
+0.8 Vpp differential at the bases. After the search the logic keeps the swing
+between two thresholds of the same detector while vtune moves. A differential
+npn13G2 buffer drives the mixer's LO port. The datasheet is `doc/datasheet.rst`.
 
 ```
-            vtune                                    clk         en, cal_en, code_in
-              |                                       |                 |
-        +-----+-----+                           +-----+-----+     +-----+-----+
-        |   coil    |                           | comparator|---->|  cal_sar  |--> cal_done,
-        +--+-----+--+                           +--+-----+--+ cmp +-----+-----+    code_out
-           |     |                                 ^     ^              | code[4:0]
-  band --> +clapp_core+ --- bp, bn --> peak_detector (det, rep)         v
-           |  Q1  Q2  | ---------------------------------------> tail_dac <-- vbn -- bias <-- iref
-           +----------+ --- bp, bn --> lo_buffer --> lo_p, lo_n (LO load)
+               vtune                          clk              en, cal_en, code_in, band
+                 |                             |                        |
+           +-----+-----+              +--------+--------+         +-----+-----+
+           |   coil    |              | comparator upper|-------->|           |--> cal_done,
+           +--+-----+--+              | comparator lower|-------->|  cal_sar  |    code_out
+              |     |                 +--+-----------+--+         +-----+-----+
+     band --> +clapp_core+ -- bp, bn --> peak_detector                  | code[4:0]
+              |  Q1  Q2  |                (det, rep_upper, rep_lower)   v
+              +----------+ ---------------------------------------> tail_dac <-- vbn -- bias <-- iref
+              |          | -- bp, bn --> lo_buffer --> lo_p, lo_n (LO load)
 ```
 
 ## Results
@@ -76,20 +78,22 @@ the open band nodes rest at 0.6 of vdd (commit de12c67).
 
 ## Pins
 
+The same table as the datasheet's, which reads it from `doc/pins.csv`.
+
 | pin | kind | range | function |
 |---|---|---|---|
-| vcc | supply | 1.43 to 1.57 V | core, buffer, detector, bias; up at least 50 us before en, because the varactor bias settles with a 10 us time constant |
-| vdd | supply | 1.14 to 1.26 V | comparator, calibration logic, logic drivers |
-| vss | ground | 0 V | |
-| en | input, vdd CMOS | | enables the tail and the buffer; with the reference present, its rise starts the calibration |
-| band0, band1 | input, vdd CMOS | | band select, 00 is the highest band and also turns on the tail's band leg; a change while en is high restarts the calibration |
+| vcc | supply | 1.43 to 1.57 V | core, buffer, detector and bias; up at least 50 us before en, because the varactor bias settles with a 10 us time constant |
+| vdd | supply | 1.14 to 1.26 V | comparators, calibration logic and logic drivers |
+| vss | ground | 0 V |  |
+| en | input, vdd CMOS |  | enables the tail and the buffer; low resets the calibration logic at once, with no clock needed; its rise, with the reference present, starts the calibration, which ends about 20 cycles later |
+| band0, band1 | input, vdd CMOS |  | band select, 00 is the highest band and also turns on the tail's band leg; a change while en is high restarts the calibration |
 | vtune | analog input | 0.1 to 1.1 V | fine tune, into the coil's centre tap through 50 Ohm; the frequency falls as vtune rises |
-| iref | current input | 20 uA sunk | reference for every mirror; present before en for the 40-cycle calibration, otherwise cal_done comes about 4.6 us after it (`make cal-late` on commit a8a6e81, the repaired tank: 4.63 us) |
+| iref | current input | 20 uA sunk | reference for every mirror; with it present before en the calibration ends within 40 cycles, otherwise the search waits for bias_ok and 96 cycles more |
 | clk | input, vdd CMOS | 50 MHz | calibration and comparator clock |
-| cal_en | input, vdd CMOS | | 1: the search sets the code; 0: code_in sets it |
-| code_in0 to code_in4 | input, vdd CMOS | | manual tail code |
-| lo_p, lo_n | RF output | | into the mixer's LO port (100 fF a side, 1 kOhm differential) |
-| cal_done, code_out0 to code_out4 | output, vdd CMOS | | end of calibration, code in use |
+| cal_en | input, vdd CMOS |  | 1: the search and then the tracking set the code; 0: code_in sets it and cal_done is low; a rise starts a fresh search |
+| code_in0 to code_in4 | input, vdd CMOS |  | manual tail code |
+| lo_p, lo_n | RF output |  | into the mixer's LO port (100 fF a side, 1 kOhm differential) |
+| cal_done, code_out0 to code_out4 | output, vdd CMOS |  | end of the search, code in use |
 
 ## Use
 
@@ -101,28 +105,33 @@ on the list in `signoff/pending`, which CI prints.
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic for co-simulation and simulates the whole IP at typical from enable (band 00, vtune 0.1 V, code 10000), printing the frequency `f_ghz`, the base swing `swing_vppd` and the LO swing `lo_vppd` |
+| `make sim BENCH=top CORNER=tt` | builds the logic for co-simulation and runs one bench of `signoff/forgeclapp.toml` at one corner into build/sim/BENCH_CORNER (`top` simulates the whole IP from enable, band 00, vtune 0.1 V, code 10000) |
 | `make layout` | draws the DAC and the Clapp core with `layout/draw.py` into `build/gds/tail_dac.gds` and `build/gds/clapp_core.gds` |
-| `make test` | builds everything from source, then runs `signoff run` on `signoff/core.toml` (the drawn DAC and core: DRC, LVS, the DAC bench and the tank bench on them, the DAC's layout fault) and on `signoff/forgeclapp.toml` (every bench at every corner, schematic) |
+| `make test` | builds everything from source, runs `make cal-logic-smoke`, then `signoff run` on `signoff/core.toml` (the drawn DAC and core: DRC, LVS, the DAC bench and the tank bench on them, the DAC's layout fault) and on `signoff/forgeclapp.toml` (every bench at every corner, schematic; the model; the logic bench, reset test and flow; three planted faults) |
+| `python3 -m pytest -q tests` | the model's test cases |
+| `make cal-logic-smoke` | the co-simulation bridges of `design/cal_logic.sp` around the Verilator library with a stand-in comparator, checked against their expected figures (under a second) |
+| `make sar-bench`, `make sar-reset`, `make flow` | the logic bench, the Icarus reset test and the OpenROAD flow of cal_sar, as signoff runs them |
 | `make cal-late` | outside CI: the calibration with iref arriving 100 ns after en, at typical (about 62 CPU minutes) |
 | `make cal-mismatch` | outside CI: the cal bench with 10 fixed-seed mismatch samples at slow_cold, printing the spread of the calibrated swing (about 170 CPU minutes) |
 | `make bias-mismatch` | outside CI: the bias bench with 200 fixed-seed mismatch samples at each corner, printing the mean, sigma and mean over sigma of bias_ok's current margin (about 30 CPU minutes) |
 | `make crossings` | outside CI: the block benches at the crossings (slow and cold at high supply, fast and hot at low supply, passives against transistors), results in build/crossings/; `CROSSING_BENCHES` picks the benches (the block benches took about 13 CPU minutes) |
-| `make leeson` | outside CI: the phase-noise estimate at every band edge and corner, the tank term with F from the HBTs' .noise plus the tuning term (about 25 CPU minutes) |
 | `make swing-drift` | outside CI: code 10000 held at the pins in each band at both vtune ends, at tt, slow_cold and fast_hot, printing the base swing, the frequency and the swing ratio between the vtune ends, table in doc/design_notes.rst (about 58 CPU minutes) |
+| `make tracking` | outside CI: calibration in band 00 at one vtune end, then vtune ramped to the other over 1.5 us while the logic tracks, both directions at tt, slow_cold and fast_hot (about 30 CPU minutes a run) |
+| `make curves` | the datasheet's curves in doc/plots from the model, top and one tracking run at tt (`doc/curves.py`, about 40 CPU minutes) |
 | `make extract` | writes the drawn cells' extracted netlists (`signoff extract`) and, with `layout/merge_parallel.py`, copies with each group of parallel MOS fingers merged into one instance, in build/extracted/merged/ |
 | `make extracted-check` | outside CI: top and tank at tt, slow_cold and fast_hot with the core and DAC extracted (merged) and no wire estimate inside the core; the drawn core does not start at its highest edge yet (doc/design_notes.rst, about 5 CPU minutes) |
 
-`.ci/run` installs what the checks use and calls `make test`.
+`.ci/run` installs what the checks use (apt packages, and numpy, scipy, matplotlib and pytest with pip), runs the pytest cases and calls `make test`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | design/ | one subcircuit a file; `forgeclapp.sp` is the top level and `cal_logic.sp` holds the co-simulation bridges |
-| rtl/ | `cal_sar.sv`, its co-simulation wrapper and the build of its Verilator library |
-| bench/ | ngspice decks: top, tune, tank, stress, swing_drift, tuning_noise and the block benches; `cal.sh` runs `cal_edge.sp` once for each band edge, built on `cal_circuit.sp`, which `cal_late.sp` shares |
+| rtl/ | `cal_sar.sv`, its co-simulation wrapper and library build, its Verilator bench and Icarus reset test (bench/) and its OpenROAD flow script (flow/) |
+| model/ | the numpy and scipy model: block decks, equations, readers, the model bench's main |
+| bench/ | ngspice decks: top, tune, cal (`cal.sh` runs `cal_edge.sp` once for each band edge), cal_late, tracking and the model's edge runs share one fixture (`fixture.sp`); stress, tank and the block benches; the model's decks |
 | signoff/ | the configurations (forgeclapp.toml for the whole IP, core.toml for the drawn cells), the specification's locked limits and the pending list |
 | layout/ | the klayout.db script that draws the core's cells, the script of the layout picture, and the merge of parallel fingers in extracted netlists |
-| tests/ | planted faults (faults/) and test decks (cases/) |
-| doc/ | design review, design notes, the drawn DAC and core and their pictures (plots/) |
+| tests/ | the model's pytest cases, their inputs and test decks (cases/), and planted faults (faults/) |
+| doc/ | datasheet, pin table, curves script and pictures (plots/), design review, design notes, the drawn DAC and core |

@@ -80,7 +80,12 @@ while at < stop
   let now = floor(now + 0.5)
   if now ne previous
     let step_ns = at / 1n
-    echo "step at $&step_ns ns: code $&previous to $&now, vtune $&vtune_now V"
+    * the step comes from the comparators' decision at the rising edge 30 ns before
+    let seen_from = at - 35n
+    let seen_to = at - 30n
+    let seen = -1
+    meas tran seen pp base from=$&seen_from to=$&seen_to
+    echo "step at $&step_ns ns: code $&previous to $&now, vtune $&vtune_now V, swing $&seen Vppd before the decision"
     let steps = steps + 1
     if now < previous
       let down_steps = down_steps + 1

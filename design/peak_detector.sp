@@ -1,8 +1,10 @@
-* peak detector with matched replica
+* peak detector with matched replica, two thresholds
+* det crosses rep_upper at 0.826 Vppd and rep_lower at 0.766 Vppd (block bench, tt); the
+* comparators on them give cmp_upper and cmp_lower.
 .subckt peak_detector vcc vss bp bn vbn det rep_upper rep_lower
 
 * divider, 41 matched units of 1.5 kOhm
-* The threshold is the drop across the 5 middle units, 5/41 of vcc, so it tracks
+* The upper threshold is the drop across the 5 middle units, 5/41 of vcc, so it tracks
 * vcc and not the sheet resistance. The replica tap sits at 32/41 of vcc.
 xdivider1 vcc divider1 vss rppd w=1u l=5.5u b=0 ; 25 uA string, stiff against the base currents
 xdivider2 divider1 divider2 vss rppd w=1u l=5.5u b=0

@@ -302,10 +302,12 @@ def worst(points, key):
     return chosen
 
 
-# Tracking thresholds, V differential pk-pk: the peak detector's at typical (its block
-# bench). The detector rows hold each within 6% of these at every corner.
-TRACK_LOWER_VPPD = 0.766
-TRACK_UPPER_VPPD = 0.826
+# Tracking thresholds, V differential pk-pk: the widest dead band that the detector rows
+# allow (the lower threshold at its row's minimum, the upper at its row's maximum), so that
+# the tracked swing holds for any detector that meets them. At typical the detector gives
+# 0.766 and 0.826 Vppd, at slow_cold 0.727 and 0.786, at fast_hot 0.806 and 0.866.
+TRACK_LOWER_VPPD = 0.720
+TRACK_UPPER_VPPD = 0.876
 
 
 def track(swing_at, vtune_start, vtune_end, lower=None, upper=None, codes=32):

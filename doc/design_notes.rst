@@ -1852,11 +1852,12 @@ larger at every worst point. In the four vtune-step runs the model's slope is 3 
 10% steeper than the transistors', so the tuning term leans pessimistic. With the
 band bits swapped where the top level wires them to the core (the planted fault),
 the edge error was 5.63% at tt, 5.90% at slow_cold and 5.56% at fast_hot.
-Those runs tracked with the plan's nominal thresholds, 0.76 and 0.83 Vppd. The model
-now takes the detector's at typical, 0.766 and 0.826 Vppd, and runs its edge
-transients on the shared bench fixture: at tt on commit f9e999b
-(``signoff sim``) it gave -107.62 dBc/Hz, 0.411% and a tracked swing of 0.766 to
-0.825 Vppd.
+Those runs tracked with the plan's nominal thresholds, 0.76 and 0.83 Vppd. The
+detector's own are 0.766 and 0.826 Vppd at tt, 0.727 and 0.786 at slow_cold and 0.806
+and 0.866 at fast_hot (peak detector bench), so the model now tracks with the widest
+dead band that the two detector rows allow, 0.720 and 0.876 Vppd, at every corner. Its
+edge transients run on the shared bench fixture: at tt on commit f9e999b (``signoff
+sim``, thresholds of typical) it gave -107.62 dBc/Hz and 0.411%, as before.
 
 CPU time
 --------

@@ -1760,6 +1760,79 @@ whole-circuit benches stay on the schematics with wire estimates (signoff/pendin
 extracted_cells_in_benches) until the core's layout carries less capacitance on x and
 the bases, or the tank is re-sized for it.
 
+Tracking and the second threshold
+--------------------------------
+
+The detector's second threshold comes from the same followers and replica: the
+replica's own 40 uA flows through 330 Ohm of rppd below its emitter (rep_upper), so
+rep_lower sits 13 mV lower and its comparator trips 0.060 Vppd below the upper one.
+One LSB moves the swing by 26 to 39 mV near 0.8 Vppd (design review, B5), so the dead
+band is 1.5 to 2.3 LSB wide and one step from either threshold lands inside it. The
+peak detector bench gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Upper (Vppd)
+     - Lower (Vppd)
+   * - tt
+     - 0.826
+     - 0.766
+   * - slow_cold
+     - 0.786
+     - 0.727
+   * - fast_hot
+     - 0.866
+     - 0.806
+
+``make tracking`` calibrates in band 00 at one vtune end, then ramps vtune to the
+other end over 1.5 us through the bench's 1 kOhm and 20 pF while the logic tracks.
+Results on commit 67f9a3e (the swing in 5 ns windows from 2 ns after cal_done,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, search at
+     - Code found, code at the end, steps
+     - Swing after cal_done (Vppd)
+     - Varactor oxide peak (V)
+     - CPU (s)
+   * - tt, 0.1 V
+     - 17, 0, 17
+     - 0.759 to 0.809
+     - 1.228
+     - 1717
+   * - tt, 1.1 V
+     - 0, 16, 16
+     - 0.704 to 0.759
+     - 1.233
+     - 1738
+   * - slow_cold, 0.1 V
+     - 16, 0, 16
+     - 0.717 to 0.755
+     - 1.265
+     - 2015
+   * - slow_cold, 1.1 V
+     - 0, 14, 14
+     - 0.667 to 0.734
+     - 1.273
+     - 2014
+TRACKING_FAST_HOT
+
+Every run stays within 0.64 to 0.96 Vppd, and cal_done stays high while the code
+moves. The swing dips below the lower threshold by up to 0.06 Vppd while vtune
+falls, because the ramp moves the swing by about one LSB in the 60 ns that a step
+takes; a PLL moves vtune far more slowly. At the end of band 00's range the code
+reaches 00000 at vtune 1.1 V, so a tank whose swing drifts further would leave the
+window there (the second tank's narrower bands, design review, Y2).
+
+The cal bench's CPU time: both edges now search from enable (the lowest edge starts
+in band 11, since the logic bench covers the band change) and read the swing from
+412 to 422 ns, just after cal_done, instead of running to 440 and 480 ns. At tt on
+commit 33c3024, three samples at once beside other runs, each edge took 338 to 349 s.
+
 The model
 ---------
 

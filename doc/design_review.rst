@@ -389,3 +389,120 @@ change with its tail-current table. The DAC was then resized once more (unit
        the start-up threshold at fast_hot (0.10 to 0.68 Vppd between 4.3 and
        5.2 mA), below the calibration window.
      - ``cal_swing`` with three mismatch samples at every corner.
+
+Review of the repaired tank as drawn
+------------------------------------
+
+The repaired tank, its drawn core and its benches (commit 8d40e55) were reviewed by
+reading the netlists, benches, layout script and pending list, and by probing at
+typical and at the corners. X1 to X5 belong to the second tank and are not started
+here; X6 and X7 were handled with the model and the tracking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - Start-up is bounded by the pair: the margin is 1.16 at the first code on the
+       schematic, and the extracted core cannot start at its highest edge.
+     - blocking
+     - Not started: the second tank, sized for the margin.
+     - Not built: the ``startup_margin`` row, extracted.
+   * - X2
+     - The tank term at fixed swing goes as R/Q^2, and lowering R alone costs start-up
+       margin.
+     - blocking
+     - Not started: the second tank.
+     - The model's per-point tank terms (``phase_noise``) show it on this tank.
+   * - X3
+     - R falls as 1/f^3 across the band and the coverage runs 250 MHz past the
+       stretch.
+     - serious
+     - Not started: the second tank.
+     - The model prints R at every band point.
+   * - X4
+     - Wide bands and a compressed C-V transition: the slope peaks near 1.1 GHz/V.
+     - serious
+     - Not started: the second tank.
+     - The model's ``tuning_noise`` row and its per-point slopes.
+   * - X5
+     - The extraction puts 95 fF on each x and 62 fF on each base.
+     - blocking at extraction
+     - Not started: the second tank's drawing.
+     - Not built: per-node capacitance from the extracted netlist.
+   * - X6
+     - tuning_noise read its slope at code 16 (1.09 to 1.17 Vppd), 1.2 to 1.6 dB
+       optimistic.
+     - serious
+     - The model reads the slope at every band point at the code that gives
+       0.64 Vppd, and the 0.8 Vppd code's slope beside it, with the swing printed
+       at each.
+     - Model row ``tuning_noise``: -108.7 dBc/Hz at fast_hot (missed, pending list),
+       read at 0.68 Vppd there, -109.1 at the 0.8 Vppd code.
+   * - X7
+     - After calibration at the highest edge, a move to vtune 1.1 V gave 1.40 to
+       1.46 Vppd and 1.43 to 1.49 V on the varactor oxide.
+     - serious
+     - Tracking with a dead band after cal_done (V6).
+     - ``make tracking`` at three corners: the swing stays within 0.64 to 0.96 Vppd
+       and the oxide peaks at 1.27 V at most (design notes). The stress bench got no
+       case of its own at the tracked code: the tracking runs read the same oxide
+       voltage at the swing that tracking leaves. Model row ``tracked_swing`` in CI.
+
+The same review found three minor items, all repaired: the tank_q_extracted pending
+figure was stale (now 8.342 at fast_hot, from a fresh run), the README's phase-noise
+figure did not name its run (it now names the model bench's run), and the planted
+buffer fault applied only with fuzz (its context is refreshed; it applies cleanly).
+
+Review of the second tank's plan
+--------------------------------
+
+The plan's tank sizing was read by one more reviewer with only the specification, the
+plan and the findings above. Y1, Y3 and Y4 belong to the second tank and are not
+started here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - Trimming the coverage misses 4.8 to 5.3 GHz at the capacitor crossings.
+     - serious
+     - Not started: the span stays and R is flattened in the second tank.
+     - Coverage rows and ``make crossings``, on the second tank.
+   * - Y2
+     - Even a 6% band drifts 1.2 times at a fixed code, so tracking is needed.
+     - blocking in the application
+     - Tracking built with the logic, before the second tank: thresholds 0.766 and
+       0.826 Vppd at tt, 1.5 to 2.3 LSB apart.
+     - Logic bench, ``make tracking``, model row ``tracked_swing``, detector rows.
+   * - Y3
+     - The start-up relations do not reproduce the first tank.
+     - blocking
+     - Not started: the split of conductance and capacitance at the bases.
+     - Not run yet.
+   * - Y4
+     - With R flat the worst tank term moves to the highest edge.
+     - serious
+     - Not started: the second tank's budget.
+     - The model's phase noise at every band point, which this work builds.
+   * - Y5
+     - The model bench as first ordered costs about 9 CPU minutes a corner and the CI
+       would pass 180 CPU minutes.
+     - serious
+     - Band-edge transients from an .ic near the final swing, two codes an edge, and
+       one vtune-step run a band: 4.4 to 4.8 CPU minutes a corner. The tuning_noise
+       bench went into the model, and the cal deck simulates 422 ns an edge instead
+       of 440 and 480.
+     - CI time in the design notes.
+

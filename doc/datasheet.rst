@@ -65,7 +65,7 @@ Curves
 
 Each curve is written by ``doc/curves.py`` (``make curves``) from the model bench,
 the top bench and one transistor-level tracking run, all at tt on the schematic.
-The curves below come from ``make curves`` on commit CURVES_COMMIT.
+The curves below come from ``make curves``, started on commit f9e999b.
 
 .. figure:: plots/frequency.png
 
@@ -116,9 +116,11 @@ Tuning gain
 
 Noise at vtune
    Noise at the vtune pin reaches the varactors with the same gain. The density at
-   vtune that adds 1 dB to the phase noise at 1 MHz is VTUNE_NOISE at the tightest
-   point (band VTUNE_NOISE_POINT, model at tt), and higher elsewhere (curve below).
-   The loop filter's resistors and the charge pump must stay below it.
+   vtune that adds 1 dB to the phase noise at 1 MHz is 2.6 nV/rtHz at the tightest
+   point (band 00, vtune 1.0 V, model at tt), and higher elsewhere (curve below).
+   The loop filter's noise at 1 MHz must stay below it; a 1 kOhm resistor alone
+   gives 4 nV/rtHz, so the filter's resistors at the vtune side want to be a few
+   hundred ohms or shunted by the loop capacitor at 1 MHz.
 
    .. figure:: plots/vtune_noise.png
 
@@ -147,8 +149,9 @@ Tracking
    only when the swing leaves the band between the two thresholds (about 0.77 and
    0.83 Vppd). The PLL sees each step as a small frequency step (the varactor's
    large-signal capacitance follows the swing), which it corrects. A loop that must
-   not see these steps can hold cal_en low after calibration, with code_in set to
-   code_out, at the cost of the swing drifting with vtune.
+   not see these steps can set code_in to code_out and then take cal_en low, but the
+   swing then drifts with vtune (up to about 1.4 Vppd in band 00), beyond the
+   1.0 Vppd at which the junction and oxide rows are signed off.
 
 Misses
 ------

@@ -1819,13 +1819,29 @@ schematic):
      - 0.667 to 0.734
      - 1.273
      - 2014
-TRACKING_FAST_HOT
+   * - fast_hot, 0.1 V
+     - 17, 1, 1 up and 17 down
+     - 0.764 to 0.862
+     - 1.167
+     - 1668
+   * - fast_hot, 1.1 V
+     - 1, 16, 17 up and 2 down
+     - 0.740 to 0.844
+     - 1.167
+     - 1636
 
-Every run stays within 0.64 to 0.96 Vppd, and cal_done stays high while the code
-moves. The swing dips below the lower threshold by up to 0.06 Vppd while vtune
+The tt and slow_cold runs ran the deck of commit d007a39 and the fast_hot runs that of
+67f9a3e, which also prints the swing seen before each step. Every run stays within
+0.64 to 0.96 Vppd, and cal_done stays high while the code moves. In the whole circuit
+the comparators trip 4 to 6% below the block bench's thresholds (at fast_hot the
+upper one at 0.818 to 0.828 Vppd against 0.866, the lower at 0.75 to 0.76 against
+0.806); the cause was not measured. The second comparator adds 121 equations and
+about 12% of CPU a time step to the cal runs, which KLU (same figures) takes back. The swing dips below the lower threshold by up to 0.06 Vppd while vtune
 falls, because the ramp moves the swing by about one LSB in the 60 ns that a step
 takes; a PLL moves vtune far more slowly. At the end of band 00's range the code
-reaches 00000 at vtune 1.1 V, so a tank whose swing drifts further would leave the
+reaches 00000 at vtune 1.1 V (the search there ends at 00000 at tt and slow_cold and
+at 00001 at fast_hot: the base and band legs, 3.49 mA, sit within one LSB of what
+that point needs), so a tank whose swing drifts further would leave the
 window there (the second tank's narrower bands, design review, Y2).
 
 The cal bench's CPU time: both edges now search from enable (the lowest edge starts

@@ -6,6 +6,7 @@ Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP. Prints figu
 "name = number" and one line a grid point behind them, writes points.csv, edges.csv,
 amplitude.csv and tracking.csv in SIGNOFF_DIR. Exits non-zero when a run fails.
 """
+import concurrent.futures
 import csv
 import os
 import re
@@ -30,12 +31,14 @@ EDGE_WINDOW = (4.5e-9, 8e-9)
 SLOPE_FIRST = (4.5e-9, 8e-9)
 SLOPE_STEP_AT = 8e-9
 SLOPE_SECOND = (20e-9, 23.5e-9)
+# whole-circuit transients run at once
+TRANSIENT_JOBS = 2
 ERRORS = re.compile(r"^(Error|ERROR|Fatal|FATAL)\b|^error:|Timestep too small|simulation\(s\) aborted"
                     r"|interrupted due to error|gmin stepping failed|source stepping failed", re.M)
 
 
 class Runner:
-    """ngspice runs in SIGNOFF_DIR, one at a time, with their CPU time."""
+    """ngspice runs in SIGNOFF_DIR, each its own process, with their CPU time."""
 
     def __init__(self, directory):
         self.directory = directory
@@ -136,9 +139,14 @@ def main():
     tank = read.tank(tank_log, decks.BANDS, decks.VTUNES)
 
     # whole-circuit transients: two codes at each band edge, one vtune step a band
+    # Two at a time, one ngspice thread each, so that the bench and its fault take half
+    # the wall time; the runs share nothing.
     measured = {}
-    for run in edge_plan(blocks, tank) + slope_plan(blocks, tank):
-        log = runner.run(run["name"], decks.edge_deck(header, netlist, root, cal_logic, run))
+    plan = edge_plan(blocks, tank) + slope_plan(blocks, tank)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=TRANSIENT_JOBS) as pool:
+        logs = list(pool.map(lambda run: runner.run(run["name"], decks.edge_deck(
+            header, netlist, root, cal_logic, run)), plan))
+    for run, log in zip(plan, logs):
         windows = read.edge(log)
         if len(windows) != (2 if run["kind"] == "slope" else 1):
             raise read.RunError("%s: %d windows read" % (run["name"], len(windows)))

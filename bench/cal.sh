@@ -17,9 +17,9 @@ failed=0
 # cal_done near 410 ns, and the first tracking decision cannot come before the 450 ns edge.
 # The swing is read from 412 to 422 ns, just after cal_done with tracking running, 22 ns
 # after the last code change. Highest edge: band 00, vtune 0.1 V. Lowest edge: band 11 from
-# 1 ns (before enable), vtune 1.1 V; the logic bench covers a band change mid-search.
-edge_high="vtune_level=0.1 band0_bit=0 band1_bit=0 band_time=1 start=5n window_from=412n stop=422n restart=0"
-edge_low="vtune_level=1.1 band0_bit=1 band1_bit=1 band_time=1n start=5n window_from=412n stop=422n restart=0"
+# the operating point on, vtune 1.1 V; the logic bench covers a band change mid-search.
+edge_high="vtune_level=0.1 band0_bit=0 band1_bit=0 band_initial_bit=0 band_time=1 start=5n window_from=412n stop=422n restart=0"
+edge_low="vtune_level=1.1 band0_bit=1 band1_bit=1 band_initial_bit=1 band_time=1 start=5n window_from=412n stop=422n restart=0"
 for edge in high low; do
     deck=$SIGNOFF_DIR/cal_$edge.sp
     log=$SIGNOFF_DIR/cal_$edge.log

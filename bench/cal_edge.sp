@@ -18,7 +18,7 @@
 * stimulus and device under test; vtune holds still
 .param vtune_end={vtune_level} move_from=1 move_to=2 enable_time=5n
 .param cal_en_bit=1 code_level=0 kick_current=20u
-.param tune_resistance=1k tune_capacitance=20p en_initial_bit=0 code_time=0.5n band_initial_bit=0
+.param tune_resistance=1k tune_capacitance=20p en_initial_bit=0 code_time=0.5n
 .include fixture.sp
 * reference, 20 uA with 1 MOhm of source resistance
 iref vcc iref 20u

@@ -19,9 +19,12 @@
 .option method=trap
 
 * stimulus and device under test: code 10000 from the pins, enable at 1 ns
-* Each band pin hangs between low and the band source, and the loop picks the 1 kOhm side.
+* Each band pin hangs between low and the band source, high from the start, and the loop
+* picks the 1 kOhm side, so that each transient's operating point has its band set: a bit
+* that rises after the operating point leaves the band nodes' rest network settling for
+* hundreds of ns (0.45% in frequency at fast_hot).
 .param vtune_level=0.1 vtune_end=0.1 move_from=1 move_to=2 enable_time=1n
-.param tune_resistance=1k tune_capacitance=20p en_initial_bit=0 code_time=0.5n band_initial_bit=0
+.param tune_resistance=1k tune_capacitance=20p en_initial_bit=0 code_time=0.5n band_initial_bit=1
 .param band0_bit=0 band1_bit=0 band_time=0.5n cal_en_bit=0 code_level=16 kick_current=200u
 .include fixture.sp
 * reference, 20 uA with 1 MOhm of source resistance

@@ -58,7 +58,187 @@ Operating conditions
    * - vtune
      - 0.1 to 1.1 V from a loop filter that grounds the pin at RF
 
-ROWS_TABLE
+Performance
+-----------
+
+Figures from one ``.ci/run`` on a clean clone of commit CI_COMMIT (``signoff run`` of
+both configurations), at the three corners of the specification: tt (1.5 V, 27 C),
+slow_cold (ss, 1.43 V, -40 C, passives and HBT wcs) and fast_hot (ff, 1.57 V, 85 C,
+bcs). "Worst" is the worst value over the corners and the mismatch samples. The
+source says whether a figure comes from the model, the schematic (hand-written
+netlists with estimated wire loads) or the extracted layout. Phase-noise figures are
+estimates from .noise. The limits are the specification's, and the project's own
+rows follow in the second table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 10 24
+
+   * - Row
+     - limit
+     - worst
+     - where
+     - source
+   * - LO swing from enable, code 10000, highest band edge, typical (``oscillates_typical``)
+     - at least 0.3 V
+     - 0.440 V
+     - tt
+     - top bench, schematic
+   * - The same at every corner (``oscillates``)
+     - at least 0.3 V
+     - 0.414 V
+     - fast_hot
+     - top bench, schematic
+   * - Lowest frequency (``coverage_low``)
+     - at most 4.8 GHz
+     - 4.709 GHz
+     - fast_hot
+     - tune bench, schematic
+   * - Highest frequency (``coverage_high``)
+     - at least 5.3 GHz
+     - 5.652 GHz
+     - slow_cold
+     - tune bench, schematic
+   * - Least overlap of adjacent bands (``band_overlap``)
+     - at least 0
+     - 101 MHz
+     - fast_hot
+     - tune bench, schematic
+   * - Enable to 90% of the final swing (``startup``)
+     - at most 30 ns
+     - 22.6 ns
+     - slow_cold
+     - top bench, schematic
+   * - Cycles from enable to cal_done (``cal_cycles``)
+     - at most 40
+     - 20.3
+     - slow_cold
+     - cal bench, schematic, mismatch
+   * - Base swing after calibration (``cal_swing``)
+     - 0.64 to 0.96 V
+     - 0.719 to 0.837 V
+     - slow_cold
+     - cal bench, schematic, mismatch
+   * - LO swing after calibration (``lo_swing``)
+     - at least 0.3 V
+     - 0.415 V
+     - fast_hot
+     - cal bench, schematic, mismatch
+   * - Supply current after calibration (``supply_current``)
+     - at most 11 mA
+     - 7.73 mA
+     - tt
+     - cal bench, schematic, mismatch
+   * - Phase noise at 1 MHz, worst over the band (``phase_noise``)
+     - at most -110 dBc/Hz
+     - -106.8 dBc/Hz, missed
+     - fast_hot
+     - model (band 00, vtune 1.0 V)
+   * - Model against transistors at the band edges (``model_agreement``)
+     - at most 1.5%
+     - 0.70%
+     - fast_hot
+     - model against the schematic
+   * - Logic bench failures (``logic_bench``)
+     - 0
+     - 0
+     - 
+     - Verilator bench of cal_sar
+   * - Unknown outputs after reset (``logic_reset``)
+     - 0
+     - 0
+     - 
+     - Icarus reset test
+   * - Setup and hold slack, routed (``logic_setup_slack``, ``logic_hold_slack``)
+     - at least 0
+     - 10.95 ns, 0.10 ns
+     - 
+     - OpenROAD flow, slow and fast corners, 5% derate
+   * - Routing violations (``logic_route``)
+     - 0
+     - 0
+     - 
+     - OpenROAD flow
+   * - Stretch: phase noise
+     - at most -114 dBc/Hz
+     - -106.8 dBc/Hz, missed
+     - fast_hot
+     - model
+   * - Stretch: 4.7 to 5.4 GHz
+     - 
+     - 4.709 to 5.652 GHz, missed at the low end
+     - fast_hot
+     - tune bench, schematic
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 10 24
+
+   * - Row
+     - limit
+     - worst
+     - where
+     - source
+   * - Tank Q with the tail off (``tank_q``)
+     - at least 10
+     - 8.91, missed
+     - slow_cold
+     - tank bench, schematic
+   * - The same, drawn core and DAC (``tank_q_extracted``)
+     - at least 10
+     - 8.34, missed
+     - fast_hot
+     - tank bench, extracted (core.toml)
+   * - Tuning slope times the noise at the varactors (``tuning_noise``)
+     - at most -114 dBc/Hz
+     - -108.7 dBc/Hz, missed
+     - fast_hot
+     - model
+   * - Swing after calibration and a vtune move, tracking (``tracked_swing_low``, ``tracked_swing_high``)
+     - 0.64 to 0.96 V
+     - 0.720 to 0.876 V
+     - slow_cold
+     - model
+   * - Most forward tank junction at 1.0 Vppd and at the first code (``junction_forward``)
+     - at most 0.3 V
+     - 0.229 V
+     - slow_cold
+     - stress bench, schematic
+   * - Largest tank oxide or junction voltage, the same cases (``oxide_stress``)
+     - at most 1.5 V
+     - 1.444 V
+     - slow_cold
+     - stress bench, schematic
+   * - Swing of those stress runs (``stress_swing``)
+     - at least 1.0 V
+     - 1.003 V
+     - fast_hot
+     - stress bench, schematic
+   * - Bias_ok margin spread over 30 samples (``bias_ok_margin``)
+     - sigma/mean at most 0.2
+     - 0.098
+     - fast_hot
+     - bias bench, schematic, mismatch
+   * - Detector thresholds (``detector_threshold_upper``, ``_lower``)
+     - 0.776 to 0.876 V, 0.720 to 0.812 V
+     - 0.786 V, 0.806 V
+     - slow_cold, fast_hot
+     - peak detector bench, schematic
+   * - Comparator, 1 mV (``comparator_resolve``, crossings row)
+     - at most 5 and 10 ns
+     - 0.91 and 1.39 ns
+     - tt, slow_cold
+     - comparator bench, schematic
+   * - Side balance and in-phase mode
+     - 0.95 to 1.05, at most 0.25
+     - 1.0004, 0.095
+     - fast_hot, slow_cold
+     - top bench, schematic
+   * - DAC smallest step (``dac_monotonic``, ``dac_monotonic_mismatch``)
+     - at least 0.5 LSB
+     - 0.991, and 0.839 with 10 mismatch samples
+     - slow_cold, tt
+     - DAC bench, extracted (core.toml)
 
 Curves
 ------
@@ -156,4 +336,33 @@ Tracking
 Misses
 ------
 
-MISSES
+The tank of this release misses four figures. Each stands on the project's pending
+list (``signoff/pending``) with its account, and the next tank is sized for them.
+
+Phase noise
+   The model's estimate is -106.8 dBc/Hz at 1 MHz at worst (fast_hot, band 00,
+   vtune 1.0 V), against -110. There the tank term is -111.4 dBc/Hz (Q 10.9, R 275
+   Ohm, F 2.19 from .noise at 0.64 Vppd) and the tuning term -108.7 dBc/Hz: the
+   large-signal slope reaches 1.15 GHz/V at the lowest swing, and the IP's own noise
+   across the varactors (their 2 kOhm return and the open band nodes' rest path) is
+   about 4 and 15 nV/rtHz. The curves show where each term leads.
+
+Tuning noise
+   The project's row for the tuning term alone (-114 dBc/Hz) misses for the same
+   reason, -108.7 dBc/Hz at fast_hot.
+
+Tank Q
+   8.91 at slow_cold on the schematic and 8.34 at fast_hot with the core and DAC
+   extracted, against the project's 10. The coil's own Q (15 at 5 GHz) leaves about
+   12 for the whole tank, and the switches, varactors and wiring take the rest.
+
+Extracted core in the whole-circuit benches
+   The whole-circuit benches simulate the schematic of the core and the DAC, because
+   the drawn core does not start at its highest band edge: the extraction's wiring
+   capacitance on x and the bases takes the start-up margin. The rows are therefore
+   signed off on the schematic, not at the worst corner with the core extracted as
+   the specification asks.
+
+Stretch coverage
+   The low end reaches 4.709 GHz at fast_hot, against the stretch's 4.7 GHz (the
+   4.8 GHz row is met).

@@ -1849,6 +1849,19 @@ in band 11, since the logic bench covers the band change) and read the swing fro
 412 to 422 ns, just after cal_done, instead of running to 440 and 480 ns. At tt on
 commit 33c3024, three samples at once beside other runs, each edge took 338 to 349 s.
 
+The shared bench fixture
+------------------------
+
+Top, tune, cal, cal_late, tracking and the model's edge runs share ``bench/fixture.sp``
+(supplies, loop filter, clock, logic inputs, the circuit, its loads and the kick). In
+its first cut every band bit rose at its band_time, after the operating point. The
+tune bench then read 4.709 GHz at fast_hot at band 11, vtune 1.1 V, against 4.684 GHz
+before (0.5% off, bands 01 to 11 only; CI run on commit 8c75b15 and ``signoff sim``
+of tune at fast_hot on commit 4e641fa): the open band node's rest network, 20 kOhm
+into 20 pF, was still settling. With the bits set from the operating point
+(band_initial_bit) tune gives 4.684 GHz again, to the digit. The cal bench's lowest
+edge is set the same way.
+
 The model
 ---------
 

@@ -25,7 +25,7 @@ npn13G2 buffer drives the mixer's LO port. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit c6f263b, with
+Every figure below comes from one `.ci/run` on a clean clone of commit CI_COMMIT, with
 an empty HOME: `signoff run` of `signoff/core.toml` and of `signoff/forgeclapp.toml`,
 both SIGNOFF OPEN with every failure on the pending list. The whole-circuit benches
 simulate the schematic (hand-written netlists with estimated wire loads). The Clapp
@@ -34,24 +34,29 @@ core.toml; the whole-circuit benches do not simulate them extracted yet (see
 `signoff/pending`). The corners are those of the specification: tt (1.5 V, 27 C),
 slow_cold (ss, 1.43 V, -40 C, passives and HBT wcs) and fast_hot (ff, 1.57 V, 85 C,
 bcs). The calibration rows ran three fixed-seed mismatch samples at each corner.
-"Worst" is the worst value over those runs, and "where" names its corner.
+"Worst" is the worst value over those runs, and "where" names its corner. The
+phase-noise figures are estimates from .noise.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| LO swing from enable, code 10000, highest band edge, typical (`oscillates_typical`) | at least 0.3 V | 0.439 V | tt | top bench, schematic |
+| LO swing from enable, code 10000, highest band edge, typical (`oscillates_typical`) | at least 0.3 V | 0.440 V | tt | top bench, schematic |
 | the same at every corner (`oscillates`) | at least 0.3 V | 0.414 V | fast_hot | top bench, schematic |
-| lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.68 GHz | fast_hot | tune bench, schematic |
-| highest frequency (`coverage_high`) | at least 5.3 GHz | 5.65 GHz | slow_cold | tune bench, schematic |
-| least overlap of adjacent bands (`band_overlap`) | at least 0 | 126 MHz | fast_hot | tune bench, schematic |
+| lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.709 GHz | fast_hot | tune bench, schematic |
+| highest frequency (`coverage_high`) | at least 5.3 GHz | 5.652 GHz | slow_cold | tune bench, schematic |
+| least overlap of adjacent bands (`band_overlap`) | at least 0 | 101 MHz | fast_hot | tune bench, schematic |
 | enable to 90% of the final swing (`startup`) | at most 30 ns | 22.6 ns | slow_cold | top bench, schematic |
-| cycles from enable to cal_done (`cal_cycles`) | at most 40 | 21.5 | slow_cold | cal bench, schematic, mismatch |
-| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.674 to 0.819 V | slow_cold | cal bench, schematic, mismatch |
-| LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.410 V | fast_hot | cal bench, schematic, mismatch |
-| supply current after calibration (`supply_current`) | at most 11 mA | 7.72 mA | tt | cal bench, schematic, mismatch |
-| phase noise at 1 MHz (`phase_noise`) | at most -110 dBc/Hz | not measured | | the model is not built yet; the recorded estimate (`make leeson`) is -107.6 dBc/Hz at worst |
-| model against transistors (`model_agreement`) | at most 1.5% | not measured | | the model is not built yet |
-| calibration logic bench, reset test, flow | | not measured | | not built yet |
-| stretch: 4.7 to 5.4 GHz | | 4.68 to 5.65 GHz, met | | tune bench, schematic |
+| cycles from enable to cal_done (`cal_cycles`) | at most 40 | 20.3 | slow_cold | cal bench, schematic, mismatch |
+| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.719 to 0.837 V | slow_cold | cal bench, schematic, mismatch |
+| LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.415 V | fast_hot | cal bench, schematic, mismatch |
+| supply current after calibration (`supply_current`) | at most 11 mA | 7.73 mA | tt | cal bench, schematic, mismatch |
+| phase noise at 1 MHz, worst over the band (`phase_noise`) | at most -110 dBc/Hz | -106.8 dBc/Hz, missed | fast_hot | model (band 00, vtune 1.0 V) |
+| model against transistors at the band edges (`model_agreement`) | at most 1.5% | 0.70% | fast_hot | model against the schematic |
+| logic bench failures (`logic_bench`) | 0 | 0 | | Verilator bench of cal_sar |
+| unknown outputs after reset (`logic_reset`) | 0 | 0 | | Icarus reset test |
+| setup and hold slack, routed (`logic_setup_slack`, `logic_hold_slack`) | at least 0 | 10.95 ns, 0.10 ns | | OpenROAD flow, slow and fast corners, 5% derate |
+| routing violations (`logic_route`) | 0 | 0 | | OpenROAD flow |
+| stretch: phase noise | at most -114 dBc/Hz | -106.8 dBc/Hz, missed | fast_hot | model |
+| stretch: 4.7 to 5.4 GHz | | 4.709 to 5.652 GHz, missed at the low end | fast_hot | tune bench, schematic |
 
 The project's own rows, from the same run:
 
@@ -59,22 +64,25 @@ The project's own rows, from the same run:
 |---|---|---|---|---|
 | tank Q with the tail off (`tank_q`) | at least 10 | 8.91, missed | slow_cold | tank bench, schematic |
 | the same, drawn core and DAC (`tank_q_extracted`) | at least 10 | 8.34, missed | fast_hot | tank bench, extracted (core.toml) |
-| tuning slope times the noise at the varactors (`tuning_noise`) | at most -114 dBc/Hz | -110.7 dBc/Hz, missed | fast_hot | tuning_noise bench, schematic, estimate from .noise |
+| tuning slope times the noise at the varactors (`tuning_noise`) | at most -114 dBc/Hz | -108.7 dBc/Hz, missed | fast_hot | model |
+| swing after calibration and a vtune move, tracking (`tracked_swing_low`, `tracked_swing_high`) | 0.64 to 0.96 V | 0.720 to 0.876 V | slow_cold | model |
 | most forward tank junction at 1.0 Vppd and at the first code (`junction_forward`) | at most 0.3 V | 0.229 V | slow_cold | stress bench, schematic |
 | largest tank oxide or junction voltage, the same cases (`oxide_stress`) | at most 1.5 V | 1.444 V | slow_cold | stress bench, schematic |
 | swing of those stress runs (`stress_swing`) | at least 1.0 V | 1.003 V | fast_hot | stress bench, schematic |
 | bias_ok margin spread over 30 samples (`bias_ok_margin`) | sigma/mean at most 0.2 | 0.098 | fast_hot | bias bench, schematic, mismatch |
-| detector threshold (`detector_threshold`) | 0.775 to 0.874 V | 0.783 V | slow_cold | peak detector bench, schematic |
+| detector thresholds (`detector_threshold_upper`, `_lower`) | 0.776 to 0.876 V, 0.720 to 0.812 V | 0.786 V, 0.806 V | slow_cold, fast_hot | peak detector bench, schematic |
 | comparator, 1 mV (`comparator_resolve`, crossings row) | at most 5 and 10 ns | 0.91 and 1.39 ns | tt, slow_cold | comparator bench, schematic |
 | side balance and in-phase mode | 0.95 to 1.05, at most 0.25 | 1.0004, 0.095 | fast_hot, slow_cold | top bench, schematic |
 | DAC smallest step (`dac_monotonic`, `dac_monotonic_mismatch`) | at least 0.5 LSB | 0.991, and 0.839 with 10 mismatch samples | slow_cold, tt | DAC bench, extracted (core.toml) |
 
 Both drawn cells pass DRC and LVS in core.toml, and its planted layout fault is
-caught. The misses are on `signoff/pending`, with the design notes' account of what
-was tried (`doc/design_notes.rst`). The CI run took 25.8 minutes and 166 CPU minutes
-on 8 cores, its longest ngspice run (a cal band edge) 480 s. The cal, stress, tune
-and tuning_noise decks integrate with trap at 4 ps (commits dc83e35 and c6f263b), and
-the open band nodes rest at 0.6 of vdd (commit de12c67).
+caught; the three planted faults of forgeclapp.toml (LO buffer inputs shorted, the
+band bits swapped at the core, a trial bit kept in the search) are caught by
+`oscillates_typical`, `model_agreement` and `logic_bench`. The misses are on
+`signoff/pending`, with the design notes' account of what was tried
+(`doc/design_notes.rst`). CI_TIME
+The transistor-level tracking sequence (`make tracking`, outside CI, on commits
+d007a39 and 67f9a3e) kept the swing within 0.667 to 0.862 Vppd at the three corners.
 
 ## Pins
 

@@ -61,7 +61,7 @@ Operating conditions
 Performance
 -----------
 
-Figures from one ``.ci/run`` on a clean clone of commit CI_COMMIT (``signoff run`` of
+Figures from one ``.ci/run`` on a clean clone of commit 0394e1b (``signoff run`` of
 both configurations), at the three corners of the specification: tt (1.5 V, 27 C),
 slow_cold (ss, 1.43 V, -40 C, passives and HBT wcs) and fast_hot (ff, 1.57 V, 85 C,
 bcs). "Worst" is the worst value over the corners and the mismatch samples. The
@@ -91,7 +91,7 @@ rows follow in the second table.
      - top bench, schematic
    * - Lowest frequency (``coverage_low``)
      - at most 4.8 GHz
-     - 4.709 GHz
+     - 4.684 GHz
      - fast_hot
      - tune bench, schematic
    * - Highest frequency (``coverage_high``)
@@ -101,7 +101,7 @@ rows follow in the second table.
      - tune bench, schematic
    * - Least overlap of adjacent bands (``band_overlap``)
      - at least 0
-     - 101 MHz
+     - 126 MHz
      - fast_hot
      - tune bench, schematic
    * - Enable to 90% of the final swing (``startup``)
@@ -116,7 +116,7 @@ rows follow in the second table.
      - cal bench, schematic, mismatch
    * - Base swing after calibration (``cal_swing``)
      - 0.64 to 0.96 V
-     - 0.719 to 0.837 V
+     - 0.724 to 0.837 V
      - slow_cold
      - cal bench, schematic, mismatch
    * - LO swing after calibration (``lo_swing``)
@@ -142,22 +142,22 @@ rows follow in the second table.
    * - Logic bench failures (``logic_bench``)
      - 0
      - 0
-     - 
+     -
      - Verilator bench of cal_sar
    * - Unknown outputs after reset (``logic_reset``)
      - 0
      - 0
-     - 
+     -
      - Icarus reset test
    * - Setup and hold slack, routed (``logic_setup_slack``, ``logic_hold_slack``)
      - at least 0
      - 10.95 ns, 0.10 ns
-     - 
+     -
      - OpenROAD flow, slow and fast corners, 5% derate
    * - Routing violations (``logic_route``)
      - 0
      - 0
-     - 
+     -
      - OpenROAD flow
    * - Stretch: phase noise
      - at most -114 dBc/Hz
@@ -165,9 +165,9 @@ rows follow in the second table.
      - fast_hot
      - model
    * - Stretch: 4.7 to 5.4 GHz
-     - 
-     - 4.709 to 5.652 GHz, missed at the low end
-     - fast_hot
+     -
+     - 4.684 to 5.652 GHz, met
+     -
      - tune bench, schematic
 
 .. list-table::
@@ -285,9 +285,11 @@ Integration notes
 
 Tuning gain
    The frequency falls as vtune rises. The large-signal gain at the lowest swing
-   peaks near 1.1 GHz/V in band 00 around vtune 0.9 to 1.0 V and falls to about
-   0.16 GHz/V at vtune 0.1 V (curve below). The PLL's loop gain must be set for the
-   steepest point of the band in use.
+   peaks at 0.87 to 1.13 GHz/V near vtune 1.0 V (band 00 steepest) and falls below
+   0.2 GHz/V under vtune 0.4 V, close to zero at 0.1 V in band 01 (model at tt,
+   curve below). The gain therefore varies tenfold and more across vtune: a PLL
+   must stay stable at the steepest point and will settle slowly at the flattest, so
+   the band is best chosen to keep vtune between about 0.5 and 1.0 V.
 
    .. figure:: plots/tuning_gain.png
 
@@ -336,7 +338,7 @@ Tracking
 Misses
 ------
 
-The tank of this release misses four figures. Each stands on the project's pending
+The tank of this release misses the figures below. Each stands on the project's pending
 list (``signoff/pending``) with its account, and the next tank is sized for them.
 
 Phase noise
@@ -362,7 +364,3 @@ Extracted core in the whole-circuit benches
    capacitance on x and the bases takes the start-up margin. The rows are therefore
    signed off on the schematic, not at the worst corner with the core extracted as
    the specification asks.
-
-Stretch coverage
-   The low end reaches 4.709 GHz at fast_hot, against the stretch's 4.7 GHz (the
-   4.8 GHz row is met).

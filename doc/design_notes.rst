@@ -1761,7 +1761,7 @@ extracted_cells_in_benches) until the core's layout carries less capacitance on 
 the bases, or the tank is re-sized for it.
 
 Tracking and the second threshold
---------------------------------
+---------------------------------
 
 The detector's second threshold comes from the same followers and replica: the
 replica's own 40 uA flows through 330 Ohm of rppd below its emitter (rep_upper), so
@@ -1980,6 +1980,15 @@ usually with other simulations running (user time of ngspice, or of the whole
    * - tune
      - about 5 min (eight transients in one run)
      - tt, earlier runs
+   * - cal, each band edge (KLU, two comparators, 422 ns)
+     - 317 to 390 s
+     - the CI run on commit 0394e1b
+   * - model, each corner
+     - 250 to 275 s of ngspice (three block decks, 20 transients, two .noise decks)
+     - the CI run on commit 0394e1b
+   * - tracking (``make tracking``), each run
+     - 1636 to 2015 s (one 2.13 us transient)
+     - commits d007a39 and 67f9a3e
    * - cal, each band edge (trap)
      - 312 to 370 s
      - ``signoff sim`` at the three corners at once, commit dc83e35
@@ -1989,7 +1998,7 @@ usually with other simulations running (user time of ngspice, or of the whole
    * - cal, each band edge, 10 samples at slow_cold
      - 385 to 438 s
      - ``make cal-mismatch`` on commit 158bc0d, three samples at a time
-   * - leeson, each corner
+   * - leeson (replaced by the model), each corner
      - 247 to 258 s, and 3 s for its .noise deck
      - ``make leeson`` on commit 3811cd5
    * - stress
@@ -2004,7 +2013,7 @@ usually with other simulations running (user time of ngspice, or of the whole
    * - comparator, peak_detector, tank
      - 21 s, 39 s, 1.4 s
      - tt, earlier runs
-   * - leeson (``make leeson``, outside CI), each corner
+   * - leeson (``make leeson``, replaced by the model), each corner
      - 247 to 258 s (.ac and 16 transients), 3 s (.noise)
      - three corners, commit 3811cd5
    * - DAC bench (core.toml)
@@ -2016,6 +2025,38 @@ usually with other simulations running (user time of ngspice, or of the whole
    * - cal_late (``make cal-late``, outside CI)
      - 3710 s (one 5.2 us transient)
      - tt, commit a8a6e81
+
+``.ci/run`` on a clean clone of commit 0394e1b (the model, the logic bench, reset test
+and flow, tracking with the second comparator), with an empty HOME and nothing else
+running, exited 0 after 29.4 minutes of wall time and 171 CPU minutes (10196 s user,
+53 s system), both configurations ``SIGNOFF OPEN`` with every failure on the pending
+list. Its parts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU time
+   * - cal, 18 runs (two band edges, three samples, three corners)
+     - 317 to 390 s a run, 104.6 minutes in all
+   * - model, each corner
+     - 265, 275 and 250 s of ngspice (tt, slow_cold, fast_hot), its 16 edge and 4
+       slope transients two at a time
+   * - model's planted fault, three corners
+     - about 13 minutes
+   * - flow (OpenROAD, slow and fast)
+     - 67 s, 74 s of wall time
+   * - sar_bench, sar_reset and the logic fault
+     - about 3 minutes, most of it Verilator's build
+   * - stress, tune, top and its fault, bias, the block benches, core.toml
+     - the remaining 45 minutes or so
+
+The spec checks took 1384 s of wall time and the three faults, run at once, 346 s.
+The run before it, on commit 8c75b15 with the model's transients one at a time, took
+32.2 minutes and 168 CPU minutes: the model's fault ran its three corners two at a
+time for 9.3 minutes. Against the run on commit c6f263b below, the cal runs save 18
+CPU minutes (one fewer band change, a shorter window and KLU, less the second
+comparator's 12%) and the tuning_noise bench's 7 went into the model.
 
 ``.ci/run`` on a clean clone of commit c6f263b (trap at 4 ps in stress, tune and
 tuning_noise too), with an empty HOME and nothing else running, exited 0 after 25.8

@@ -25,7 +25,7 @@ npn13G2 buffer drives the mixer's LO port. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit CI_COMMIT, with
+Every figure below comes from one `.ci/run` on a clean clone of commit 0394e1b, with
 an empty HOME: `signoff run` of `signoff/core.toml` and of `signoff/forgeclapp.toml`,
 both SIGNOFF OPEN with every failure on the pending list. The whole-circuit benches
 simulate the schematic (hand-written netlists with estimated wire loads). The Clapp
@@ -41,12 +41,12 @@ phase-noise figures are estimates from .noise.
 |---|---|---|---|---|
 | LO swing from enable, code 10000, highest band edge, typical (`oscillates_typical`) | at least 0.3 V | 0.440 V | tt | top bench, schematic |
 | the same at every corner (`oscillates`) | at least 0.3 V | 0.414 V | fast_hot | top bench, schematic |
-| lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.709 GHz | fast_hot | tune bench, schematic |
+| lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.684 GHz | fast_hot | tune bench, schematic |
 | highest frequency (`coverage_high`) | at least 5.3 GHz | 5.652 GHz | slow_cold | tune bench, schematic |
-| least overlap of adjacent bands (`band_overlap`) | at least 0 | 101 MHz | fast_hot | tune bench, schematic |
+| least overlap of adjacent bands (`band_overlap`) | at least 0 | 126 MHz | fast_hot | tune bench, schematic |
 | enable to 90% of the final swing (`startup`) | at most 30 ns | 22.6 ns | slow_cold | top bench, schematic |
 | cycles from enable to cal_done (`cal_cycles`) | at most 40 | 20.3 | slow_cold | cal bench, schematic, mismatch |
-| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.719 to 0.837 V | slow_cold | cal bench, schematic, mismatch |
+| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.724 to 0.837 V | slow_cold | cal bench, schematic, mismatch |
 | LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.415 V | fast_hot | cal bench, schematic, mismatch |
 | supply current after calibration (`supply_current`) | at most 11 mA | 7.73 mA | tt | cal bench, schematic, mismatch |
 | phase noise at 1 MHz, worst over the band (`phase_noise`) | at most -110 dBc/Hz | -106.8 dBc/Hz, missed | fast_hot | model (band 00, vtune 1.0 V) |
@@ -56,7 +56,7 @@ phase-noise figures are estimates from .noise.
 | setup and hold slack, routed (`logic_setup_slack`, `logic_hold_slack`) | at least 0 | 10.95 ns, 0.10 ns | | OpenROAD flow, slow and fast corners, 5% derate |
 | routing violations (`logic_route`) | 0 | 0 | | OpenROAD flow |
 | stretch: phase noise | at most -114 dBc/Hz | -106.8 dBc/Hz, missed | fast_hot | model |
-| stretch: 4.7 to 5.4 GHz | | 4.709 to 5.652 GHz, missed at the low end | fast_hot | tune bench, schematic |
+| stretch: 4.7 to 5.4 GHz | | 4.684 to 5.652 GHz, met | | tune bench, schematic |
 
 The project's own rows, from the same run:
 
@@ -80,7 +80,8 @@ caught; the three planted faults of forgeclapp.toml (LO buffer inputs shorted, t
 band bits swapped at the core, a trial bit kept in the search) are caught by
 `oscillates_typical`, `model_agreement` and `logic_bench`. The misses are on
 `signoff/pending`, with the design notes' account of what was tried
-(`doc/design_notes.rst`). CI_TIME
+(`doc/design_notes.rst`). The CI run took 29.4 minutes and 171 CPU minutes on 8 cores
+(10196 s user, 53 s system), its longest ngspice run (a cal band edge) 390 s.
 The transistor-level tracking sequence (`make tracking`, outside CI, on commits
 d007a39 and 67f9a3e) kept the swing within 0.667 to 0.862 Vppd at the three corners.
 

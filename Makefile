@@ -369,3 +369,33 @@ curves: all
 	$(MAKE) --no-print-directory tracking-run TRACKING_CORNER=tt TRACKING_LEVEL=0.1 || echo "curves: the tracking run is outside its window"
 	python3 doc/curves.py build/curves/model/spec/model/tt build/curves/top/spec/top/tt/run.log \
 		"$$(ls build/tracking/tt_0.1/spec/tracking/*/run.log | head -1)" doc/plots
+
+# The start-up margin probe (bench/startup_margin_probe.sp) on a known answer: a plain RLC
+# tank and an ideal pair in tests/cases/startup_margin_known.sp, whose lines
+# '* expected NAME = VALUE' give the answer. Fails unless each figure is within 2% of it.
+MARGIN_CHECK_DIR := build/startup_margin_check
+
+.PHONY: startup-margin-check
+startup-margin-check:
+	rm -rf $(MARGIN_CHECK_DIR)
+	mkdir -p $(MARGIN_CHECK_DIR)/tests/cases $(MARGIN_CHECK_DIR)/bench
+	cp tests/cases/startup_margin_known.sp $(MARGIN_CHECK_DIR)/tests/cases/
+	cp bench/startup_margin_probe.sp $(MARGIN_CHECK_DIR)/bench/
+	echo 'set num_threads=1' > $(MARGIN_CHECK_DIR)/tests/cases/.spiceinit
+	cd $(MARGIN_CHECK_DIR)/tests/cases && $(NGSPICE) -b startup_margin_known.sp > run.log 2>&1 \
+		|| { tail -20 run.log; echo "startup-margin-check: ngspice failed"; exit 1; }
+	! grep -iE '^(error|.*failed)' $(MARGIN_CHECK_DIR)/tests/cases/run.log \
+		|| { echo "startup-margin-check: the run reports an error"; exit 1; }
+	awk 'FNR == NR { if ($$1 == "*" && $$2 == "expected" && $$4 == "=") expected[$$3] = $$5; next } \
+		$$2 == "=" && ($$1 in expected) { got[$$1] = $$3 } \
+		END { \
+			status = 0; count = 0; \
+			for (name in expected) { \
+				count++; \
+				if (!(name in got)) { printf "startup-margin-check: no %s\n", name; status = 1; continue } \
+				error = got[name] / expected[name] - 1; \
+				printf "startup-margin-check: %s = %s, expected %s (%+.2f%%)\n", name, got[name], expected[name], 100 * error; \
+				if (error > 0.02 || error < -0.02) status = 1 } \
+			if (count == 0) { print "startup-margin-check: no expected figure in the deck"; status = 1 } \
+			exit status }' \
+		tests/cases/startup_margin_known.sp $(MARGIN_CHECK_DIR)/tests/cases/run.log

@@ -11,7 +11,8 @@
 * shrinks as its gm grows, so the tail lifts the crossing well above the tank's own (5.88
 * against 5.60 GHz at band 00, vtune 0.1 V, typical), where the tank's conductance is about
 * half of that at its own crossing. r_own_ohm, read at the tail-off crossing as the tank bench
-* reads it, is printed beside it for that reason.
+* reads it, and margin_own, the design review's reading (finding X1) with it, are printed
+* beside them for that reason.
 * en low also turns the LO buffer off, which takes 2% of the tank's conductance away and
 * leaves the margin 0.006 high (typical, band 00, vtune 0.1 V).
 
@@ -24,8 +25,10 @@
 * | margin_EDGE            | (G_tank - G_net) / G_tank                        |
 * | f_off_ghz_EDGE         | tail-off crossing                                |
 * | r_own_ohm_EDGE         | 1 / Re(Y) with the tail off, at its own crossing |
+* | margin_own_EDGE        | (G_own - G_net) / G_own, G_own = 1 / r_own_ohm   |
 * | margin_lowest_r        | margin at the edge of lowest r_tank_ohm          |
 * | margin_min             | least margin of the eight edges                  |
+* | margin_own_min         | least margin_own of the eight edges              |
 * A failed measure prints no figure for its edge, and then neither summary figure.
 
 * differential probe, 1 A into bp and out of bn
@@ -43,6 +46,7 @@ set failed = 0
 set rlowest = 1e30
 set marginlowest = 0
 set marginleast = 1e30
+set marginownleast = 1e30
 foreach bit1 0 1
   foreach bit0 0 1
     if $bit0 = 1
@@ -118,12 +122,17 @@ foreach bit1 0 1
             let r_own_ohm = 1 / g_own
             echo "f_off_ghz_$edge = $&f_off_ghz"
             echo "r_own_ohm_$edge = $&r_own_ohm"
+            let margin_own = (g_own - ($gnet)) / g_own
+            echo "margin_own_$edge = $&margin_own"
             if r_tank_ohm < $rlowest
               set rlowest = "$&r_tank_ohm"
               set marginlowest = "$&margin"
             end
             if margin < $marginleast
               set marginleast = "$&margin"
+            end
+            if margin_own < $marginownleast
+              set marginownleast = "$&margin_own"
             end
           end
         end
@@ -136,6 +145,7 @@ end
 if $failed = 0
   echo "margin_lowest_r = $marginlowest"
   echo "margin_min = $marginleast"
+  echo "margin_own_min = $marginownleast"
   quit
 else
   echo "error: a measure failed, so no summary figure"

@@ -17,6 +17,8 @@
 * different edges, so the check also covers the choice of edge.
 * expected margin_lowest_r = 1.8
 * expected margin_min = 1.4
+* The ideal pair adds no capacitance, so the tail-off crossing is the tail-on one.
+* expected margin_own_min = 1.4
 .param vdd_logic=1.2
 
 * stimulus: en, vtune and band pins under the names bench/fixture.sp gives them

@@ -33,7 +33,7 @@ sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 # every configuration runs, and a failed one fails the target at the end
-test: all cal-logic-smoke
+test: all cal-logic-smoke startup-margin-check
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:

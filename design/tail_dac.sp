@@ -6,17 +6,17 @@
 * one segment of 1.5 units' width, an odd unit over one of 0.75).
 * The units are m copies of one unit, not ng fingers: the kit's model gives a device of 15
 * fingers 10 fF less drain capacitance than 15 units, which are drawn apart, not sharing drains.
-* Units a half-leg: base 17, band 10, bit 4 16, bit 3 8, bit 2 4, bit 1 2, bit 0 1 (116 in all).
+* Units a half-leg: base 17, band 2, bit 4 16, bit 3 8, bit 2 4, bit 1 2, bit 0 1 (100 in all).
 * The same counts, the unit's width (unit), the switch ratio (0.75) and the dummy ratio (0.4)
 * head layout/draw.py; a rescale of the tail current is unit here and there.
 * Unit: w 3.45u l 0.5u sinks 65 uA at vbn. The base leg (2.2 mA) sits below the least current
-* that calibration asks for (3.2 mA, band 10 at vtune 1.1 V; band 00 at vtune 1.1 V asks for
-* 3.6 mA, against base and band leg 3.5 mA). Full scale with the band leg (7.5 mA) reaches
-* 1.0 Vppd at the highest band edge at slow_cold, where the tank's stress rows are read.
-* The band leg (1.3 mA) is on in band 00 alone. There the open band switches add loss, so the
-* highest band needs 1.5 times the current of the next at the same swing, against 1.1 times
-* between the other bands. Without it the first code (10000) that starts the highest band edge
-* would drive the lower bands past 1.4 Vppd, where the HBTs saturate hard.
+* that calibration asks for (3.1 mA, code 7 at the lowest band edge, cal bench at tt on the
+* second tank). Full scale with the band leg (6.5 mA) reaches 1.0 Vppd at the highest band
+* edge at slow_cold, where the tank's stress rows are read.
+* The band leg (0.26 mA) is on in band 00 alone, where the tank's resistance at the bases is
+* lowest (214 against 240 Ohm at band 01, vtune 0.1 V, tank bench at tt). Ten units, as on the
+* first tank, drove band 00 at vtune 1.1 V past 1.3 Vppd at the first code, and the LO buffer's
+* pair stopped the tune run there.
 * Every gate stays on vbn and every leg is switched in its source, because an NMOS passing
 * vbn from a 1.2 V gate would not turn on when cold. The switch is 0.75 of its units' width
 * and drops 19 mV, which keeps the mirror ratio.
@@ -38,19 +38,19 @@ xbase_n_switch source_base_n enable vss vss sg13_lv_nmos w={17*0.75*unit} l=0.13
 + as={17*0.225u*unit} ad={17*0.225u*unit} ps={17*1.5*unit+9*0.6u} pd={17*1.5*unit+9*0.6u}
 xbase_n_charge enable vbn enable vss sg13_lv_nmos w={17*0.4*unit} l=0.5u
 + as={17*0.12u*unit} ad={17*0.12u*unit} ps={17*0.8*unit} pd={17*0.8*unit}
-* band leg, 0.65 mA a side: 10 units, 5 pair segments
-xband_p_current emp vbn source_band_p vss sg13_lv_nmos w={unit} l=0.5u m=10
+* band leg, 0.13 mA a side: 2 units, one pair segment
+xband_p_current emp vbn source_band_p vss sg13_lv_nmos w={unit} l=0.5u m=2
 + as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
-xband_p_switch source_band_p band_on vss vss sg13_lv_nmos w={10*0.75*unit} l=0.13u ng=5
-+ as={10*0.225u*unit} ad={10*0.225u*unit} ps={10*1.5*unit+5*0.6u} pd={10*1.5*unit+5*0.6u}
-xband_p_charge band_on vbn band_on vss sg13_lv_nmos w={10*0.4*unit} l=0.5u
-+ as={10*0.12u*unit} ad={10*0.12u*unit} ps={10*0.8*unit} pd={10*0.8*unit}
-xband_n_current emn vbn source_band_n vss sg13_lv_nmos w={unit} l=0.5u m=10
+xband_p_switch source_band_p band_on vss vss sg13_lv_nmos w={2*0.75*unit} l=0.13u ng=1
++ as={2*0.225u*unit} ad={2*0.225u*unit} ps={2*1.5*unit+1*0.6u} pd={2*1.5*unit+1*0.6u}
+xband_p_charge band_on vbn band_on vss sg13_lv_nmos w={2*0.4*unit} l=0.5u
++ as={2*0.12u*unit} ad={2*0.12u*unit} ps={2*0.8*unit} pd={2*0.8*unit}
+xband_n_current emn vbn source_band_n vss sg13_lv_nmos w={unit} l=0.5u m=2
 + as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}
-xband_n_switch source_band_n band_on vss vss sg13_lv_nmos w={10*0.75*unit} l=0.13u ng=5
-+ as={10*0.225u*unit} ad={10*0.225u*unit} ps={10*1.5*unit+5*0.6u} pd={10*1.5*unit+5*0.6u}
-xband_n_charge band_on vbn band_on vss sg13_lv_nmos w={10*0.4*unit} l=0.5u
-+ as={10*0.12u*unit} ad={10*0.12u*unit} ps={10*0.8*unit} pd={10*0.8*unit}
+xband_n_switch source_band_n band_on vss vss sg13_lv_nmos w={2*0.75*unit} l=0.13u ng=1
++ as={2*0.225u*unit} ad={2*0.225u*unit} ps={2*1.5*unit+1*0.6u} pd={2*1.5*unit+1*0.6u}
+xband_n_charge band_on vbn band_on vss sg13_lv_nmos w={2*0.4*unit} l=0.5u
++ as={2*0.12u*unit} ad={2*0.12u*unit} ps={2*0.8*unit} pd={2*0.8*unit}
 * bit 4, 1.04 mA a side: 16 units, 8 segments
 xbit4_p_current emp vbn source_bit4_p vss sg13_lv_nmos w={unit} l=0.5u m=16
 + as={0.3u*unit} ad={0.3u*unit} ps={2*unit+0.6u} pd={2*unit+0.6u}

@@ -9,7 +9,7 @@ UNIT_WIDTH = 3.45  # um, 65 uA at vbn
 UNIT_LENGTH = 0.5
 SWITCH_RATIO = 0.75
 DUMMY_RATIO = 0.4
-LEG_UNITS = {"base": 17, "band": 10, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}  # units a half-leg
+LEG_UNITS = {"base": 17, "band": 2, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}  # units a half-leg
 
 KLAYOUT = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))

@@ -23,8 +23,8 @@ WIRE_BASE_F = 10e-15
 WIRE_EMITTER_F = 10e-15
 WIRE_COIL_END_F = 20e-15
 
-BRANCH_NAMES = r"x(var|cf|rx|cb0|vb0|sb0|cb1|vb1|sb1|pull0|pull1)_p|xrestsw[01]|xrest_(top|bottom|filter\d)"
-BASE_SIDE_NAMES = r"xq_p_\w+|xc1_p|xc2_p|xbleed_p|xrb_p"
+BRANCH_NAMES = r"x(var|cf|rx|cb0|vb0|sb0|cb1|vb1|sb1|pull0|pull1)_p(_\d+)?|xrestsw[01]|xrest_(top|bottom|filter\d)"
+BASE_SIDE_NAMES = r"xq_p_\w+|xc1_p(_\d+)?|xc2_p(_\d+)?|xbleed_p|xrb_p"
 
 
 def header(signoff_header, signoff_netlist, root, title):
@@ -54,9 +54,9 @@ def ac_line():
 def blocks_deck(signoff_header, signoff_netlist, root):
     """Coil, capacitors, HBTs, emitter and base loads, bias levels: one ngspice run."""
     core = netlist.subckt_lines(signoff_netlist, "clapp_core")
-    c1 = netlist.pick(core, r"xc1_p")[0].split()
-    c2 = netlist.pick(core, r"xc2_p")[0].split()
-    cc = netlist.pick(core, r"xcc_p")[0].split()
+    c1 = netlist.pick(core, r"xc1_p(_\d+)?")
+    c2 = netlist.pick(core, r"xc2_p(_\d+)?")
+    cc = netlist.pick(core, r"xcc_p(_\d+)?")
     hbts = netlist.pick(core, r"xq_p_\w+")
     base_side = netlist.pick(core, BASE_SIDE_NAMES, 5)
     lines = [header(signoff_header, signoff_netlist, root, "blocks at the corner")]
@@ -64,9 +64,9 @@ def blocks_deck(signoff_header, signoff_netlist, root):
         "* Each block is its own circuit; its ports are driven by its own sources.",
         "* capacitors alone, their lines from clapp_core: C1 (bp to emp), C2 (emp to vss),",
         "* coupling (bp to xp, bottom plate and substrate network on xp)",
-        ".subckt model_c1 bp emp vss", " ".join(c1), ".ends",
-        ".subckt model_c2 emp vss", " ".join(c2), ".ends",
-        ".subckt model_coupling bp xp vss", " ".join(cc), ".ends",
+        ".subckt model_c1 bp emp vss", *c1, ".ends",
+        ".subckt model_c2 emp vss", *c2, ".ends",
+        ".subckt model_coupling bp xp vss", *cc, ".ends",
         "* one side's HBTs",
         ".subckt model_hbt vcc bp emp vss", *hbts, ".ends",
         "* one side's base: HBTs, C1, C2, emitter bleed, base bias",

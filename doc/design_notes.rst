@@ -2095,3 +2095,185 @@ forgeclapp.toml with every failure on the pending list, and the same table to th
 digit as the run on commit e1d2900 (24.9 minutes, 158 CPU minutes). The longest
 ngspice runs were the cal runs, at most 6.7 CPU minutes there (7.2 on e1d2900); the tune bench's runs take about 5. A
 2-core machine would need about 80 minutes.
+
+The second tank
+---------------
+
+The first tank started with little margin on the schematic and not at all when drawn,
+and its phase-noise estimate missed -110 dBc/Hz. The second tank was sized from the
+measurements below, all .ac runs of the core, coil and DAC with the tail off (the tank
+bench's circuit) or with the tail on at code 10000 (the start-up margin's reading:
+the pair's negative conductance over the tank's own, both where the tail-on
+susceptance rises through zero). They were made with a scratch script that rewrites
+clapp_core and the coil for each variant, at tt unless a corner is named. The script
+was not kept; every run is one .ac deck of a few seconds. "T" in the tables is a
+screening figure only: the Leeson tank term at 0.64 Vppd from the tank bench's R, Q
+and f, with F taken as 2.2 at 85 C at every corner. The model bench gives the real
+figure.
+
+Where the first tank's conductance and capacitance sit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Highest band edge (band 00, vtune 0.1 V), first tank:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Variant
+     - Result
+   * - As built (no wire estimate on x)
+     - 5.635 GHz, R 172 Ohm, Q 10.2
+   * - Coil loss halved, a hundredth
+     - R 314 and 942 Ohm: the coil carries 4.8 of the 5.8 mS
+   * - Coil-end voltage over base voltage (differential)
+     - 3.69 (1.95 at the lowest edge)
+   * - Capacitance at the bases with the series branch cut off, per side
+     - 492 fF: C1 and C2 in series 423, HBTs 42, DAC drains 39
+   * - With the coupling caps and x (varactor, band bank and coil cut off)
+     - 661 fF: x adds 170 fF (plate network, wells, switch sources)
+   * - Capacitance that the branch resonates with, from the coil-end ratio
+     - 1.25 pF a side, so the coil ends' own load stands for about 0.6 pF of it
+   * - Band bank removed, fixed cap grown to stay near 5.7 GHz
+     - R 539 Ohm, margin 4.1 (5.68 GHz)
+
+So the review's 1.3 pF a side is real, but it is not at the bases. Most of it is the
+open band bank: each open band cap in series with its switch's drain and its
+varactor's well hangs about 150 fF from each coil end to ground, and the coil's end
+swings 3.7 times the base. The coil current that charges it is what loses in the
+coil's series resistance.
+
+Second, the capacitors' own loss. cap_rfcmim carries a series resistance (0.48 Ohm of
+feed plus a skin term that grows with the plate's side) and the bottom plate's
+substrate network. With the band bank removed, bare cap_cmim in place of every
+cap_rfcmim raised R from 189 to 279 Ohm and Q from 11.1 to 14.8. The same plates as
+two, four and nine cells each gave R 219, 232 and 231 Ohm and Q 12.8, 13.6 and 14.1,
+so the second tank draws C1, C2, the coupling and the fixed cap as cells of 31.6 um at
+most.
+
+Smaller shares, each measured by removing it alone (band bank removed, 5.72 GHz, R 189
+Ohm): the 2 kOhm varactor return 6% of the conductance, the wells 4%, the DAC drains
+6%, the 8 kOhm base bias and the emitter bleed under 2% each.
+
+The pair's side
+~~~~~~~~~~~~~~~
+
+The margin grows slowly with the tail current: 1.07, 1.20, 1.30 and 1.37 at codes 8,
+16, 24 and 31 on one candidate, so the pair sits near its capacitive bound and the
+current is not the lever. Nx 8 and 16 a side moved it by 0.05 or less, C1 larger than
+C2 or smaller by 0.01 to 0.07. What moves it is the resistance at the tail-on
+crossing, which is why every variant trades margin against the tank term: 50 fF more
+on each x, base or coil end cost 0.08 to 0.10 of margin and 7% of R (and the coil end
+also 3.5% of frequency).
+
+Band switching
+~~~~~~~~~~~~~~
+
+The band bank has to cover about 4.5 to 5.65 GHz with the rows met at every corner and
+capacitor crossing, and its switches set the limit. Opening them leaves their drain
+junctions on the bank's nodes, which costs margin in band 00; closing them puts their
+on-resistance in the branch, which costs Q in bands 10 and 11. The switch's figure of
+merit (100 um: 7.9 Ohm on, 51 fF off at 0.72 V) fixes the trade. Every arrangement
+tried, each centred on the same span, lands on the same line:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Band switching (coil 2.83 nH unless named)
+     - Least margin
+     - Worst T (dBc/Hz)
+     - Least Q
+     - R (Ohm)
+   * - First tank, as built (4.71 nH)
+     - 1.45
+     - -110.5
+     - 9.1
+     - 168 to 338
+   * - Series bank, chosen size (86 and 172 um)
+     - 1.56
+     - -111.6
+     - 10.2
+     - 214 to 311
+   * - Series bank, switches 1.2 times as wide
+     - 1.43
+     - -112.1
+     - 10.3
+     - 191 to 291
+   * - Series bank, coil 3.30 nH, switches wider than the chosen
+     - 1.01 to 1.07
+     - -112.5 to -112.7
+     - 10.2 to 10.3
+     - 118 to 264
+   * - Coil-end caps switched to ground
+     - 1.72
+     - -110.5
+     - 10.0
+     - 230 to 429
+   * - Series bank for band0, coil-end bank for band1
+     - 1.50
+     - -111.6
+     - 10.1
+     - 196 to 352
+   * - Series bank with gate resistors on the switches, band caps grown back
+     - 1.16 to 1.73
+     - -110.4 to -111.3
+     - 9.8 to 10.5
+     - 150 to 386
+   * - Series bank with the switch body on x (an isolated well, 1 fF/um to ground)
+     - 1.13
+     - -112.7
+     - 9.6
+     - 177 to 243
+
+Other arrangements did not reach the span. Capacitance switched at x (0.6 pF) moved
+5.68 to 4.77 GHz only by dragging R from 539 to 220 Ohm and the margin from 4.1 to 1.2,
+because the series branch, not the base, sets the frequency. 2 pF more on each emitter
+moved it 7%. A switched part of the coupling cap moved it 7%. PMOS switches in an
+n-well on a 1.1 V node left Q at 7.5 in the lower bands. The plan's offset-biased
+varactor sections do not work with this varactor: with S/D tied to the body, a section
+biased 0.55 V up passes into inversion at the low end of the tune range and its
+frequency turns round, and at 0.35 V the bands shrink without a flatter slope.
+
+The small-signal slope of the chosen tank peaks at 1.08 GHz/V in band 00 (1.29 on the
+first), because the varactor's C-V transition lies between vtune 0.5 and 1.1 V: with x
+at 0.15 V the low half of the tune range sits on the depletion floor. That is the
+tuning term's limit on this varactor and bias, and it is recorded with the phase-noise
+row.
+
+The chosen second tank
+~~~~~~~~~~~~~~~~~~~~~~
+
+Coil 2.83 nH (Q 15 at 5 GHz), C1 and C2 four 12.5 um cells a side each (0.94 pF), the
+coupling cap four 31.6 um cells (6 pF), the fixed cap two 10.8 um cells (0.35 pF), the
+varactor 140 um, band0 0.32 pF with a 25 um varactor and an 86 um switch, band1 0.65 pF
+with a 65 um varactor and a 172 um switch. The tail DAC's band leg went from ten units
+to two: band 00's resistance is now 0.89 of band 01's, not 0.67, and ten units drove
+band 00 at vtune 1.1 V past 1.3 Vppd at the first code, where the LO buffer's pair
+stopped the tune run (timestep too small in its HBT).
+
+Tank bench figures of the chosen tank (all eight band edges):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f (GHz)
+     - R (Ohm)
+     - Q
+     - Margin, tank bench (code 10000)
+   * - tt
+     - 4.56 to 5.66
+     - 214 to 311
+     - 10.2 to 13.0
+     - 1.56 to 2.22
+   * - slow_cold
+     - 4.50 to 5.56
+     - 210 to 302
+     - 10.1 to 13.0
+     - 1.75 to 2.39
+   * - fast_hot
+     - 4.63 to 5.77
+     - 219 to 321
+     - 10.2 to 12.8
+     - 1.39 to 2.06

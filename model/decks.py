@@ -23,8 +23,23 @@ WIRE_BASE_F = 10e-15
 WIRE_EMITTER_F = 10e-15
 WIRE_COIL_END_F = 20e-15
 
-BRANCH_NAMES = r"x(var|cf|rx|cb0|vb0|sb0|cb1|vb1|sb1|pull0|pull1)_p(_\d+)?|xrestsw[01]|xrest_(top|bottom|filter\d)"
-BASE_SIDE_NAMES = r"xq_p_\w+|xc1_p(_\d+)?|xc2_p(_\d+)?|xbleed_p|xrb_p"
+# One side's parts are picked by their nets, so that an extracted core (Magic's instance
+# names) gives the same blocks as the schematic.
+BRANCH_NETS = ["xp", "cp", "db0_p", "db1_p", "vvar", "vss", "vdd", "band0", "band1", "rest", "rest0", "rest1"]
+BRANCH_TOUCHING = ["xp", "cp", "db0_p", "db1_p", "rest", "rest0", "rest1"]
+
+
+def base_side_parts(core):
+    """One side's HBTs, C1, C2, emitter bleed and base bias resistor."""
+    hbts = netlist.pick_device(core, "npn13G2", ["vcc", "bp", "emp"])
+    c1 = netlist.pick_device(core, "cap_rfcmim", ["bp", "emp"])
+    c2 = netlist.pick_device(core, "cap_rfcmim", ["emp", "vss"])
+    bleed = netlist.pick_device(core, "rppd", ["emp", "vss"])
+    bias = netlist.pick_device(core, "rppd", ["vbias", "bp"])
+    # an extracted core's wiring to ground on the base and emitter; none in the schematic
+    wires = [line for line in netlist.pick_within(core, ["bp", "emp", "vss", "vcc", "vbias"], ["bp", "emp"], 0)
+             if netlist.device(line)[0] == "C"]
+    return hbts, c1, c2, bleed + bias + wires
 
 
 def header(signoff_header, signoff_netlist, root, title):
@@ -54,11 +69,9 @@ def ac_line():
 def blocks_deck(signoff_header, signoff_netlist, root):
     """Coil, capacitors, HBTs, emitter and base loads, bias levels: one ngspice run."""
     core = netlist.subckt_lines(signoff_netlist, "clapp_core")
-    c1 = netlist.pick(core, r"xc1_p(_\d+)?")
-    c2 = netlist.pick(core, r"xc2_p(_\d+)?")
-    cc = netlist.pick(core, r"xcc_p(_\d+)?")
-    hbts = netlist.pick(core, r"xq_p_\w+")
-    base_side = netlist.pick(core, BASE_SIDE_NAMES, 5)
+    hbts, c1, c2, resistors = base_side_parts(core)
+    cc = netlist.pick_device(core, "cap_rfcmim", ["bp", "xp"])
+    base_side = hbts + c1 + c2 + resistors
     lines = [header(signoff_header, signoff_netlist, root, "blocks at the corner")]
     lines += [
         "* Each block is its own circuit; its ports are driven by its own sources.",
@@ -182,7 +195,7 @@ def branch_deck(signoff_header, signoff_netlist, root, vvar):
     x's bias resistor, wells and wire) at every band and DC voltage across it: the
     admittance matrix between cp and x, from two drives."""
     core = netlist.subckt_lines(signoff_netlist, "clapp_core")
-    branch = netlist.pick(core, BRANCH_NAMES, 10)
+    branch = netlist.pick_within(core, BRANCH_NETS, BRANCH_TOUCHING, 10)
     lines = [header(signoff_header, signoff_netlist, root, "varactor branch at the corner")]
     lines += [
         ".subckt model_branch vdd vss xp cp vvar band0 band1",

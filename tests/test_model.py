@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from model import equations, noise, read
+from model import decks, equations, netlist, noise, read
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -141,3 +141,21 @@ def test_garbled_varactor_noise_file_fails():
 def test_noise_factor_without_device_parts_fails():
     with pytest.raises(ValueError):
         noise.noise_factor({"onoise_spectrum": 1e-9})
+
+
+def test_parts_picked_by_nets_in_an_extracted_core():
+    core = netlist.subckt_lines(os.path.join(CASES, "model_core_extracted.spice"), "clapp_core")
+    hbts, c1, c2, resistors = decks.base_side_parts(core)
+    assert [line.split()[0] for line in hbts] == ["X1", "X2"]
+    assert [line.split()[0] for line in c1] == ["X3"]
+    assert [line.split()[0] for line in c2] == ["X4"]
+    assert [line.split()[0] for line in resistors] == ["X5", "X6", "Cw1"]
+    branch = netlist.pick_within(core, decks.BRANCH_NETS, decks.BRANCH_TOUCHING)
+    assert [line.split()[0] for line in branch] == ["X8", "X9", "X10", "X11", "Cw3"]
+    assert [line.split()[0] for line in netlist.pick_device(core, "cap_rfcmim", ["bp", "xp"])] == ["X7"]
+
+
+def test_missing_part_fails():
+    core = netlist.subckt_lines(os.path.join(CASES, "model_core_extracted.spice"), "clapp_core")
+    with pytest.raises(ValueError):
+        netlist.pick_device(core, "cap_rfcmim", ["bp", "nowhere"])

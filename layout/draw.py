@@ -564,6 +564,7 @@ MIM_MAX_AREA = 5625.0  # um2 a MIM polygon (MIM.g)
 MIM_SPACE = 0.6  # MIM.b
 CONTACT_HEAD = 0.28  # resistor body end to its contact's centre
 TOWER = 1.8  # via tower up to TopMetal1, over its 1.64 um minimum
+TOPMETAL1_SPACE = 1.64
 
 
 def netlist_sizes(path=CORE_NETLIST):
@@ -692,33 +693,53 @@ def bar_resistor(sketch, model, start, y, length, direction):
     return body + direction * (length + CONTACT_HEAD)
 
 
+def cap_cells(sizes, name):
+    """Side and count of a capacitor drawn as equal square cells NAME_1, NAME_2, ..."""
+    cells = [values for key, values in sizes.items() if key == name or key.startswith(name + "_")]
+    assert cells and all(values["w"] == values["l"] == cells[0]["w"] for values in cells), f"{name}: equal squares"
+    return cells[0]["w"], len(cells)
+
+
 def core_geometry(sizes):
     """Heights and widths shared by both halves and the centre."""
     g = {}
     g["row_end"] = AXIS_GAP + 2 * NPN_RING + NPN_PITCH * (npn_units(sizes) - 1)
-    g["c1"], g["c2"], g["cc"] = sizes["xc1_p"]["w"], sizes["xc2_p"]["w"], sizes["xcc_p"]["w"]
-    g["cf"], g["cb0"], g["cb1"] = sizes["xcf_p"]["w"], sizes["xcb0_p"]["w"], sizes["xcb1_p"]["w"]
-    g["top_y"] = COLLECTOR[1] + WIDE_SPACE + RF_GUARD  # C1 and C2 origin
-    g["cc_y"] = BASE_BUS[0] - 0.5 - RF_GUARD - g["cc"]
-    g["half_end"] = AXIS_GAP + g["cc"] + 2 * RF_GUARD
+    (g["c1"], g["c_columns"]), (g["c2"], c2_count) = cap_cells(sizes, "xc1_p"), cap_cells(sizes, "xc2_p")
+    assert (g["c1"], g["c_columns"]) == (g["c2"], c2_count), "C1 and C2 alike, a column each pair"
+    g["c_pitch"] = g["c1"] + 2 * RF_RING  # rfcmim cells with their rings touching
+    g["c_right"] = AXIS_GAP + RF_GUARD + (g["c_columns"] - 1) * g["c_pitch"] + g["c1"]  # last MIM's edge
+    g["cc"], cc_count = cap_cells(sizes, "xcc_p")
+    assert cc_count == 4, "Cc as two by two cells"
+    g["cc_pitch"] = g["cc"] + 2 * RF_RING
+    g["cc_block"] = g["cc"] + g["cc_pitch"]  # MIM edge to MIM edge across both columns
+    g["cf"], cf_count = cap_cells(sizes, "xcf_p")
+    assert cf_count == 2, "Cf as two cells, one over the other"
+    g["cb0"], g["cb1"] = sizes["xcb0_p"]["w"], sizes["xcb1_p"]["w"]
+    g["top_y"] = COLLECTOR[1] + WIDE_SPACE + RF_GUARD  # C1 row origin
+    g["c2_y"] = g["top_y"] + g["c_pitch"]  # C2 row origin
+    g["cc_top_y"] = BASE_BUS[0] - 0.5 - RF_GUARD - g["cc"]  # upper Cc row
+    g["cc_y"] = g["cc_top_y"] - g["cc_pitch"]  # lower Cc row, over the bank
+    g["half_end"] = AXIS_GAP + g["cc_block"] + 2 * RF_GUARD
+    g["base_end"] = max(g["row_end"], g["c_right"], AXIS_GAP + RF_GUARD + g["cc_block"]) - 0.3
     g["bank_top"] = g["cc_y"] - RF_GUARD - WIDE_SPACE
     g["mos_top"] = g["bank_top"] - 2.65
     g["pmos_bottom"] = g["mos_top"] - sizes["xvar_p"]["w"] / sizes["xvar_p"]["ng"]
     g["stack_bottom"] = g["pmos_bottom"] - 2.9  # varactor gates' stacks to TopMetal1
     g["mim_top"] = g["stack_bottom"] - 2 * BOTTOM_PLATE  # band caps
     g["cf_y"] = g["stack_bottom"] - WIDE_SPACE - g["cf"] - RF_GUARD
-    g["strip_top"] = g["cf_y"] - RF_GUARD - WIDE_SPACE
+    g["cf_low_y"] = g["cf_y"] - g["cf"] - 2 * RF_RING  # Cf's second cell
+    g["strip_top"] = g["cf_low_y"] - RF_GUARD - WIDE_SPACE
     g["tap_y"] = g["strip_top"] - max(STRIP_ROWS.values()) - 1.1 - 1.0
     g["rest_y"] = g["strip_top"] + 3.5  # rest switches' active
     # outer edge column (bleed, vss line): beyond Cc's ring and the HBT row
-    g["outer"] = max(g["half_end"], g["row_end"] + 1.0)
+    g["outer"] = max(g["half_end"], g["row_end"] + 1.0, g["c_right"] + RF_GUARD)
     # rest filter above C1 and C2, each cap in parts of at most MIM_MAX_AREA stacked upward
     filter_w, filter_l = sizes["xrest_filter1"]["w"], sizes["xrest_filter1"]["l"]
     assert (filter_w, filter_l) == (sizes["xrest_filter2"]["w"], sizes["xrest_filter2"]["l"]), "one filter cap a side"
     g["filter_parts"] = int(-(-filter_w * filter_l // MIM_MAX_AREA))  # rounded up
     g["filter_w"], g["filter_l"] = filter_w, grid(filter_l / g["filter_parts"])
     assert abs(g["filter_l"] * g["filter_parts"] - filter_l) < 0.001, "filter parts on the grid"
-    g["filter_y"] = g["top_y"] + max(g["c1"], g["c2"]) + RF_GUARD + 1.0 + BOTTOM_PLATE
+    g["filter_y"] = g["c2_y"] + g["c2"] + RF_GUARD + 1.0 + BOTTOM_PLATE
     g["filter_x"] = MIM_SPACE / 2
     g["filter_top"] = g["filter_y"] + g["filter_parts"] * g["filter_l"] + (g["filter_parts"] - 1) * MIM_SPACE
     return g
@@ -746,7 +767,8 @@ def core_half(sketch, side, sizes, g):
     # the base resistor's end; more Metal1 is load on bp
     sketch.box(METAL1, 2.1, BASE_LINE, row_end, BASE_BUS[1])
     sketch.box(METAL1, 2.1, BASE_BUS[0], gap + 0.3, BASE_BUS[1])
-    sketch.box(TOPMETAL1, gap + 0.3, BASE_STACK[0], row_end - 0.3, BASE_STACK[1])
+    # base line on TopMetal1 out to the last C1 and Cc column
+    sketch.box(TOPMETAL1, gap + 0.3, BASE_STACK[0], g["base_end"], BASE_STACK[1])
     for left, right in towers(gap + 0.3, row_end - 0.3, 2 * NPN_PITCH):
         stack(sketch, left, BASE_STACK[0], right, BASE_STACK[1], 1, 6)
     bleed_x = g["outer"] + 1.2
@@ -755,30 +777,41 @@ def core_half(sketch, side, sizes, g):
     sketch.label(METAL1, net["bx"], 2.6, -2.4)
     sketch.label(METAL2, net["emx"], bleed_x, 0)
 
-    # C1 (inner) and C2 (outer) above the row, their rings touching
-    c1, c2 = g["c1"], g["c2"]
-    c1_x, top_y = gap + RF_GUARD, g["top_y"]
-    c2_x = c1_x + c1 + 2 * RF_RING
-    sketch.device("rfcmim", c1_x, top_y, w=f"{c1}u", l=f"{c1}u")
-    sketch.device("rfcmim", c2_x, top_y, w=f"{c2}u", l=f"{c2}u")
-    # emitter on Metal5 into C1's bottom plate, and up to C2's top plate beside it
-    sketch.box(METAL5, gap + 0.2, EMITTER[0], row_end, 3.0)
-    sketch.box(METAL5, c1_x - BOTTOM_PLATE, 3.0, c1_x + c1 + BOTTOM_PLATE, top_y - BOTTOM_PLATE + 0.1)
-    link_top = top_y - BOTTOM_PLATE - 0.7
-    sketch.box(METAL5, c2_x + RF_PLATE, 3.0, c2_x + c2 - RF_PLATE, link_top)
-    via_array(sketch, 5, c2_x + RF_PLATE, 5.0, c2_x + c2 - RF_PLATE, link_top)
-    sketch.box(TOPMETAL1, c2_x + RF_PLATE, 5.0, c2_x + c2 - RF_PLATE, top_y + 1.0)
-    # base on TopMetal1 up into C1's top plate
-    sketch.box(TOPMETAL1, c1_x + RF_PLATE, BASE_STACK[0], c1_x + c1 - RF_PLATE, top_y + 1.0)
-    # C2's bottom plate onto its ring above the feed's gap in the ring
-    ring_x, ring_y = c2_x + c2 + RF_RING - 2.0, top_y + c2 / 2 + 2.5
-    stack(sketch, ring_x + 0.1, ring_y, ring_x + 1.9, ring_y + 3.0, 1, 5)
-    sketch.box(METAL5, c2_x + c2, ring_y, ring_x + 1.9, ring_y + 3.0)
+    # C1 row above the HBT row and the C2 row above it, a column for each pair of cells,
+    # all rings touching
+    c1, c2, top_y, c2_y = g["c1"], g["c2"], g["top_y"], g["c2_y"]
+    c1_x = gap + RF_GUARD
+    sketch.box(METAL5, gap + 0.2, EMITTER[0], g["c_right"] + BOTTOM_PLATE, 3.0)
+    # emitter link from C1's plate to C2's: Metal5, then TopVia1 clear of C1's top plate
+    link_bottom, link_top = top_y + c1 - RF_PLATE + TOPMETAL1_SPACE + 0.1, c2_y - BOTTOM_PLATE - 0.7
+    for column in range(g["c_columns"]):
+        x = c1_x + column * g["c_pitch"]
+        sketch.device("rfcmim", x, top_y, w=f"{c1}u", l=f"{c1}u")
+        sketch.device("rfcmim", x, c2_y, w=f"{c2}u", l=f"{c2}u")
+        sketch.box(METAL5, x - BOTTOM_PLATE, 3.0, x + c1 + BOTTOM_PLATE, top_y - BOTTOM_PLATE + 0.1)
+        sketch.box(METAL5, x + RF_PLATE, top_y + c1, x + c1 - RF_PLATE, link_top)
+        via_array(sketch, 5, x + RF_PLATE, link_bottom, x + c1 - RF_PLATE, link_top)
+        sketch.box(TOPMETAL1, x + RF_PLATE, link_bottom, x + c1 - RF_PLATE, c2_y + 1.0)
+        # base up into C1's top plate
+        sketch.box(TOPMETAL1, x + RF_PLATE, BASE_STACK[0], x + c1 - RF_PLATE, top_y + 1.0)
+        # C2's bottom plate onto its ring above the feed's gap in the ring
+        ring_x, ring_y = x + c2 + RF_RING - 2.0, c2_y + c2 / 2 + 2.5
+        stack(sketch, ring_x + 0.1, ring_y, ring_x + 1.9, ring_y + 3.0, 1, 5)
+        sketch.box(METAL5, x + c2, ring_y, ring_x + 1.9, ring_y + 3.0)
+    c2_x = x  # outermost column
 
-    # Cc under the row: top plate up to the base stack, bottom plate down into the bank
-    cc, cc_x, cc_y = g["cc"], gap + RF_GUARD, g["cc_y"]
-    sketch.device("rfcmim", cc_x, cc_y, w=f"{cc}u", l=f"{cc}u")
-    sketch.box(TOPMETAL1, cc_x + RF_PLATE, cc_y + cc - RF_PLATE - 0.3, cc_x + cc - RF_PLATE, BASE_STACK[1])
+    # Cc in two rows of two under the HBT row: the upper row's top plates up to the base
+    # line, the lower row's to the upper's; bottom plates joined down the columns and along
+    # the lower row, where the bank's x strips rise into them
+    cc, cc_x, cc_y, cc_top_y = g["cc"], gap + RF_GUARD, g["cc_y"], g["cc_top_y"]
+    for column in range(2):
+        x = cc_x + column * g["cc_pitch"]
+        for y in (cc_top_y, cc_y):
+            sketch.device("rfcmim", x, y, w=f"{cc}u", l=f"{cc}u")
+        sketch.box(TOPMETAL1, x + RF_PLATE, cc_top_y + cc - RF_PLATE - 0.3, x + cc - RF_PLATE, BASE_STACK[1])
+        sketch.box(TOPMETAL1, x + RF_PLATE, cc_y + cc - RF_PLATE - 0.3, x + cc - RF_PLATE, cc_top_y + RF_PLATE + 0.3)
+        sketch.box(METAL5, x - BOTTOM_PLATE, cc_y + cc, x + cc + BOTTOM_PLATE, cc_top_y)
+    sketch.box(METAL5, cc_x - BOTTOM_PLATE, cc_y - BOTTOM_PLATE, cc_x + g["cc_block"] + BOTTOM_PLATE, cc_y + 2.0)
 
     # emitter bleed down the outer side, into Cc's ring
     bleed = sizes["xbleed_p"]["l"]
@@ -791,10 +824,11 @@ def core_half(sketch, side, sizes, g):
 
     # vss on Metal1 down the outer edge: C2's and Cc's rings onto the substrate strip
     edge_x = bleed_x + 1.0
-    ring_link = top_y + c2 / 2 + 8.0
-    sketch.box(METAL1, edge_x, g["tap_y"] + 0.1, edge_x + 0.6, g["filter_y"] - BOTTOM_PLATE - 1.0)
+    ring_link = c2_y + c2 / 2 + 8.0
+    sketch.box(METAL1, edge_x, g["tap_y"] + 0.1, edge_x + 0.6, g["filter_y"] - BOTTOM_PLATE - 0.3)
     sketch.box(METAL1, c2_x + c2 + RF_RING - 1.0, ring_link, edge_x + 0.6, ring_link + 2.0)
-    cc_link = bottom_head - 8.0
+    cc_link = bottom_head - 3.0  # on the lower Cc cell's ring, above its feed's gap
+    assert cc_y - RF_RING + 1.0 < cc_link < cc_y + cc / 2 - 2.5 or cc_y + cc / 2 + 2.5 < cc_link < cc_y + cc + RF_RING - 1.0
     sketch.box(METAL1, g["half_end"] - 1.0, cc_link - 0.5, edge_x + 0.6, cc_link + 0.5)
 
     # base bias resistor in the centre column, from the base bus down to vbias
@@ -833,16 +867,18 @@ def core_half(sketch, side, sizes, g):
 
     def varactor(x, name, strap):
         """PMOS varactor at x with its n-well tap beside it, source, drain and tap on one
-        Metal2 strap; gates down to TopMetal1 over the whole width. Returns its span."""
+        Metal2 strap; gates down to TopMetal1 over the whole width. Returns its span. One
+        wider than 18 um gets a tap at each end (LU.a: 20 um to a tap)."""
         values = sizes[name]
         width = mos_width(int(values["ng"]), values["l"])
         columns, gates, bottom = mos(sketch, "pmos", x, mos_top, values["w"], values["l"], int(values["ng"]))
-        tap = x + width + 0.7
-        sketch.device("ntap1", tap, bottom, w="1u", l=f"{mos_top - bottom:.2f}u")
-        sketch.box(NWELL, x - 0.31, bottom - 0.31, tap + 1.31, mos_top + 0.31)
+        taps = [x + width + 0.7] + ([x - 1.7] if width > 18 else [])
+        for tap in taps:
+            sketch.device("ntap1", tap, bottom, w="1u", l=f"{mos_top - bottom:.2f}u")
+            tap_strap(sketch, tap, *strap)
+        sketch.box(NWELL, min(taps + [x]) - 0.31, bottom - 0.31, taps[0] + 1.31, mos_top + 0.31)
         column_strap(sketch, columns, *strap)
-        tap_strap(sketch, tap, *strap)
-        sketch.box(METAL2, x, strap[0], tap + 1.0, strap[1])
+        sketch.box(METAL2, min(taps + [x]), strap[0], taps[0] + 1.0, strap[1])
         far = gate_strap(sketch, gates, bottom, -1, rows=2)
         sketch.box(METAL1, x, g["stack_bottom"], x + width, far)
         stack(sketch, x, g["stack_bottom"], x + width, far - 0.1, 1, 6)
@@ -876,7 +912,12 @@ def core_half(sketch, side, sizes, g):
     # Cf under the varactor, moved out where a wider varactor needs room for Cf's x link
     cf, cf_y = g["cf"], g["cf_y"]
     cf_x = max(gap + RF_GUARD, var_right + 0.9 + TOWER - cf - BOTTOM_PLATE)
-    sketch.device("rfcmim", cf_x, cf_y, w=f"{cf}u", l=f"{cf}u")
+    cf_low_y = g["cf_low_y"]
+    for y in (cf_y, cf_low_y):
+        sketch.device("rfcmim", cf_x, y, w=f"{cf}u", l=f"{cf}u")
+    # the second cell's plates: top (cp) on TopMetal1, bottom (x) on Metal5
+    sketch.box(TOPMETAL1, cf_x + RF_PLATE, cf_low_y + cf - RF_PLATE - 0.3, cf_x + cf - RF_PLATE, cf_y + RF_PLATE + 0.3)
+    sketch.box(METAL5, cf_x - BOTTOM_PLATE, cf_low_y + cf, cf_x + cf + BOTTOM_PLATE, cf_y)
     # Cf's bottom plate up to Cc's beside the varactor, wide: Cf's share of the tank current flows here
     cf_link = (var_right + 0.8, cf_x + cf + RF_RING - 3.0)
     assert cf_link[0] + TOWER < cf_x + cf + BOTTOM_PLATE, "Cf's x link beside the varactor"
@@ -907,7 +948,7 @@ def core_half(sketch, side, sizes, g):
                       "bottom": g["mim_top"] - cap - BOTTOM_PLATE, "top_plate": (mim_left + MIM_PLATE, mim_right - MIM_PLATE)}
         mos_left = span[1] + 2.01 + BANK_SPACE  # this varactor's n-well
         plate_left = mim_right + BOTTOM_PLATE + BANK_SPACE
-    assert mos_left < cc_x + cc, "the bank under Cc"
+    assert max(ends.values()) < cc_x + g["cc_block"], "band switches under Cc's x bus"
     # band lines along the bank's top, joined across the axis
     for band, end in ends.items():
         y = bank_top - BAND_LINES[band]
@@ -920,9 +961,9 @@ def core_half(sketch, side, sizes, g):
     assert bridge[1] - bridge[0] > 1.64, "cp bridge"
     sketch.box(TOPMETAL1, cf_x + cf - RF_PLATE - 1.0, bridge[0], caps["band0"]["top_plate"][0] + 1.0, bridge[1])
     edge = g["tap_y"]
-    sketch.box(TOPMETAL1, cf_x + RF_PLATE, edge, cf_x + cf - RF_PLATE, cf_plate[0] + 1.0)
+    sketch.box(TOPMETAL1, cf_x + RF_PLATE, edge, cf_x + cf - RF_PLATE, cf_low_y + RF_PLATE + 1.0)
     ring_right = cf_x + cf + RF_RING
-    sketch.box(METAL1, ring_right - 1.5, edge + 0.1, ring_right - 0.5, cf_y - RF_RING + 1.0)  # Cf's ring to vss
+    sketch.box(METAL1, ring_right - 1.5, edge + 0.1, ring_right - 0.5, cf_low_y - RF_RING + 1.0)  # Cf's ring to vss
     sketch.label(TOPMETAL1, net["cx"], cf_x + cf / 2, edge + 1.0)
 
     # pull-ups in the strip under their caps: the band node rises straight into its cap's
@@ -955,7 +996,9 @@ def core_half(sketch, side, sizes, g):
                g["filter_x"] + inset.right, g["filter_top"] - g["filter_l"] + inset.top)
     plate_edge = g["filter_y"] - BOTTOM_PLATE
     stack(sketch, edge_x - 1.4, plate_edge - 2.2, edge_x + 0.6, plate_edge, 1, 5)
-    sketch.box(METAL5, edge_x - 1.4, plate_edge - 2.2, edge_x + 0.6, plate_edge + 0.5)
+    # Metal5 from the outer edge into the filter's bottom plate
+    filter_right = g["filter_x"] + g["filter_w"]
+    sketch.box(METAL5, min(edge_x - 1.4, filter_right - 2.0), plate_edge - 2.2, edge_x + 0.6, plate_edge + 0.5)
 
 
 def core_centre(sketch, sizes, g):

@@ -565,6 +565,7 @@ MIM_SPACE = 0.6  # MIM.b
 CONTACT_HEAD = 0.28  # resistor body end to its contact's centre
 TOWER = 1.8  # via tower up to TopMetal1, over its 1.64 um minimum
 TOPMETAL1_SPACE = 1.64
+CP_EXIT = 3.0  # cp's TopMetal1 down to the bottom edge
 
 
 def netlist_sizes(path=CORE_NETLIST):
@@ -763,14 +764,15 @@ def core_half(sketch, side, sizes, g):
         sketch.instance(npn, gap + NPN_RING + NPN_PITCH * index, 0)
     row_end = g["row_end"]
     sketch.box(METAL1, 0, COLLECTOR[0], row_end, COLLECTOR[1])  # vcc, joined across the axis
-    # base bus: a narrow Metal1 line over the bases, full height only at the towers and at
-    # the base resistor's end; more Metal1 is load on bp
-    sketch.box(METAL1, 2.1, BASE_LINE, row_end, BASE_BUS[1])
+    # Each base straight up a tower to the TopMetal1 base line: a Metal1 bus along the row
+    # put about 10 fF on bp. The base resistor's end joins the first base on Metal1.
+    sketch.box(METAL1, 2.1, BASE_LINE, gap + NPN_RING, BASE_BUS[1])
     sketch.box(METAL1, 2.1, BASE_BUS[0], gap + 0.3, BASE_BUS[1])
-    # base line on TopMetal1 out to the last C1 and Cc column
     sketch.box(TOPMETAL1, gap + 0.3, BASE_STACK[0], g["base_end"], BASE_STACK[1])
-    for left, right in towers(gap + 0.3, row_end - 0.3, 2 * NPN_PITCH):
-        stack(sketch, left, BASE_STACK[0], right, BASE_STACK[1], 1, 6)
+    for index in range(npn_units(sizes)):
+        centre = gap + NPN_RING + NPN_PITCH * index
+        sketch.box(METAL1, centre - TOWER / 2, BASE_STACK[0], centre + TOWER / 2, BASE_BUS[1])
+        stack(sketch, centre - TOWER / 2, BASE_STACK[0], centre + TOWER / 2, BASE_STACK[1], 1, 6)
     bleed_x = g["outer"] + 1.2
     sketch.box(METAL2, gap + 0.2, EMITTER[0], bleed_x + 0.4, EMITTER[1])
     stack(sketch, gap + 0.2, EMITTER[0], row_end, EMITTER[1], 2, 5)
@@ -792,7 +794,8 @@ def core_half(sketch, side, sizes, g):
         sketch.box(METAL5, x + RF_PLATE, top_y + c1, x + c1 - RF_PLATE, link_top)
         via_array(sketch, 5, x + RF_PLATE, link_bottom, x + c1 - RF_PLATE, link_top)
         sketch.box(TOPMETAL1, x + RF_PLATE, link_bottom, x + c1 - RF_PLATE, c2_y + 1.0)
-        # base up into C1's top plate
+        # Base up into C1's top plate over the emitter's Metal5, which shields it: about
+        # 40 fF from base to emitter, which adds to C1, instead of load on the base.
         sketch.box(TOPMETAL1, x + RF_PLATE, BASE_STACK[0], x + c1 - RF_PLATE, top_y + 1.0)
         # C2's bottom plate onto its ring above the feed's gap in the ring
         ring_x, ring_y = x + c2 + RF_RING - 2.0, c2_y + c2 / 2 + 2.5
@@ -961,7 +964,7 @@ def core_half(sketch, side, sizes, g):
     assert bridge[1] - bridge[0] > 1.64, "cp bridge"
     sketch.box(TOPMETAL1, cf_x + cf - RF_PLATE - 1.0, bridge[0], caps["band0"]["top_plate"][0] + 1.0, bridge[1])
     edge = g["tap_y"]
-    sketch.box(TOPMETAL1, cf_x + RF_PLATE, edge, cf_x + cf - RF_PLATE, cf_low_y + RF_PLATE + 1.0)
+    sketch.box(TOPMETAL1, cf_x + cf / 2 - CP_EXIT / 2, edge, cf_x + cf / 2 + CP_EXIT / 2, cf_low_y + RF_PLATE + 1.0)
     ring_right = cf_x + cf + RF_RING
     sketch.box(METAL1, ring_right - 1.5, edge + 0.1, ring_right - 0.5, cf_low_y - RF_RING + 1.0)  # Cf's ring to vss
     sketch.label(TOPMETAL1, net["cx"], cf_x + cf / 2, edge + 1.0)

@@ -623,16 +623,6 @@ def stack(sketch, x0, y0, x1, y1, low, high):
             via_array(sketch, level, x0, y0, x1, y1)
 
 
-def towers(left, right, pitch=6.0):
-    """x spans of narrow via towers spread over left to right: one every pitch um, at least one.
-    Only for a node that carries little current (the bases): a full-width stack adds its
-    area and edges to the node, a narrow one its cuts' resistance."""
-    count = max(1, round((right - left) / pitch))
-    width = min(TOWER, right - left)
-    centres = [left + (right - left) * (index + 0.5) / count for index in range(count)]
-    return [(grid(centre - width / 2), grid(centre + width / 2)) for centre in centres]
-
-
 def mos_width(fingers, length):
     return 0.3 + fingers * (length + MOS_PITCH)
 
@@ -699,6 +689,16 @@ def cap_cells(sizes, name):
     cells = [values for key, values in sizes.items() if key == name or key.startswith(name + "_")]
     assert cells and all(values["w"] == values["l"] == cells[0]["w"] for values in cells), f"{name}: equal squares"
     return cells[0]["w"], len(cells)
+
+
+def rfcmim(sketch, x, y, side, feed):
+    """cap_rfcmim with its MIM from (x, y), turned so that the top plate's TopMetal1 feed
+    points up or down (feed) and the bottom plate's Metal5 feed the other way: each feed then
+    lies on a wire of its own net, not out over the ring's gap (about 0.5 fF a feed)."""
+    if feed == "down":
+        sketch.device("rfcmim", x + side, y, rotation=90, w=f"{side}u", l=f"{side}u")
+    else:
+        sketch.device("rfcmim", x, y + side, rotation=270, w=f"{side}u", l=f"{side}u")
 
 
 def core_geometry(sizes):
@@ -788,8 +788,8 @@ def core_half(sketch, side, sizes, g):
     link_bottom, link_top = top_y + c1 - RF_PLATE + TOPMETAL1_SPACE + 0.1, c2_y - BOTTOM_PLATE - 0.7
     for column in range(g["c_columns"]):
         x = c1_x + column * g["c_pitch"]
-        sketch.device("rfcmim", x, top_y, w=f"{c1}u", l=f"{c1}u")
-        sketch.device("rfcmim", x, c2_y, w=f"{c2}u", l=f"{c2}u")
+        rfcmim(sketch, x, top_y, c1, "down")
+        rfcmim(sketch, x, c2_y, c2, "down")
         sketch.box(METAL5, x - BOTTOM_PLATE, 3.0, x + c1 + BOTTOM_PLATE, top_y - BOTTOM_PLATE + 0.1)
         sketch.box(METAL5, x + RF_PLATE, top_y + c1, x + c1 - RF_PLATE, link_top)
         via_array(sketch, 5, x + RF_PLATE, link_bottom, x + c1 - RF_PLATE, link_top)
@@ -810,7 +810,7 @@ def core_half(sketch, side, sizes, g):
     for column in range(2):
         x = cc_x + column * g["cc_pitch"]
         for y in (cc_top_y, cc_y):
-            sketch.device("rfcmim", x, y, w=f"{cc}u", l=f"{cc}u")
+            rfcmim(sketch, x, y, cc, "up")
         sketch.box(TOPMETAL1, x + RF_PLATE, cc_top_y + cc - RF_PLATE - 0.3, x + cc - RF_PLATE, BASE_STACK[1])
         sketch.box(TOPMETAL1, x + RF_PLATE, cc_y + cc - RF_PLATE - 0.3, x + cc - RF_PLATE, cc_top_y + RF_PLATE + 0.3)
         sketch.box(METAL5, x - BOTTOM_PLATE, cc_y + cc, x + cc + BOTTOM_PLATE, cc_top_y)
@@ -916,8 +916,8 @@ def core_half(sketch, side, sizes, g):
     cf, cf_y = g["cf"], g["cf_y"]
     cf_x = max(gap + RF_GUARD, var_right + 0.9 + TOWER - cf - BOTTOM_PLATE)
     cf_low_y = g["cf_low_y"]
-    for y in (cf_y, cf_low_y):
-        sketch.device("rfcmim", cf_x, y, w=f"{cf}u", l=f"{cf}u")
+    rfcmim(sketch, cf_x, cf_y, cf, "up")
+    rfcmim(sketch, cf_x, cf_low_y, cf, "down")
     # the second cell's plates: top (cp) on TopMetal1, bottom (x) on Metal5
     sketch.box(TOPMETAL1, cf_x + RF_PLATE, cf_low_y + cf - RF_PLATE - 0.3, cf_x + cf - RF_PLATE, cf_y + RF_PLATE + 0.3)
     sketch.box(METAL5, cf_x - BOTTOM_PLATE, cf_low_y + cf, cf_x + cf + BOTTOM_PLATE, cf_y)

@@ -547,7 +547,8 @@ AXIS_GAP = 4.0  # axis to either half's devices
 NPN_PITCH, NPN_RING = 5.8, 3.15  # neighbours share their substrate ring
 BASE_BUS, BASE_STACK = (-3.8, -1.02), (-3.8, -1.55)  # about the npn13G2 centre line
 EMITTER, COLLECTOR = (-0.785, 0.77), (1.01, 3.9)
-BASE_LINE = -2.0  # bottom of the base bus between its towers
+BASE_LINE = -2.0  # bottom of the base resistor's Metal1 to the first base
+BASE_VIA = -2.4  # a small via stack from each base up to the TopMetal1 line
 RF_GUARD = 5.63  # rfcmim cell beyond its MIM
 RF_RING = 5.6  # outer edge of its substrate ring
 RF_PLATE, MIM_PLATE, BOTTOM_PLATE = 0.36, 0.34, 0.6  # top plate inset, bottom plate overhang
@@ -771,8 +772,9 @@ def core_half(sketch, side, sizes, g):
     sketch.box(TOPMETAL1, gap + 0.3, BASE_STACK[0], g["base_end"], BASE_STACK[1])
     for index in range(npn_units(sizes)):
         centre = gap + NPN_RING + NPN_PITCH * index
-        sketch.box(METAL1, centre - TOWER / 2, BASE_STACK[0], centre + TOWER / 2, BASE_BUS[1])
-        stack(sketch, centre - TOWER / 2, BASE_STACK[0], centre + TOWER / 2, BASE_STACK[1], 1, 6)
+        sketch.box(METAL1, centre - 0.35, BASE_VIA - 0.35, centre + 0.35, BASE_BUS[1])
+        stack(sketch, centre - 0.35, BASE_VIA - 0.35, centre + 0.35, BASE_VIA + 0.35, 1, 5)
+        via_array(sketch, 5, centre - 0.35, BASE_VIA - 0.35, centre + 0.35, BASE_VIA + 0.35)
     bleed_x = g["outer"] + 1.2
     sketch.box(METAL2, gap + 0.2, EMITTER[0], bleed_x + 0.4, EMITTER[1])
     stack(sketch, gap + 0.2, EMITTER[0], row_end, EMITTER[1], 2, 5)

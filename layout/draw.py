@@ -566,7 +566,6 @@ MIM_SPACE = 0.6  # MIM.b
 CONTACT_HEAD = 0.28  # resistor body end to its contact's centre
 TOWER = 1.8  # via tower up to TopMetal1, over its 1.64 um minimum
 TOPMETAL1_SPACE = 1.64
-CP_EXIT = 3.0  # cp's TopMetal1 down to the bottom edge
 
 
 def netlist_sizes(path=CORE_NETLIST):
@@ -966,7 +965,8 @@ def core_half(sketch, side, sizes, g):
     assert bridge[1] - bridge[0] > 1.64, "cp bridge"
     sketch.box(TOPMETAL1, cf_x + cf - RF_PLATE - 1.0, bridge[0], caps["band0"]["top_plate"][0] + 1.0, bridge[1])
     edge = g["tap_y"]
-    sketch.box(TOPMETAL1, cf_x + cf / 2 - CP_EXIT / 2, edge, cf_x + cf / 2 + CP_EXIT / 2, cf_low_y + RF_PLATE + 1.0)
+    # full width: the whole series current comes in from the coil here
+    sketch.box(TOPMETAL1, cf_x + RF_PLATE, edge, cf_x + cf - RF_PLATE, cf_low_y + RF_PLATE + 1.0)
     ring_right = cf_x + cf + RF_RING
     sketch.box(METAL1, ring_right - 1.5, edge + 0.1, ring_right - 0.5, cf_low_y - RF_RING + 1.0)  # Cf's ring to vss
     sketch.label(TOPMETAL1, net["cx"], cf_x + cf / 2, edge + 1.0)

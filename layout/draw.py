@@ -785,6 +785,14 @@ def core_half(sketch, side, sizes, g):
     c1, c2, top_y, c2_y = g["c1"], g["c2"], g["top_y"], g["c2_y"]
     c1_x = gap + RF_GUARD
     sketch.box(METAL5, gap + 0.2, EMITTER[0], g["c_right"] + BOTTOM_PLATE, 3.0)
+    # The emitter's Metal5 reaches on under the TopMetal1 base line, open around the base
+    # vias: the line's load moves from ground to the emitter, where it adds to C1.
+    hole = 0.35 + 0.3
+    centres = [gap + NPN_RING + NPN_PITCH * index for index in range(npn_units(sizes))]
+    sketch.box(METAL5, gap + 0.2, BASE_STACK[0], g["base_end"], BASE_VIA - hole)
+    sketch.box(METAL5, gap + 0.2, BASE_VIA + hole, g["base_end"], EMITTER[0] + 0.1)
+    for left, right in zip([gap + 0.2 - hole] + centres, centres + [g["base_end"] + hole]):
+        sketch.box(METAL5, left + hole, BASE_VIA - hole, right - hole, BASE_VIA + hole)
     # emitter link from C1's plate to C2's: Metal5, then TopVia1 clear of C1's top plate
     link_bottom, link_top = top_y + c1 - RF_PLATE + TOPMETAL1_SPACE + 0.1, c2_y - BOTTOM_PLATE - 0.7
     for column in range(g["c_columns"]):

@@ -13,13 +13,10 @@ of vdd. The coil stays a model outside the cell (``design/coil.sp``); cp and cn
 are ports at the cell's bottom edge.
 
 ``layout/draw.py`` reads every device size from ``design/clapp_core.sp``, so a
-size change is an edit of the netlist alone. Positions follow the sizes, and a
-few asserts stop the script where a grown device would collide. Three trial
-netlists (Cc of 58 um with band1's switch and varactor a finger larger; Nx 10
-with C1 and C2 of 25 um, Cf of 12 um and cb1 of 15 um; a main varactor of 16
-fingers) drew clean and matched on the earlier drawing of commit ef320cd; they
-were not repeated on this one, whose bank and strip are placed anew. After a
-size change, run ``make layout`` and DRC again.
+size change is an edit of the netlist alone: C1 and C2 are drawn as columns of
+equal cells (as many as the netlist has), Cc as two rows of two, Cf as two.
+Positions follow the sizes, and a few asserts stop the script where a grown
+device would collide. After a size change, run ``make layout`` and DRC again.
 
 Ports
 -----
@@ -67,215 +64,250 @@ The n half is drawn once and mirrored about the vertical axis for the p half, so
 every _p device is the mirror image of its _n device, with mirrored routes of
 equal length. The two HBT rows lie side by side on one line across the axis.
 The shared parts (rest switches, rest divider, the rest line, the joins of
-vbias, vvar, band0, band1, vcc and vss) sit on the axis. The cell is 164.8 by
-241.5 um (39793 um2); the rest filter takes 84 um of its height.
+vbias, vvar, band0, band1, vcc and vss) sit on the axis. The cell is 203.8 by
+288.3 um (58742 um2).
 
 From top to bottom, each half holds:
 
-- The rest filter cap (cap_cmim, 81.5 um), drawn as two MIMs of 81.5 by 40.75
-  um, because the kit's deck allows 5625 um2 a MIM (MIM.g). One TopMetal1 sheet
-  covers both top plates, and a TopMetal1 strip on the axis joins the two sides
-  to the rest line. The bottom plates join across the axis and drop onto the
-  outer vss line. It lies above C1 and C2, beyond their guard rings, so no RF
-  node runs beside it.
-- C1 and C2 (cap_rfcmim, 23 um), their guard rings touching. The emitters reach
-  C1's bottom plate on Metal5 and C2's top plate through TopVia1 beside it; the
-  base reaches C1's top plate on TopMetal1.
+- The rest filter cap (cap_cmim, 81.5 um) as two MIMs of 81.5 by 40.75 um (MIM.g
+  allows 5625 um2 a MIM), above C2's row and beyond its guard rings, so no RF node
+  runs beside it. One TopMetal1 sheet covers both top plates; a TopMetal1 strip on
+  the axis joins the two sides to the rest line. The bottom plates join across
+  the axis and reach the outer vss line on Metal5.
+- C2's row over C1's row (cap_rfcmim, 12.5 um, four cells each), a column for
+  each C1 and C2 pair, all guard rings touching. The emitter runs on Metal5 along
+  the HBT row and up into each C1 bottom plate, then through TopVia1 above C1's
+  top plate to C2's. The base rises on TopMetal1 into each C1 top plate over the
+  emitter's Metal5, which shields it: the strips' load goes to the emitter, where
+  it adds to C1, instead of to ground.
 - The HBT row: twelve of the kit's npn13G2 cells from sg13g2_pr.gds, 5.8 um
   apart, neighbours sharing their substrate rings. Collectors go up onto the
-  Metal1 vcc bus, bases down onto a Metal1 line with six via towers to a
-  TopMetal1 strip, emitters onto Metal2 to Metal5 over the emitter windows.
-- Cc (cap_rfcmim, 63.2 um). Its top plate rises on TopMetal1 straight into the
-  base strip; Metal5 strips take its bottom plate down into the bank.
-- The bank, under Cc: the main varactor over Cf nearest the axis, then band1
-  (switch, varactor and n-well tap over its cap) and band0, packed outward from
-  Cf, so the cp bridge ends about 20 um nearer the axis than before. Each
-  varactor has an n-well of its own, tapped to its source and drain (x, or the
-  band node). The band switches' gates rise to the band lines along the bank's
-  top; their x sides go up to Cc's bottom plate, their band node sides down to
-  the band cap. A TopMetal1 bridge at the caps' mid height joins the three top
-  plates (cp), and TopMetal1 as wide as Cf's top plate takes cp to the bottom
-  edge.
-- A strip under the caps: the rest divider, the pull-ups (rhigh, 7.33 um), and
-  the substrate strip. Each pull-up lies under its band cap, and its band end
-  rises about 10 um on Metal5 straight into the cap's bottom plate; the rest
-  lines, which carry no RF, run out from the axis, on Metal1 past the rest
-  switches' drains and on Metal2 over Cf's vss link.
+  Metal1 vcc bus; each base goes up its own via stack (0.7 um pads) to a
+  TopMetal1 base line under the row; emitters go onto Metal2 to Metal5 over the
+  emitter windows. The emitter's Metal5 also runs under the base line, open
+  around the base vias.
+- Cc (cap_rfcmim, 31.6 um, four cells) in two rows of two. The upper row's top
+  plates rise on TopMetal1 into the base line, the lower row's join the upper's;
+  the bottom plates join down each column on Metal5 and along the lower row on a
+  Metal5 x bus, into which the bank's x strips rise.
+- The bank, under Cc: the main varactor (140 um, an n-well tap at each end, since
+  LU.a allows 20 um to a tap) over Cf (cap_rfcmim, 10.8 um, two cells, one under
+  the other), then band1 (switch, varactor and tap over its cap) and band0,
+  packed outward from Cf. The band switches' gates rise to the band lines along
+  the bank's top, their x sides up to the x bus, their band node sides down to
+  the band cap. A TopMetal1 bridge at the caps' mid height joins the top plates
+  (cp), and TopMetal1 as wide as Cf's top plate takes cp to the bottom edge,
+  where the coil's whole series current comes in.
+- A strip under the caps: the rest divider, the pull-ups (rhigh, 7.33 um), the
+  rest switches and the substrate strip, as on the first tank's drawing.
 
-The base resistors and the varactor bias resistors stand in the gap between the
-two Cc. The emitter bleeds (rppd, 60 um) run down the outer edges, and a Metal1
-line there joins the guard rings of C2 and Cc and the filter's bottom plates to
-the substrate strip. The rest switches (4 um, one finger) share an n-well on the
-axis above the strip; the rest node goes up the axis on a Metal4 line, clear of
-vdd's Metal3, to the filter.
+Each cap_rfcmim is turned so that its top plate's TopMetal1 feed and its bottom
+plate's Metal5 feed, which the cell draws out through its guard ring, lie on
+wires of their own nets: a feed out over the ring costs about 0.5 fF. The base
+resistors and the varactor bias resistors stand on the axis. The emitter bleeds
+(rppd, 60 um) run down the outer edges, and a Metal1 line there joins the guard
+rings of C2 and Cc and the filter's bottom plates to the substrate strip.
 
 Each side's two Nx 6 devices are drawn as twelve kit cells (Nx 1) with their
-bases, collectors and emitters joined. signoff's LVS matches them to the
-schematic's two devices; its extracted netlist holds the twelve Nx 1 devices a
-side. The schematic's two 81.5 um filter caps match the four drawn MIMs in the
-same way (parallel caps merged). ``design/clapp_core.sp`` is unchanged.
+bases, collectors and emitters joined; signoff's LVS matches them to the
+schematic's two devices, and the split capacitors (four C1, C2 and Cc cells, two
+Cf cells, four filter MIMs) to the schematic's cells as parallel caps.
+
+The extraction holds no resistance (parasitics = "c"), so the tank benches do
+not see the routes' resistance, though the tank's Q does: Magic puts a Via1 to
+Via4 cut at 9 Ohm and a gate contact at 15 Ohm. So the varactor gates, the x
+straps and the band node straps keep stacks as wide as their devices, the
+varactors' gates have two rows of contacts, Cf reaches the x bus on a 5 um Metal5
+link, and the plates' joins are as wide as the plates; only the bases, which
+carry base current alone, have small via stacks. No route was narrowed to lower
+the extracted capacitance where it carries the tank's current.
 
 Results
 -------
 
-``signoff run -j 2 signoff/core.toml`` on commit e5f98ec, this drawing:
+``signoff run -j 1 signoff/core.toml --only drc,lvs,pex`` on commit fae57db:
+DRC 0 errors and LVS match for both cells (clapp_core 58742 um2); the layout
+fault (tests/faults/dac_source_strap_open.patch) is still caught (``--only
+faults``).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - clapp_core
-   * - drc
-     - 0 errors
-   * - lvs
-     - match, 42 devices and 13 ports
-   * - pex
-     - 617.6 fF of wiring (clapp_core.wiring_fF)
-   * - tank_q_extracted
-     - no value: the bench also takes the extracted tail_dac, whose layout
-       failed LVS in this run (its ports band0 and band1 have no label), so
-       the row did not run
-
-The same run on commit b32f927, with the rest divider's bottom resistor at 44 um
-(rest level 0.6 of vdd, design notes): DRC 0 errors, LVS match (42 devices and 13
-ports), 615.8 fF of wiring, tank_q_extracted 8.17 at fast_hot, highest edge
-(missed). The cell keeps its size. The node loads below were not rerun.
-
-Extracted wiring capacitance of each RF node, one side (fF; sums of the C
-elements on each node of ``build/extracted/clapp_core.spice`` from ``signoff
-extract signoff/core.toml clapp_core``; the n side is within 0.1 fF):
+Wiring capacitance of each RF node to ground, one side (fF; ``make
+node-capacitance`` on commit fae57db; the n side is within 0.03 fF). The kit
+cells' share is Magic's count for the same cells drawn alone (``signoff
+extract`` of a cell holding one cap_rfcmim or cap_cmim), summed over the cells on
+the node:
 
 .. list-table::
    :header-rows: 1
 
    * - Node
-     - Total
-     - Largest parts
-     - Total, commit 7af3ced
-   * - cp
-     - 41.9
-     - vss 17.7, xp 11.8, db1_p 7.8, db0_p 3.7
-     - 44.0
+     - To ground
+     - Kit cells' plates
+     - Drawn wiring
+     - Coupled to other nets
    * - xp
-     - 95.1
-     - vss 45.0, db1_p 17.3, cp 11.8, db0_p 8.5
-     - 95.7
+     - 60.3
+     - 54.6: bottom plates of four Cc (12.2 each) and two Cf (2.9 each)
+     - 5.7
+     - 117.7 (bp, cp, band nodes)
    * - bp
-     - 62.5
-     - vss 26.8, emp 25.9, xp 8.1, vcc 1.0, rest 0.5
-     - 62.4
+     - 29.1
+     - 29.0: top plates of four Cc (5.0 each) and four C1 (2.2 each)
+     - about 0, the feeds' savings included
+     - 99.2 (emp, xp)
+   * - cp
+     - 29.1
+     - 8.9: top plates of two Cf (2.0 each), cb0 (2.0) and cb1 (2.9)
+     - 20.2
+     - 46.2 (xp, band nodes)
    * - emp
-     - 65.6
-     - vss 30.2, bp 25.9, vcc 9.0, rest 0.5
-     - 65.7
-   * - db0_p
-     - 17.2
-     - xp 8.5, vss 3.9, cp 3.7
-     - 17.6
-   * - db1_p
-     - 31.4
-     - xp 17.3, cp 7.8, vss 4.3
-     - 34.1
+     - 55.6
+     - 22.7: bottom plates of four C1 (3.5 each), top plates of four C2 (2.2 each)
+     - 32.9
+     - 68.2 (bp, vcc)
 
-cp's load to vss fell from 20.1 to 17.7 fF a side with the shorter bridge. Two
-trials, not kept, moved it little: a cp drop to the bottom edge 1.8 um wide
-instead of Cf's plate width took 0.5 fF off, a bridge 1.8 um high instead of
-3.6 um none. The rest node, an AC ground through 20 pF, takes 0.5 fF from each
-base and emitter, most likely from the rest line on the axis (not separated
-further).
+So x and the bases carry almost nothing but the kit cells' own plates. Magic
+counts a cap_rfcmim's Metal5 bottom plate to the substrate (signoff/pending,
+extraction_mim_bottom_plate), and the edges of its TopMetal1 top plate at 37.4
+aF/um. Both grow with the number of cells: the same capacitance as fewer, larger
+cells carries less (one cell drawn alone, top and bottom plate, fF):
 
-Earlier drawing
-~~~~~~~~~~~~~~~
+.. list-table::
+   :header-rows: 1
 
-Commit 7af3ced (one Nx 12 HBT a side, pull-ups of 200 kOhm, 1 um rest switches,
-no rest filter): DRC 0 errors, LVS match, 615 fF of extracted wiring
-capacitance. The figures of this part were not rerun on the present drawing.
-The tank row (``bench/tank.sp`` on the extracted core and the extracted DAC)
-misses Q 10, at every corner, at both band edges. The schematic misses it too at
-the lowest edge (``signoff sim signoff/core.toml tank --corner
-tt,slow_cold,fast_hot --schematic``):
+   * - Side (um)
+     - Top plate
+     - Bottom plate
+   * - 10.8
+     - 2.0
+     - 2.9
+   * - 12.5
+     - 2.2
+     - 3.5
+   * - 17.7
+     - 3.0
+     - 5.3
+   * - 25
+     - 4.1
+     - 8.6
+   * - 31.6
+     - 5.0
+     - 12.2
+   * - 44.7
+     - 6.9
+     - 21.2
+   * - 63.2
+     - 9.6
+     - 38.1
+
+Cc as four 31.6 um cells puts 20.1 fF on the base and 48.8 fF on x; as two 44.7
+um cells 13.9 and 42.4; as one 63.2 um cell 9.6 and 38.1. C1 as four 12.5 um
+cells puts 8.9 fF on the base; as one 25 um cell 4.1.
+
+Tank bench, tail off (``signoff sim signoff/core.toml tank --corner
+tt,slow_cold,fast_hot`` on commit fae57db, both cells extracted, against
+``signoff/forgeclapp.toml`` on the schematic with its wire estimates). The
+highest edge is band 00 at vtune 0.1 V, the lowest band 11 at 1.1 V:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Highest edge (GHz, Q)
-     - Lowest edge (GHz, Q)
+     - Highest edge: GHz, Q, Ohm
+     - Lowest edge: GHz, Q, Ohm
      - Highest, schematic
      - Lowest, schematic
    * - tt
-     - 5.267, 9.32
-     - 4.323, 8.90
-     - 5.615, 11.10
-     - 4.462, 9.26
+     - 5.333, 12.07, 175
+     - 4.445, 9.85, 280
+     - 5.666, 12.99, 215
+     - 4.562, 10.19, 310
    * - slow_cold
-     - 5.188, 9.13
-     - 4.260, 8.70
-     - 5.518, 10.84
-     - 4.396, 9.04
+     - 5.252, 12.10, 173
+     - 4.382, 9.70, 273
+     - 5.567, 13.01, 210
+     - 4.498, 10.04, 302
    * - fast_hot
-     - 5.354, 9.56
-     - 4.395, 9.04
-     - 5.721, 11.41
-     - 4.538, 9.39
+     - 5.421, 11.86, 177
+     - 4.516, 9.90, 283
+     - 5.775, 12.78, 220
+     - 4.635, 10.24, 315
 
-The highest edge is vtune 0.1 V in band 00, the lowest vtune 1.1 V in band 11.
-The extraction lowers the highest edge by 6.2% and the lowest by 3.1% at tt.
-
-What each part costs, at tt: a copy of the tt deck with one group of the
-extracted wiring capacitors removed, or with a resistor added, run in
-ngspice outside the benches (not a sign-off bench). All wiring removed gives 5.694 and 4.579 GHz,
-Q 11.14 and 9.29.
+tank_q_extracted (Q 10) misses at the lowest edge at every corner, 9.70 at
+slow_cold. The highest edge moves 330 MHz down and its resistance 19% at tt.
+What each node's wiring to ground costs, at tt: copies of the tt deck with that
+wiring removed, run in ngspice outside the benches (not a sign-off bench):
 
 .. list-table::
    :header-rows: 1
 
-   * - Change
-     - Highest edge (GHz, Q)
-     - Lowest edge (GHz, Q)
+   * - Wiring to ground removed
+     - Highest edge: GHz, Q, Ohm
+     - Lowest edge: GHz, Q, Ohm
    * - none
-     - 5.267, 9.32
-     - 4.323, 8.90
-   * - cp to vss removed (20.1 fF a side)
-     - 5.423, 10.29
-     - 4.404, 8.96
-   * - everything on xp removed
-     - 5.389, 8.97
-     - 4.392, 9.01
-   * - everything on the band nodes removed
-     - 5.388, 9.12
-     - 4.348, 8.89
-   * - bp to vss removed
-     - 5.286, 9.65
-     - 4.351, 8.98
-   * - 0.5 Ohm in series with the main varactor's gates
-     - 5.266, 9.21
-     - 4.323, 8.85
-   * - 2 Ohm in series with the main varactor's gates
-     - 5.264, 8.97
-     - 4.321, 8.71
+     - 5.333, 12.07, 175
+     - 4.445, 9.85, 280
+   * - on x
+     - 5.382, 12.27, 192
+     - 4.511, 10.03, 297
+   * - on x, Magic's 54.6 fF of kit-cell bottom plates only
+     - 5.377, 12.28, 190
+     - 4.505, 10.00, 295
+   * - on the bases
+     - 5.352, 12.15, 183
+     - 4.471, 9.92, 289
+   * - on the coil ends
+     - 5.467, 12.50, 183
+     - 4.520, 9.92, 286
+   * - on the emitters
+     - 5.340, 12.11, 178
+     - 4.455, 9.89, 283
+   * - on x, the bases and the coil ends
+     - 5.542, 12.78, 211
+     - 4.620, 10.19, 315
+   * - on every net
+     - 5.607, 12.91, 219
+     - 4.650, 10.19, 322
 
-cp's load to vss costs most, about 8 MHz a fF at the highest edge. By Magic's
-coefficients for TopMetal1 (5.65 aF/um2, 37.4 aF/um), its area and edges give up
-to 14 fF of it: the three cap plates and the bridge. The band switches'
-interleaved Metal1 columns give about 10 fF of xp to db1_p. By the Metal5
-coefficient (7.14 aF/um2), about 30 fF of xp's load to vss is the area of Cc's
-bottom plate, which the cap_rfcmim model may already hold in its own
-bottom-plate capacitance (Cox, 37 fF for Cc); this was not checked further.
-``bench/tank.sp`` still adds the 10 fF wire estimate of
-``design/clapp_core_wires.sp`` on each x node of the extracted core.
+The coil ends' 29 fF move the band most, about 4.6 MHz a fF at the highest edge;
+x's load, nearly all of it the kit cells' bottom plates, costs most resistance.
 
-The extraction holds no resistance (parasitics = "c"), so the Q row does not see
-the routes' resistance, though the tank's Q does: Magic puts a Via1 to Via4 cut
-at 9 Ohm and a gate contact at 15 Ohm. The draft of commit f2b10e8 had slim via
-towers on the varactor gates (two cuts a level, about 10 Ohm a side by those
-figures) and gave Q 9.54 at the highest edge at tt; 10 Ohm in series with its
-main varactor's gates, in a copy of its deck, gave 7.68. So the varactor gates,
-the x straps and the band node straps keep stacks as wide as their devices, the
-varactors' gates have two rows of contacts, and Cf reaches Cc on a 5 um Metal5
-link; the base line, which carries only base current, has narrow towers.
+Start-up margin (the pair's negative conductance over the tank's own at the
+bases, first code 10000; bench/startup_margin.sp of branch helper-margin, commit
+b11e17c, run through a private configuration on commit fae57db with both cells
+extracted by ``make extract``, parallel fingers merged, and no wire estimate
+inside the core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - margin_lowest_r, extracted
+     - margin_min, extracted
+     - margin_lowest_r, Magic's kit-cell bottom plates on x taken off
+     - margin_lowest_r, schematic
+   * - tt
+     - 1.319
+     - 1.296
+     - 1.459
+     - 1.599
+   * - slow_cold
+     - 1.447
+     - 1.430
+     - 1.597
+     - 1.742
+   * - fast_hot
+     - 1.208
+     - 1.176
+     - 1.342
+     - 1.363
+
+The schematic column is the same bench on ``signoff/forgeclapp.toml`` (wire
+estimates). The row's 1.3 is missed at fast_hot on the drawn core; the second
+tank's sizing has to hold it with these loads. On commit 0cc6001 (no shield under
+the base line, bases 30.9 fF) the extracted margin_lowest_r was 1.313, 1.441 and
+1.202.
 
 ``make layout`` writes ``build/gds/clapp_core.gds`` (under a second), and
 ``$PYTHON_EXE layout/picture.py clapp_core doc/plots/clapp_core_layout.png 1000``
-the picture above. ``signoff extract signoff/core.toml
-clapp_core`` takes about 3 s.
+the picture above. ``signoff extract signoff/core.toml clapp_core`` takes about
+4 s.

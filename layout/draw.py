@@ -709,17 +709,19 @@ def core_geometry(sizes):
     assert (g["c1"], g["c_columns"]) == (g["c2"], c2_count), "C1 and C2 alike, a column each pair"
     g["c_pitch"] = g["c1"] + 2 * RF_RING  # rfcmim cells with their rings touching
     g["c_right"] = AXIS_GAP + RF_GUARD + (g["c_columns"] - 1) * g["c_pitch"] + g["c1"]  # last MIM's edge
+    # Cc in rows of two cells (one cell alone), Cf in a column
     g["cc"], cc_count = cap_cells(sizes, "xcc_p")
-    assert cc_count == 4, "Cc as two by two cells"
+    assert cc_count == 1 or cc_count % 2 == 0, "Cc as one cell or rows of two"
+    g["cc_columns"] = min(cc_count, 2)
+    g["cc_rows"] = cc_count // g["cc_columns"]
     g["cc_pitch"] = g["cc"] + 2 * RF_RING
-    g["cc_block"] = g["cc"] + g["cc_pitch"]  # MIM edge to MIM edge across both columns
-    g["cf"], cf_count = cap_cells(sizes, "xcf_p")
-    assert cf_count == 2, "Cf as two cells, one over the other"
+    g["cc_block"] = g["cc"] + (g["cc_columns"] - 1) * g["cc_pitch"]  # MIM edge to MIM edge
+    g["cf"], g["cf_count"] = cap_cells(sizes, "xcf_p")
     g["cb0"], g["cb1"] = sizes["xcb0_p"]["w"], sizes["xcb1_p"]["w"]
     g["top_y"] = COLLECTOR[1] + WIDE_SPACE + RF_GUARD  # C1 row origin
     g["c2_y"] = g["top_y"] + g["c_pitch"]  # C2 row origin
     g["cc_top_y"] = BASE_BUS[0] - 0.5 - RF_GUARD - g["cc"]  # upper Cc row
-    g["cc_y"] = g["cc_top_y"] - g["cc_pitch"]  # lower Cc row, over the bank
+    g["cc_y"] = g["cc_top_y"] - (g["cc_rows"] - 1) * g["cc_pitch"]  # lowest Cc row, over the bank
     g["half_end"] = AXIS_GAP + g["cc_block"] + 2 * RF_GUARD
     g["base_end"] = max(g["row_end"], g["c_right"], AXIS_GAP + RF_GUARD + g["cc_block"]) - 0.3
     g["bank_top"] = g["cc_y"] - RF_GUARD - WIDE_SPACE
@@ -728,7 +730,7 @@ def core_geometry(sizes):
     g["stack_bottom"] = g["pmos_bottom"] - 2.9  # varactor gates' stacks to TopMetal1
     g["mim_top"] = g["stack_bottom"] - 2 * BOTTOM_PLATE  # band caps
     g["cf_y"] = g["stack_bottom"] - WIDE_SPACE - g["cf"] - RF_GUARD
-    g["cf_low_y"] = g["cf_y"] - g["cf"] - 2 * RF_RING  # Cf's second cell
+    g["cf_low_y"] = g["cf_y"] - (g["cf_count"] - 1) * (g["cf"] + 2 * RF_RING)  # Cf's lowest cell
     g["strip_top"] = g["cf_low_y"] - RF_GUARD - WIDE_SPACE
     g["tap_y"] = g["strip_top"] - max(STRIP_ROWS.values()) - 1.1 - 1.0
     g["rest_y"] = g["strip_top"] + 3.5  # rest switches' active
@@ -812,18 +814,20 @@ def core_half(sketch, side, sizes, g):
         sketch.box(METAL5, x + c2, ring_y, ring_x + 1.9, ring_y + 3.0)
     c2_x = x  # outermost column
 
-    # Cc in two rows of two under the HBT row: the upper row's top plates up to the base
-    # line, the lower row's to the upper's; bottom plates joined down the columns and along
-    # the lower row, where the bank's x strips rise into them
+    # Cc in rows under the HBT row: the upper row's top plates up to the base line, each
+    # lower row's to the one above; bottom plates joined down the columns and along the
+    # lowest row on an x bus, where the bank's x strips rise into them
     cc, cc_x, cc_y, cc_top_y = g["cc"], gap + RF_GUARD, g["cc_y"], g["cc_top_y"]
-    for column in range(2):
+    for column in range(g["cc_columns"]):
         x = cc_x + column * g["cc_pitch"]
-        for y in (cc_top_y, cc_y):
-            rfcmim(sketch, x, y, cc, "up")
         sketch.box(TOPMETAL1, x + RF_PLATE, cc_top_y + cc - RF_PLATE - 0.3, x + cc - RF_PLATE, BASE_STACK[1])
-        sketch.box(TOPMETAL1, x + RF_PLATE, cc_y + cc - RF_PLATE - 0.3, x + cc - RF_PLATE, cc_top_y + RF_PLATE + 0.3)
-        sketch.box(METAL5, x - BOTTOM_PLATE, cc_y + cc, x + cc + BOTTOM_PLATE, cc_top_y)
-    sketch.box(METAL5, cc_x - BOTTOM_PLATE, cc_y - BOTTOM_PLATE, cc_x + g["cc_block"] + BOTTOM_PLATE, cc_y + 2.0)
+        for row in range(g["cc_rows"]):
+            y = cc_top_y - row * g["cc_pitch"]
+            rfcmim(sketch, x, y, cc, "up")
+            if row:
+                above = y + g["cc_pitch"]
+                sketch.box(TOPMETAL1, x + RF_PLATE, y + cc - RF_PLATE - 0.3, x + cc - RF_PLATE, above + RF_PLATE + 0.3)
+                sketch.box(METAL5, x - BOTTOM_PLATE, y + cc, x + cc + BOTTOM_PLATE, above)
 
     # emitter bleed down the outer side, into Cc's ring
     bleed = sizes["xbleed_p"]["l"]
@@ -832,16 +836,18 @@ def core_half(sketch, side, sizes, g):
     sketch.box(METAL1, bleed_x - 0.23, bleed_top + 0.13, bleed_x + 0.23, -0.3)
     sketch.via1(bleed_x, -0.5)
     bottom_head = bleed_top - bleed - CONTACT_HEAD
-    sketch.box(METAL1, g["half_end"] - 0.6, bottom_head - 0.15, bleed_x + 0.23, bottom_head + 0.15)
-
-    # vss on Metal1 down the outer edge: C2's and Cc's rings onto the substrate strip
     edge_x = bleed_x + 1.0
+    sketch.box(METAL1, g["half_end"] - 0.6, bottom_head - 0.15, edge_x + 0.6, bottom_head + 0.15)
+
+    # vss on Metal1 down the outer edge: C2's and Cc's rings onto the substrate strip;
+    # Cc's from its lowest corner, below the bleed
     ring_link = c2_y + c2 / 2 + 8.0
     sketch.box(METAL1, edge_x, g["tap_y"] + 0.1, edge_x + 0.6, g["filter_y"] - BOTTOM_PLATE - 0.3)
     sketch.box(METAL1, c2_x + c2 + RF_RING - 1.0, ring_link, edge_x + 0.6, ring_link + 2.0)
-    cc_link = bottom_head - 3.0  # on the lower Cc cell's ring, above its feed's gap
-    assert cc_y - RF_RING + 1.0 < cc_link < cc_y + cc / 2 - 2.5 or cc_y + cc / 2 + 2.5 < cc_link < cc_y + cc + RF_RING - 1.0
-    sketch.box(METAL1, g["half_end"] - 1.0, cc_link - 0.5, edge_x + 0.6, cc_link + 0.5)
+    corner = cc_y - RF_RING + 1.0
+    cc_link = min(bottom_head - 3.0, corner)
+    sketch.box(METAL1, g["half_end"] - 1.5, cc_link - 0.5, g["half_end"] - 0.5, corner)
+    sketch.box(METAL1, g["half_end"] - 1.5, cc_link - 0.5, edge_x + 0.6, cc_link + 0.5)
 
     # base bias resistor in the centre column, from the base bus down to vbias
     rb = sizes["xrb_p"]["l"]
@@ -926,10 +932,13 @@ def core_half(sketch, side, sizes, g):
     cf_x = max(gap + RF_GUARD, var_right + 0.9 + TOWER - cf - BOTTOM_PLATE)
     cf_low_y = g["cf_low_y"]
     rfcmim(sketch, cf_x, cf_y, cf, "up")
-    rfcmim(sketch, cf_x, cf_low_y, cf, "down")
-    # the second cell's plates: top (cp) on TopMetal1, bottom (x) on Metal5
-    sketch.box(TOPMETAL1, cf_x + RF_PLATE, cf_low_y + cf - RF_PLATE - 0.3, cf_x + cf - RF_PLATE, cf_y + RF_PLATE + 0.3)
-    sketch.box(METAL5, cf_x - BOTTOM_PLATE, cf_low_y + cf, cf_x + cf + BOTTOM_PLATE, cf_y)
+    # further cells below, each joined to the one above: top (cp) on TopMetal1, bottom
+    # (x) on Metal5
+    for index in range(1, g["cf_count"]):
+        y, above = cf_y - index * (cf + 2 * RF_RING), cf_y - (index - 1) * (cf + 2 * RF_RING)
+        rfcmim(sketch, cf_x, y, cf, "down")
+        sketch.box(TOPMETAL1, cf_x + RF_PLATE, y + cf - RF_PLATE - 0.3, cf_x + cf - RF_PLATE, above + RF_PLATE + 0.3)
+        sketch.box(METAL5, cf_x - BOTTOM_PLATE, y + cf, cf_x + cf + BOTTOM_PLATE, above)
     # Cf's bottom plate up to Cc's beside the varactor, wide: Cf's share of the tank current flows here
     cf_link = (var_right + 0.8, cf_x + cf + RF_RING - 3.0)
     assert cf_link[0] + TOWER < cf_x + cf + BOTTOM_PLATE, "Cf's x link beside the varactor"
@@ -960,7 +969,9 @@ def core_half(sketch, side, sizes, g):
                       "bottom": g["mim_top"] - cap - BOTTOM_PLATE, "top_plate": (mim_left + MIM_PLATE, mim_right - MIM_PLATE)}
         mos_left = span[1] + 2.01 + BANK_SPACE  # this varactor's n-well
         plate_left = mim_right + BOTTOM_PLATE + BANK_SPACE
-    assert max(ends.values()) < cc_x + g["cc_block"], "band switches under Cc's x bus"
+    bus_right = max(cc_x + g["cc_block"] + BOTTOM_PLATE, max(ends.values()) + 1.0)
+    assert bus_right < g["half_end"] - 1.0, "the x bus inside the half"
+    sketch.box(METAL5, cc_x - BOTTOM_PLATE, cc_y - BOTTOM_PLATE, bus_right, cc_y + 2.0)
     # band lines along the bank's top, joined across the axis
     for band, end in ends.items():
         y = bank_top - BAND_LINES[band]

@@ -701,6 +701,35 @@ def rfcmim(sketch, x, y, side, feed):
         sketch.device("rfcmim", x, y + side, rotation=270, w=f"{side}u", l=f"{side}u")
 
 
+BANK_GROUPS = (("band1", "xsb1_p", "xvb1_p", "xcb1_p"), ("band0", "xsb0_p", "xvb0_p", "xcb0_p"))
+
+
+def bank_columns(sizes):
+    """x places in the bank: the main varactor, Cf, and each band group (switch, varactor,
+    cap) packed outward from Cf (band1, then band0), so that the cp bridge stays short."""
+    def width(name):
+        return mos_width(int(sizes[name]["ng"]), sizes[name]["l"])
+    cf = cap_cells(sizes, "xcf_p")[0]
+    bank = {"var_x": AXIS_GAP + 1.0}
+    bank["var_right"] = bank["var_x"] + width("xvar_p")
+    # Cf under the varactor, moved out where a wider varactor needs room for Cf's x link
+    bank["cf_x"] = max(AXIS_GAP + RF_GUARD, bank["var_right"] + 0.9 + TOWER - cf - BOTTOM_PLATE)
+    bank["cf_link"] = (bank["var_right"] + 0.8, bank["cf_x"] + cf + RF_RING - 3.0)
+    mos_left = max(bank["var_right"] + 2.01, bank["cf_link"][1]) + BANK_SPACE  # main n-well, Cf's link
+    plate_left = bank["cf_x"] + cf + RF_RING + BANK_SPACE  # Cf's ring
+    for band, switch_name, varactor_name, cap_name in BANK_GROUPS:
+        cap = sizes[cap_name]["w"]
+        group = width(switch_name) + 1.4 + width(varactor_name)
+        x = grid(max(mos_left, plate_left + BOTTOM_PLATE + cap - 0.5 - group))
+        varactor_x = grid(x + width(switch_name) + 1.4)
+        varactor_right = varactor_x + width(varactor_name)
+        bank[band] = (x, varactor_x, varactor_right + 0.5)  # switch, varactor, MIM's right edge
+        mos_left = varactor_right + 2.01 + BANK_SPACE  # this varactor's n-well
+        plate_left = varactor_right + 0.5 + BOTTOM_PLATE + BANK_SPACE
+    bank["right"] = mos_left - BANK_SPACE
+    return bank
+
+
 def core_geometry(sizes):
     """Heights and widths shared by both halves and the centre."""
     g = {}
@@ -735,7 +764,7 @@ def core_geometry(sizes):
     g["tap_y"] = g["strip_top"] - max(STRIP_ROWS.values()) - 1.1 - 1.0
     g["rest_y"] = g["strip_top"] + 3.5  # rest switches' active
     # outer edge column (bleed, vss line): beyond Cc's ring and the HBT row
-    g["outer"] = max(g["half_end"], g["row_end"] + 1.0, g["c_right"] + RF_GUARD)
+    g["outer"] = max(g["half_end"], g["row_end"] + 1.0, g["c_right"] + RF_GUARD, bank_columns(sizes)["right"] + 1.0)
     # rest filter above C1 and C2, each cap in parts of at most MIM_MAX_AREA stacked upward
     filter_w, filter_l = sizes["xrest_filter1"]["w"], sizes["xrest_filter1"]["l"]
     assert (filter_w, filter_l) == (sizes["xrest_filter2"]["w"], sizes["xrest_filter2"]["l"]), "one filter cap a side"
@@ -921,15 +950,13 @@ def core_half(sketch, side, sizes, g):
         return x + width
 
     # main group, nearest the axis: varactor over Cf
-    var_x = gap + 1.0
+    bank = bank_columns(sizes)
+    var_x, var_right = bank["var_x"], bank["var_right"]
     var_span = varactor(var_x, "xvar_p", upper)
-    var_right = var_x + mos_width(int(sizes["xvar_p"]["ng"]), sizes["xvar_p"]["l"])
     stack(sketch, var_x, upper[0], var_right, upper[1], 2, 5)
     sketch.box(METAL5, max(var_x, plate_left + 0.3), upper[0], var_right, plate_bottom)
     sketch.box(METAL5, 2.2, rx_link - 0.4, var_right, rx_link + 0.4)
-    # Cf under the varactor, moved out where a wider varactor needs room for Cf's x link
-    cf, cf_y = g["cf"], g["cf_y"]
-    cf_x = max(gap + RF_GUARD, var_right + 0.9 + TOWER - cf - BOTTOM_PLATE)
+    cf, cf_y, cf_x = g["cf"], g["cf_y"], bank["cf_x"]
     cf_low_y = g["cf_low_y"]
     rfcmim(sketch, cf_x, cf_y, cf, "up")
     # further cells below, each joined to the one above: top (cp) on TopMetal1, bottom
@@ -940,35 +967,25 @@ def core_half(sketch, side, sizes, g):
         sketch.box(TOPMETAL1, cf_x + RF_PLATE, y + cf - RF_PLATE - 0.3, cf_x + cf - RF_PLATE, above + RF_PLATE + 0.3)
         sketch.box(METAL5, cf_x - BOTTOM_PLATE, y + cf, cf_x + cf + BOTTOM_PLATE, above)
     # Cf's bottom plate up to Cc's beside the varactor, wide: Cf's share of the tank current flows here
-    cf_link = (var_right + 0.8, cf_x + cf + RF_RING - 3.0)
+    cf_link = bank["cf_link"]
     assert cf_link[0] + TOWER < cf_x + cf + BOTTOM_PLATE, "Cf's x link beside the varactor"
     sketch.box(TOPMETAL1, var_span[0], cf_y + cf - RF_PLATE - 0.3, min(var_span[1], cf_x + cf - RF_PLATE), g["stack_bottom"] + 0.1)
     sketch.box(METAL5, cf_link[0], cf_y + cf, cf_link[1], plate_bottom)
 
-    # band groups: switch, varactor and tap over the band cap, packed outward from Cf
-    # (band1, then band0), so that the cp bridge stays short
+    # band groups: switch, varactor and tap over the band cap
     caps = {}
-    mos_left = max(var_right + 2.01, cf_link[1]) + BANK_SPACE  # main varactor's n-well, Cf's x link
-    plate_left = cf_x + cf + RF_RING + BANK_SPACE  # Cf's ring
-    for band, switch_name, varactor_name, cap_name in (
-            ("band1", "xsb1_p", "xvb1_p", "xcb1_p"), ("band0", "xsb0_p", "xvb0_p", "xcb0_p")):
-        switch_width = mos_width(int(sizes[switch_name]["ng"]), sizes[switch_name]["l"])
-        varactor_width = mos_width(int(sizes[varactor_name]["ng"]), sizes[varactor_name]["l"])
-        group = switch_width + 1.4 + varactor_width
+    for band, switch_name, varactor_name, cap_name in BANK_GROUPS:
         cap = g[cap_name[1:4]]
-        x = grid(max(mos_left, plate_left + BOTTOM_PLATE + cap - 0.5 - group))
+        x, varactor_x, mim_right = bank[band]
         switch_right = switch(x, switch_name, band)
-        span = varactor(grid(switch_right + 1.4), varactor_name, lower)
+        span = varactor(varactor_x, varactor_name, lower)
         sketch.box(METAL2, x, lower[0], span[0], lower[1])
-        mim_right = span[1] + 0.5
         mim_left = mim_right - cap
         sketch.device("cmim", mim_left, g["mim_top"] - cap, w=f"{cap}u", l=f"{cap}u")
         sketch.box(TOPMETAL1, span[0], g["mim_top"] - MIM_PLATE - 0.3, span[1], g["stack_bottom"] + 0.1)
         sketch.box(METAL5, x, g["mim_top"] + BOTTOM_PLATE - 0.1, switch_right, lower[1])
         caps[band] = {"left": x, "plate": (mim_left - BOTTOM_PLATE, mim_right + BOTTOM_PLATE),
                       "bottom": g["mim_top"] - cap - BOTTOM_PLATE, "top_plate": (mim_left + MIM_PLATE, mim_right - MIM_PLATE)}
-        mos_left = span[1] + 2.01 + BANK_SPACE  # this varactor's n-well
-        plate_left = mim_right + BOTTOM_PLATE + BANK_SPACE
     bus_right = max(cc_x + g["cc_block"] + BOTTOM_PLATE, max(ends.values()) + 1.0)
     assert bus_right < g["half_end"] - 1.0, "the x bus inside the half"
     sketch.box(METAL5, cc_x - BOTTOM_PLATE, cc_y - BOTTOM_PLATE, bus_right, cc_y + 2.0)

@@ -14,9 +14,14 @@ are ports at the cell's bottom edge.
 
 ``layout/draw.py`` reads every device size from ``design/clapp_core.sp``, so a
 size change is an edit of the netlist alone: C1 and C2 are drawn as columns of
-equal cells (as many as the netlist has), Cc as two rows of two, Cf as two.
-Positions follow the sizes, and a few asserts stop the script where a grown
-device would collide. After a size change, run ``make layout`` and DRC again.
+equal cells (as many as the netlist has), Cc as one cell or rows of two, Cf as a
+column. Positions follow the sizes, and a few asserts stop the script where a
+grown device would collide. Three trial netlists drew clean and matched (DRC and
+LVS through a private configuration, commit 02c5cc1): Cc as one 63.2 um cell
+with two C1 and C2 of 17.7 um and one Cf of 15.3 um; Cc as two 44.7 um cells
+with three C1 and C2 of 14.4 um and three Cf of 8.8 um; Cc as six 25.8 um cells
+with six C1 and C2 of 10.2 um. After a size change, run ``make layout`` and DRC
+again.
 
 Ports
 -----
@@ -124,6 +129,10 @@ the extracted capacitance where it carries the tank's current.
 
 Results
 -------
+
+The figures below are of commit fae57db; the drawing's later commits (the
+bleed's and Cc's ring joins to the outer vss line, the bank's places in one
+function) move no node's load by more than 0.01 fF.
 
 ``signoff run -j 1 signoff/core.toml --only drc,lvs,pex`` on commit fae57db:
 DRC 0 errors and LVS match for both cells (clapp_core 58742 um2); the layout

@@ -175,9 +175,10 @@ the node:
      - 68.2 (bp, vcc)
 
 So x and the bases carry almost nothing but the kit cells' own plates. Magic
-counts a cap_rfcmim's Metal5 bottom plate to the substrate (signoff/pending,
-extraction_mim_bottom_plate), and the edges of its TopMetal1 top plate at 37.4
-aF/um. Both grow with the number of cells: the same capacitance as fewer, larger
+counts a cap_rfcmim's Metal5 bottom plate to the substrate, 12.2 fF for a 31.6 um
+cell, which the kit's model already holds as its Cox, 12.9 fF for the same cell
+(signoff/pending, extraction_mim_bottom_plate). It also counts the edges of the
+TopMetal1 top plate at 37.4 aF/um, which the model has no element for. Both grow with the number of cells: the same capacitance as fewer, larger
 cells carries less (one cell drawn alone, top and bottom plate, fF):
 
 .. list-table::

@@ -130,17 +130,13 @@ the extracted capacitance where it carries the tank's current.
 Results
 -------
 
-The figures below are of commit fae57db; the drawing's later commits (the
-bleed's and Cc's ring joins to the outer vss line, the bank's places in one
-function) move no node's load by more than 0.01 fF.
-
-``signoff run -j 1 signoff/core.toml --only drc,lvs,pex`` on commit fae57db:
-DRC 0 errors and LVS match for both cells (clapp_core 58742 um2); the layout
-fault (tests/faults/dac_source_strap_open.patch) is still caught (``--only
-faults``).
+``signoff run -j 1 signoff/core.toml --only drc,lvs,pex,faults`` on commit
+89661fe: DRC 0 errors and LVS match for both cells (clapp_core 58742 um2,
+tail_dac 4561.5 um2); the layout fault (tests/faults/dac_source_strap_open.patch)
+is still caught.
 
 Wiring capacitance of each RF node to ground, one side (fF; ``make
-node-capacitance`` on commit fae57db; the n side is within 0.03 fF). The kit
+node-capacitance`` on commit 89661fe; the n side is within 0.03 fF). The kit
 cells' share is Magic's count for the same cells drawn alone (``signoff
 extract`` of a cell holding one cap_rfcmim or cap_cmim), summed over the cells on
 the node:
@@ -214,9 +210,10 @@ um cells 13.9 and 42.4; as one 63.2 um cell 9.6 and 38.1. C1 as four 12.5 um
 cells puts 8.9 fF on the base; as one 25 um cell 4.1.
 
 Tank bench, tail off (``signoff sim signoff/core.toml tank --corner
-tt,slow_cold,fast_hot`` on commit fae57db, both cells extracted, against
-``signoff/forgeclapp.toml`` on the schematic with its wire estimates). The
-highest edge is band 00 at vtune 0.1 V, the lowest band 11 at 1.1 V:
+tt,slow_cold,fast_hot`` on commit 89661fe, main's tail DAC with its 2-unit band
+leg merged, both cells extracted, against ``signoff/forgeclapp.toml`` on the
+schematic with its wire estimates). The highest edge is band 00 at vtune 0.1 V,
+the lowest band 11 at 1.1 V:
 
 .. list-table::
    :header-rows: 1
@@ -227,23 +224,23 @@ highest edge is band 00 at vtune 0.1 V, the lowest band 11 at 1.1 V:
      - Highest, schematic
      - Lowest, schematic
    * - tt
-     - 5.333, 12.07, 175
-     - 4.445, 9.85, 280
-     - 5.666, 12.99, 215
-     - 4.562, 10.19, 310
+     - 5.338, 12.06, 177
+     - 4.451, 9.88, 282
+     - 5.670, 13.01, 217
+     - 4.567, 10.21, 312
    * - slow_cold
-     - 5.252, 12.10, 173
-     - 4.382, 9.70, 273
-     - 5.567, 13.01, 210
-     - 4.498, 10.04, 302
+     - 5.256, 12.16, 175
+     - 4.389, 9.72, 276
+     - 5.571, 13.04, 212
+     - 4.503, 10.07, 304
    * - fast_hot
-     - 5.421, 11.86, 177
-     - 4.516, 9.90, 283
-     - 5.775, 12.78, 220
-     - 4.635, 10.24, 315
+     - 5.426, 11.91, 179
+     - 4.522, 9.93, 286
+     - 5.779, 12.80, 222
+     - 4.640, 10.24, 317
 
-tank_q_extracted (Q 10) misses at the lowest edge at every corner, 9.70 at
-slow_cold. The highest edge moves 330 MHz down and its resistance 19% at tt.
+tank_q_extracted (Q 10) misses at the lowest edge at every corner, 9.72 at
+slow_cold. The highest edge moves 330 MHz down and its resistance 18% at tt.
 What each node's wiring to ground costs, at tt: copies of the tt deck with that
 wiring removed, run in ngspice outside the benches (not a sign-off bench):
 
@@ -254,68 +251,63 @@ wiring removed, run in ngspice outside the benches (not a sign-off bench):
      - Highest edge: GHz, Q, Ohm
      - Lowest edge: GHz, Q, Ohm
    * - none
-     - 5.333, 12.07, 175
-     - 4.445, 9.85, 280
+     - 5.338, 12.06, 177
+     - 4.451, 9.88, 282
    * - on x
-     - 5.382, 12.27, 192
-     - 4.511, 10.03, 297
+     - 5.387, 12.30, 194
+     - 4.518, 10.05, 300
    * - on x, Magic's 54.6 fF of kit-cell bottom plates only
-     - 5.377, 12.28, 190
-     - 4.505, 10.00, 295
+     - 5.382, 12.26, 193
+     - 4.512, 10.02, 298
    * - on the bases
-     - 5.352, 12.15, 183
-     - 4.471, 9.92, 289
+     - 5.357, 12.17, 185
+     - 4.478, 9.95, 292
    * - on the coil ends
-     - 5.467, 12.50, 183
-     - 4.520, 9.92, 286
+     - 5.472, 12.49, 186
+     - 4.527, 9.95, 289
    * - on the emitters
-     - 5.340, 12.11, 178
-     - 4.455, 9.89, 283
+     - 5.345, 12.10, 180
+     - 4.462, 9.91, 286
    * - on x, the bases and the coil ends
-     - 5.542, 12.78, 211
-     - 4.620, 10.19, 315
+     - 5.548, 12.76, 214
+     - 4.628, 10.21, 317
    * - on every net
-     - 5.607, 12.91, 219
-     - 4.650, 10.19, 322
+     - 5.614, 12.96, 222
+     - 4.659, 10.20, 325
 
 The coil ends' 29 fF move the band most, about 4.6 MHz a fF at the highest edge;
 x's load, nearly all of it the kit cells' bottom plates, costs most resistance.
 
 Start-up margin (the pair's negative conductance over the tank's own at the
-bases, first code 10000; bench/startup_margin.sp of branch helper-margin, commit
-b11e17c, run through a private configuration on commit fae57db with both cells
-extracted by ``make extract``, parallel fingers merged, and no wire estimate
-inside the core):
+bases, first code 10000; ``signoff sim CONFIG startup_margin --corner
+tt,slow_cold,fast_hot`` on commit 89661fe, with CONFIG a private copy of
+``signoff/forgeclapp.toml`` whose drawn cells take the netlists of ``make
+extract``, parallel fingers merged, and no wire estimate inside the core):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - margin_lowest_r, extracted
-     - margin_min, extracted
      - margin_lowest_r, Magic's kit-cell bottom plates on x taken off
      - margin_lowest_r, schematic
    * - tt
-     - 1.319
-     - 1.296
-     - 1.459
-     - 1.599
+     - 1.212
+     - 1.337
+     - 1.469
    * - slow_cold
-     - 1.447
-     - 1.430
-     - 1.597
-     - 1.742
+     - 1.347
+     - 1.482
+     - 1.620
    * - fast_hot
-     - 1.208
-     - 1.176
-     - 1.342
-     - 1.363
+     - 1.103
+     - 1.220
+     - 1.348
 
-The schematic column is the same bench on ``signoff/forgeclapp.toml`` (wire
-estimates). The row's 1.3 is missed at fast_hot on the drawn core; the second
-tank's sizing has to hold it with these loads. On commit 0cc6001 (no shield under
-the base line, bases 30.9 fF) the extracted margin_lowest_r was 1.313, 1.441 and
-1.202.
+margin_min equals margin_lowest_r in each extracted run (band 00, vtune 0.1 V).
+The row's 1.3 is missed at tt and fast_hot on the drawn core; the second tank's
+sizing has to hold it with these loads. Each extracted run took about 27 s of CPU
+a corner, the schematic one about 15 s.
 
 ``make layout`` writes ``build/gds/clapp_core.gds`` (under a second), and
 ``$PYTHON_EXE layout/picture.py clapp_core doc/plots/clapp_core_layout.png 1000``

@@ -795,8 +795,9 @@ def core_half(sketch, side, sizes, g):
         sketch.instance(npn, gap + NPN_RING + NPN_PITCH * index, 0)
     row_end = g["row_end"]
     sketch.box(METAL1, 0, COLLECTOR[0], row_end, COLLECTOR[1])  # vcc, joined across the axis
-    # Each base straight up a tower to the TopMetal1 base line: a Metal1 bus along the row
-    # put about 10 fF on bp. The base resistor's end joins the first base on Metal1.
+    # Each base up a small via stack to the TopMetal1 base line: a Metal1 bus along the
+    # row put about 10 fF on bp, full towers 5 fF. The base resistor's end joins the first
+    # base on Metal1.
     sketch.box(METAL1, 2.1, BASE_LINE, gap + NPN_RING, BASE_BUS[1])
     sketch.box(METAL1, 2.1, BASE_BUS[0], gap + 0.3, BASE_BUS[1])
     sketch.box(TOPMETAL1, gap + 0.3, BASE_STACK[0], g["base_end"], BASE_STACK[1])
@@ -837,7 +838,7 @@ def core_half(sketch, side, sizes, g):
         # Base up into C1's top plate over the emitter's Metal5, which shields it: about
         # 40 fF from base to emitter, which adds to C1, instead of load on the base.
         sketch.box(TOPMETAL1, x + RF_PLATE, BASE_STACK[0], x + c1 - RF_PLATE, top_y + 1.0)
-        # C2's bottom plate onto its ring above the feed's gap in the ring
+        # C2's bottom plate onto its ring
         ring_x, ring_y = x + c2 + RF_RING - 2.0, c2_y + c2 / 2 + 2.5
         stack(sketch, ring_x + 0.1, ring_y, ring_x + 1.9, ring_y + 3.0, 1, 5)
         sketch.box(METAL5, x + c2, ring_y, ring_x + 1.9, ring_y + 3.0)
@@ -858,7 +859,7 @@ def core_half(sketch, side, sizes, g):
                 sketch.box(TOPMETAL1, x + RF_PLATE, y + cc - RF_PLATE - 0.3, x + cc - RF_PLATE, above + RF_PLATE + 0.3)
                 sketch.box(METAL5, x - BOTTOM_PLATE, y + cc, x + cc + BOTTOM_PLATE, above)
 
-    # emitter bleed down the outer side, into Cc's ring
+    # emitter bleed down the outer side, onto the outer vss line
     bleed = sizes["xbleed_p"]["l"]
     bleed_top = -1.6
     sketch.device("rppd", bleed_x - 0.25, bleed_top - bleed, w="0.5u", l=f"{bleed}u")
@@ -890,12 +891,12 @@ def core_half(sketch, side, sizes, g):
     mos_top, bank_top = g["mos_top"], g["bank_top"]
     upper = (mos_top - 2.2, mos_top - 0.3)
     lower = (mos_top - 4.7, mos_top - 3.0)
-    # x towers' Metal5 strips rise into Cc's bottom plate, so the towers stay under it
+    # x towers' Metal5 strips rise into the x bus along the lowest Cc row
     plate_bottom, plate_left = cc_y - BOTTOM_PLATE + 0.3, cc_x - BOTTOM_PLATE
 
     def x_stack(left, right):
-        """x strap up to Metal5 over its whole width, and a strip as wide into Cc's bottom
-        plate: the tank current flows here, and a via is 9 Ohm."""
+        """x strap up to Metal5 over its whole width, and a strip as wide into the x bus:
+        the tank current flows here, and a via is 9 Ohm."""
         stack(sketch, left, upper[0], right, upper[1], 2, 5)
         sketch.box(METAL5, left, upper[0], right, plate_bottom)
 

@@ -547,7 +547,8 @@ AXIS_GAP = 4.0  # axis to either half's devices
 NPN_PITCH, NPN_RING = 5.8, 3.15  # neighbours share their substrate ring
 BASE_BUS, BASE_STACK = (-3.8, -1.02), (-3.8, -1.55)  # about the npn13G2 centre line
 EMITTER, COLLECTOR = (-0.785, 0.77), (1.01, 3.9)
-BASE_LINE = -2.0  # bottom of the base bus between its towers
+BASE_LINE = -2.0  # bottom of the base resistor's Metal1 to the first base
+BASE_VIA = -2.4  # a small via stack from each base up to the TopMetal1 line
 RF_GUARD = 5.63  # rfcmim cell beyond its MIM
 RF_RING = 5.6  # outer edge of its substrate ring
 RF_PLATE, MIM_PLATE, BOTTOM_PLATE = 0.36, 0.34, 0.6  # top plate inset, bottom plate overhang
@@ -564,6 +565,7 @@ MIM_MAX_AREA = 5625.0  # um2 a MIM polygon (MIM.g)
 MIM_SPACE = 0.6  # MIM.b
 CONTACT_HEAD = 0.28  # resistor body end to its contact's centre
 TOWER = 1.8  # via tower up to TopMetal1, over its 1.64 um minimum
+TOPMETAL1_SPACE = 1.64
 
 
 def netlist_sizes(path=CORE_NETLIST):
@@ -619,16 +621,6 @@ def stack(sketch, x0, y0, x1, y1, low, high):
         sketch.box(METALS[level - 1], x0, y0, x1, y1)
         if level < high:
             via_array(sketch, level, x0, y0, x1, y1)
-
-
-def towers(left, right, pitch=6.0):
-    """x spans of narrow via towers spread over left to right: one every pitch um, at least one.
-    Only for a node that carries little current (the bases): a full-width stack adds its
-    area and edges to the node, a narrow one its cuts' resistance."""
-    count = max(1, round((right - left) / pitch))
-    width = min(TOWER, right - left)
-    centres = [left + (right - left) * (index + 0.5) / count for index in range(count)]
-    return [(grid(centre - width / 2), grid(centre + width / 2)) for centre in centres]
 
 
 def mos_width(fingers, length):
@@ -692,33 +684,94 @@ def bar_resistor(sketch, model, start, y, length, direction):
     return body + direction * (length + CONTACT_HEAD)
 
 
+def cap_cells(sizes, name):
+    """Side and count of a capacitor drawn as equal square cells NAME_1, NAME_2, ..."""
+    cells = [values for key, values in sizes.items() if key == name or key.startswith(name + "_")]
+    assert cells and all(values["w"] == values["l"] == cells[0]["w"] for values in cells), f"{name}: equal squares"
+    return cells[0]["w"], len(cells)
+
+
+def rfcmim(sketch, x, y, side, feed):
+    """cap_rfcmim with its MIM from (x, y), turned so that the top plate's TopMetal1 feed
+    points up or down (feed) and the bottom plate's Metal5 feed the other way: each feed then
+    lies on a wire of its own net, not out over the ring's gap (about 0.5 fF a feed)."""
+    if feed == "down":
+        sketch.device("rfcmim", x + side, y, rotation=90, w=f"{side}u", l=f"{side}u")
+    else:
+        sketch.device("rfcmim", x, y + side, rotation=270, w=f"{side}u", l=f"{side}u")
+
+
+BANK_GROUPS = (("band1", "xsb1_p", "xvb1_p", "xcb1_p"), ("band0", "xsb0_p", "xvb0_p", "xcb0_p"))
+
+
+def bank_columns(sizes):
+    """x places in the bank: the main varactor, Cf, and each band group (switch, varactor,
+    cap) packed outward from Cf (band1, then band0), so that the cp bridge stays short."""
+    def width(name):
+        return mos_width(int(sizes[name]["ng"]), sizes[name]["l"])
+    cf = cap_cells(sizes, "xcf_p")[0]
+    bank = {"var_x": AXIS_GAP + 1.0}
+    bank["var_right"] = bank["var_x"] + width("xvar_p")
+    # Cf under the varactor, moved out where a wider varactor needs room for Cf's x link
+    bank["cf_x"] = max(AXIS_GAP + RF_GUARD, bank["var_right"] + 0.9 + TOWER - cf - BOTTOM_PLATE)
+    bank["cf_link"] = (bank["var_right"] + 0.8, bank["cf_x"] + cf + RF_RING - 3.0)
+    mos_left = max(bank["var_right"] + 2.01, bank["cf_link"][1]) + BANK_SPACE  # main n-well, Cf's link
+    plate_left = bank["cf_x"] + cf + RF_RING + BANK_SPACE  # Cf's ring
+    for band, switch_name, varactor_name, cap_name in BANK_GROUPS:
+        cap = sizes[cap_name]["w"]
+        group = width(switch_name) + 1.4 + width(varactor_name)
+        x = grid(max(mos_left, plate_left + BOTTOM_PLATE + cap - 0.5 - group))
+        varactor_x = grid(x + width(switch_name) + 1.4)
+        varactor_right = varactor_x + width(varactor_name)
+        bank[band] = (x, varactor_x, varactor_right + 0.5)  # switch, varactor, MIM's right edge
+        mos_left = varactor_right + 2.01 + BANK_SPACE  # this varactor's n-well
+        plate_left = varactor_right + 0.5 + BOTTOM_PLATE + BANK_SPACE
+    bank["right"] = mos_left - BANK_SPACE
+    return bank
+
+
 def core_geometry(sizes):
     """Heights and widths shared by both halves and the centre."""
     g = {}
     g["row_end"] = AXIS_GAP + 2 * NPN_RING + NPN_PITCH * (npn_units(sizes) - 1)
-    g["c1"], g["c2"], g["cc"] = sizes["xc1_p"]["w"], sizes["xc2_p"]["w"], sizes["xcc_p"]["w"]
-    g["cf"], g["cb0"], g["cb1"] = sizes["xcf_p"]["w"], sizes["xcb0_p"]["w"], sizes["xcb1_p"]["w"]
-    g["top_y"] = COLLECTOR[1] + WIDE_SPACE + RF_GUARD  # C1 and C2 origin
-    g["cc_y"] = BASE_BUS[0] - 0.5 - RF_GUARD - g["cc"]
-    g["half_end"] = AXIS_GAP + g["cc"] + 2 * RF_GUARD
+    (g["c1"], g["c_columns"]), (g["c2"], c2_count) = cap_cells(sizes, "xc1_p"), cap_cells(sizes, "xc2_p")
+    assert (g["c1"], g["c_columns"]) == (g["c2"], c2_count), "C1 and C2 alike, a column each pair"
+    g["c_pitch"] = g["c1"] + 2 * RF_RING  # rfcmim cells with their rings touching
+    g["c_right"] = AXIS_GAP + RF_GUARD + (g["c_columns"] - 1) * g["c_pitch"] + g["c1"]  # last MIM's edge
+    # Cc in rows of two cells (one cell alone), Cf in a column
+    g["cc"], cc_count = cap_cells(sizes, "xcc_p")
+    assert cc_count == 1 or cc_count % 2 == 0, "Cc as one cell or rows of two"
+    g["cc_columns"] = min(cc_count, 2)
+    g["cc_rows"] = cc_count // g["cc_columns"]
+    g["cc_pitch"] = g["cc"] + 2 * RF_RING
+    g["cc_block"] = g["cc"] + (g["cc_columns"] - 1) * g["cc_pitch"]  # MIM edge to MIM edge
+    g["cf"], g["cf_count"] = cap_cells(sizes, "xcf_p")
+    g["cb0"], g["cb1"] = sizes["xcb0_p"]["w"], sizes["xcb1_p"]["w"]
+    g["top_y"] = COLLECTOR[1] + WIDE_SPACE + RF_GUARD  # C1 row origin
+    g["c2_y"] = g["top_y"] + g["c_pitch"]  # C2 row origin
+    g["cc_top_y"] = BASE_BUS[0] - 0.5 - RF_GUARD - g["cc"]  # upper Cc row
+    g["cc_y"] = g["cc_top_y"] - (g["cc_rows"] - 1) * g["cc_pitch"]  # lowest Cc row, over the bank
+    g["half_end"] = AXIS_GAP + g["cc_block"] + 2 * RF_GUARD
+    g["base_end"] = max(g["row_end"], g["c_right"], AXIS_GAP + RF_GUARD + g["cc_block"]) - 0.3
     g["bank_top"] = g["cc_y"] - RF_GUARD - WIDE_SPACE
     g["mos_top"] = g["bank_top"] - 2.65
     g["pmos_bottom"] = g["mos_top"] - sizes["xvar_p"]["w"] / sizes["xvar_p"]["ng"]
     g["stack_bottom"] = g["pmos_bottom"] - 2.9  # varactor gates' stacks to TopMetal1
     g["mim_top"] = g["stack_bottom"] - 2 * BOTTOM_PLATE  # band caps
     g["cf_y"] = g["stack_bottom"] - WIDE_SPACE - g["cf"] - RF_GUARD
-    g["strip_top"] = g["cf_y"] - RF_GUARD - WIDE_SPACE
+    g["cf_low_y"] = g["cf_y"] - (g["cf_count"] - 1) * (g["cf"] + 2 * RF_RING)  # Cf's lowest cell
+    g["strip_top"] = g["cf_low_y"] - RF_GUARD - WIDE_SPACE
     g["tap_y"] = g["strip_top"] - max(STRIP_ROWS.values()) - 1.1 - 1.0
     g["rest_y"] = g["strip_top"] + 3.5  # rest switches' active
     # outer edge column (bleed, vss line): beyond Cc's ring and the HBT row
-    g["outer"] = max(g["half_end"], g["row_end"] + 1.0)
+    g["outer"] = max(g["half_end"], g["row_end"] + 1.0, g["c_right"] + RF_GUARD, bank_columns(sizes)["right"] + 1.0)
     # rest filter above C1 and C2, each cap in parts of at most MIM_MAX_AREA stacked upward
     filter_w, filter_l = sizes["xrest_filter1"]["w"], sizes["xrest_filter1"]["l"]
     assert (filter_w, filter_l) == (sizes["xrest_filter2"]["w"], sizes["xrest_filter2"]["l"]), "one filter cap a side"
     g["filter_parts"] = int(-(-filter_w * filter_l // MIM_MAX_AREA))  # rounded up
     g["filter_w"], g["filter_l"] = filter_w, grid(filter_l / g["filter_parts"])
     assert abs(g["filter_l"] * g["filter_parts"] - filter_l) < 0.001, "filter parts on the grid"
-    g["filter_y"] = g["top_y"] + max(g["c1"], g["c2"]) + RF_GUARD + 1.0 + BOTTOM_PLATE
+    g["filter_y"] = g["c2_y"] + g["c2"] + RF_GUARD + 1.0 + BOTTOM_PLATE
     g["filter_x"] = MIM_SPACE / 2
     g["filter_top"] = g["filter_y"] + g["filter_parts"] * g["filter_l"] + (g["filter_parts"] - 1) * MIM_SPACE
     return g
@@ -742,60 +795,89 @@ def core_half(sketch, side, sizes, g):
         sketch.instance(npn, gap + NPN_RING + NPN_PITCH * index, 0)
     row_end = g["row_end"]
     sketch.box(METAL1, 0, COLLECTOR[0], row_end, COLLECTOR[1])  # vcc, joined across the axis
-    # base bus: a narrow Metal1 line over the bases, full height only at the towers and at
-    # the base resistor's end; more Metal1 is load on bp
-    sketch.box(METAL1, 2.1, BASE_LINE, row_end, BASE_BUS[1])
+    # Each base up a small via stack to the TopMetal1 base line: a Metal1 bus along the
+    # row put about 10 fF on bp, full towers 5 fF. The base resistor's end joins the first
+    # base on Metal1.
+    sketch.box(METAL1, 2.1, BASE_LINE, gap + NPN_RING, BASE_BUS[1])
     sketch.box(METAL1, 2.1, BASE_BUS[0], gap + 0.3, BASE_BUS[1])
-    sketch.box(TOPMETAL1, gap + 0.3, BASE_STACK[0], row_end - 0.3, BASE_STACK[1])
-    for left, right in towers(gap + 0.3, row_end - 0.3, 2 * NPN_PITCH):
-        stack(sketch, left, BASE_STACK[0], right, BASE_STACK[1], 1, 6)
+    sketch.box(TOPMETAL1, gap + 0.3, BASE_STACK[0], g["base_end"], BASE_STACK[1])
+    for index in range(npn_units(sizes)):
+        centre = gap + NPN_RING + NPN_PITCH * index
+        sketch.box(METAL1, centre - 0.35, BASE_VIA - 0.35, centre + 0.35, BASE_BUS[1])
+        stack(sketch, centre - 0.35, BASE_VIA - 0.35, centre + 0.35, BASE_VIA + 0.35, 1, 5)
+        via_array(sketch, 5, centre - 0.35, BASE_VIA - 0.35, centre + 0.35, BASE_VIA + 0.35)
     bleed_x = g["outer"] + 1.2
     sketch.box(METAL2, gap + 0.2, EMITTER[0], bleed_x + 0.4, EMITTER[1])
     stack(sketch, gap + 0.2, EMITTER[0], row_end, EMITTER[1], 2, 5)
     sketch.label(METAL1, net["bx"], 2.6, -2.4)
     sketch.label(METAL2, net["emx"], bleed_x, 0)
 
-    # C1 (inner) and C2 (outer) above the row, their rings touching
-    c1, c2 = g["c1"], g["c2"]
-    c1_x, top_y = gap + RF_GUARD, g["top_y"]
-    c2_x = c1_x + c1 + 2 * RF_RING
-    sketch.device("rfcmim", c1_x, top_y, w=f"{c1}u", l=f"{c1}u")
-    sketch.device("rfcmim", c2_x, top_y, w=f"{c2}u", l=f"{c2}u")
-    # emitter on Metal5 into C1's bottom plate, and up to C2's top plate beside it
-    sketch.box(METAL5, gap + 0.2, EMITTER[0], row_end, 3.0)
-    sketch.box(METAL5, c1_x - BOTTOM_PLATE, 3.0, c1_x + c1 + BOTTOM_PLATE, top_y - BOTTOM_PLATE + 0.1)
-    link_top = top_y - BOTTOM_PLATE - 0.7
-    sketch.box(METAL5, c2_x + RF_PLATE, 3.0, c2_x + c2 - RF_PLATE, link_top)
-    via_array(sketch, 5, c2_x + RF_PLATE, 5.0, c2_x + c2 - RF_PLATE, link_top)
-    sketch.box(TOPMETAL1, c2_x + RF_PLATE, 5.0, c2_x + c2 - RF_PLATE, top_y + 1.0)
-    # base on TopMetal1 up into C1's top plate
-    sketch.box(TOPMETAL1, c1_x + RF_PLATE, BASE_STACK[0], c1_x + c1 - RF_PLATE, top_y + 1.0)
-    # C2's bottom plate onto its ring above the feed's gap in the ring
-    ring_x, ring_y = c2_x + c2 + RF_RING - 2.0, top_y + c2 / 2 + 2.5
-    stack(sketch, ring_x + 0.1, ring_y, ring_x + 1.9, ring_y + 3.0, 1, 5)
-    sketch.box(METAL5, c2_x + c2, ring_y, ring_x + 1.9, ring_y + 3.0)
+    # C1 row above the HBT row and the C2 row above it, a column for each pair of cells,
+    # all rings touching
+    c1, c2, top_y, c2_y = g["c1"], g["c2"], g["top_y"], g["c2_y"]
+    c1_x = gap + RF_GUARD
+    sketch.box(METAL5, gap + 0.2, EMITTER[0], g["c_right"] + BOTTOM_PLATE, 3.0)
+    # The emitter's Metal5 reaches on under the TopMetal1 base line, open around the base
+    # vias: the line's load moves from ground to the emitter, where it adds to C1.
+    hole = 0.35 + 0.3
+    centres = [gap + NPN_RING + NPN_PITCH * index for index in range(npn_units(sizes))]
+    sketch.box(METAL5, gap + 0.2, BASE_STACK[0], g["base_end"], BASE_VIA - hole)
+    sketch.box(METAL5, gap + 0.2, BASE_VIA + hole, g["base_end"], EMITTER[0] + 0.1)
+    for left, right in zip([gap + 0.2 - hole] + centres, centres + [g["base_end"] + hole]):
+        sketch.box(METAL5, left + hole, BASE_VIA - hole, right - hole, BASE_VIA + hole)
+    # emitter link from C1's plate to C2's: Metal5, then TopVia1 clear of C1's top plate
+    link_bottom, link_top = top_y + c1 - RF_PLATE + TOPMETAL1_SPACE + 0.1, c2_y - BOTTOM_PLATE - 0.7
+    for column in range(g["c_columns"]):
+        x = c1_x + column * g["c_pitch"]
+        rfcmim(sketch, x, top_y, c1, "down")
+        rfcmim(sketch, x, c2_y, c2, "down")
+        sketch.box(METAL5, x - BOTTOM_PLATE, 3.0, x + c1 + BOTTOM_PLATE, top_y - BOTTOM_PLATE + 0.1)
+        sketch.box(METAL5, x + RF_PLATE, top_y + c1, x + c1 - RF_PLATE, link_top)
+        via_array(sketch, 5, x + RF_PLATE, link_bottom, x + c1 - RF_PLATE, link_top)
+        sketch.box(TOPMETAL1, x + RF_PLATE, link_bottom, x + c1 - RF_PLATE, c2_y + 1.0)
+        # Base up into C1's top plate over the emitter's Metal5, which shields it: about
+        # 40 fF from base to emitter, which adds to C1, instead of load on the base.
+        sketch.box(TOPMETAL1, x + RF_PLATE, BASE_STACK[0], x + c1 - RF_PLATE, top_y + 1.0)
+        # C2's bottom plate onto its ring
+        ring_x, ring_y = x + c2 + RF_RING - 2.0, c2_y + c2 / 2 + 2.5
+        stack(sketch, ring_x + 0.1, ring_y, ring_x + 1.9, ring_y + 3.0, 1, 5)
+        sketch.box(METAL5, x + c2, ring_y, ring_x + 1.9, ring_y + 3.0)
+    c2_x = x  # outermost column
 
-    # Cc under the row: top plate up to the base stack, bottom plate down into the bank
-    cc, cc_x, cc_y = g["cc"], gap + RF_GUARD, g["cc_y"]
-    sketch.device("rfcmim", cc_x, cc_y, w=f"{cc}u", l=f"{cc}u")
-    sketch.box(TOPMETAL1, cc_x + RF_PLATE, cc_y + cc - RF_PLATE - 0.3, cc_x + cc - RF_PLATE, BASE_STACK[1])
+    # Cc in rows under the HBT row: the upper row's top plates up to the base line, each
+    # lower row's to the one above; bottom plates joined down the columns and along the
+    # lowest row on an x bus, where the bank's x strips rise into them
+    cc, cc_x, cc_y, cc_top_y = g["cc"], gap + RF_GUARD, g["cc_y"], g["cc_top_y"]
+    for column in range(g["cc_columns"]):
+        x = cc_x + column * g["cc_pitch"]
+        sketch.box(TOPMETAL1, x + RF_PLATE, cc_top_y + cc - RF_PLATE - 0.3, x + cc - RF_PLATE, BASE_STACK[1])
+        for row in range(g["cc_rows"]):
+            y = cc_top_y - row * g["cc_pitch"]
+            rfcmim(sketch, x, y, cc, "up")
+            if row:
+                above = y + g["cc_pitch"]
+                sketch.box(TOPMETAL1, x + RF_PLATE, y + cc - RF_PLATE - 0.3, x + cc - RF_PLATE, above + RF_PLATE + 0.3)
+                sketch.box(METAL5, x - BOTTOM_PLATE, y + cc, x + cc + BOTTOM_PLATE, above)
 
-    # emitter bleed down the outer side, into Cc's ring
+    # emitter bleed down the outer side, onto the outer vss line
     bleed = sizes["xbleed_p"]["l"]
     bleed_top = -1.6
     sketch.device("rppd", bleed_x - 0.25, bleed_top - bleed, w="0.5u", l=f"{bleed}u")
     sketch.box(METAL1, bleed_x - 0.23, bleed_top + 0.13, bleed_x + 0.23, -0.3)
     sketch.via1(bleed_x, -0.5)
     bottom_head = bleed_top - bleed - CONTACT_HEAD
-    sketch.box(METAL1, g["half_end"] - 0.6, bottom_head - 0.15, bleed_x + 0.23, bottom_head + 0.15)
-
-    # vss on Metal1 down the outer edge: C2's and Cc's rings onto the substrate strip
     edge_x = bleed_x + 1.0
-    ring_link = top_y + c2 / 2 + 8.0
-    sketch.box(METAL1, edge_x, g["tap_y"] + 0.1, edge_x + 0.6, g["filter_y"] - BOTTOM_PLATE - 1.0)
+    sketch.box(METAL1, g["half_end"] - 0.6, bottom_head - 0.15, edge_x + 0.6, bottom_head + 0.15)
+
+    # vss on Metal1 down the outer edge: C2's and Cc's rings onto the substrate strip;
+    # Cc's from its lowest corner, below the bleed
+    ring_link = c2_y + c2 / 2 + 8.0
+    sketch.box(METAL1, edge_x, g["tap_y"] + 0.1, edge_x + 0.6, g["filter_y"] - BOTTOM_PLATE - 0.3)
     sketch.box(METAL1, c2_x + c2 + RF_RING - 1.0, ring_link, edge_x + 0.6, ring_link + 2.0)
-    cc_link = bottom_head - 8.0
-    sketch.box(METAL1, g["half_end"] - 1.0, cc_link - 0.5, edge_x + 0.6, cc_link + 0.5)
+    corner = cc_y - RF_RING + 1.0
+    cc_link = min(bottom_head - 3.0, corner)
+    sketch.box(METAL1, g["half_end"] - 1.5, cc_link - 0.5, g["half_end"] - 0.5, corner)
+    sketch.box(METAL1, g["half_end"] - 1.5, cc_link - 0.5, edge_x + 0.6, cc_link + 0.5)
 
     # base bias resistor in the centre column, from the base bus down to vbias
     rb = sizes["xrb_p"]["l"]
@@ -809,12 +891,12 @@ def core_half(sketch, side, sizes, g):
     mos_top, bank_top = g["mos_top"], g["bank_top"]
     upper = (mos_top - 2.2, mos_top - 0.3)
     lower = (mos_top - 4.7, mos_top - 3.0)
-    # x towers' Metal5 strips rise into Cc's bottom plate, so the towers stay under it
+    # x towers' Metal5 strips rise into the x bus along the lowest Cc row
     plate_bottom, plate_left = cc_y - BOTTOM_PLATE + 0.3, cc_x - BOTTOM_PLATE
 
     def x_stack(left, right):
-        """x strap up to Metal5 over its whole width, and a strip as wide into Cc's bottom
-        plate: the tank current flows here, and a via is 9 Ohm."""
+        """x strap up to Metal5 over its whole width, and a strip as wide into the x bus:
+        the tank current flows here, and a via is 9 Ohm."""
         stack(sketch, left, upper[0], right, upper[1], 2, 5)
         sketch.box(METAL5, left, upper[0], right, plate_bottom)
 
@@ -833,16 +915,18 @@ def core_half(sketch, side, sizes, g):
 
     def varactor(x, name, strap):
         """PMOS varactor at x with its n-well tap beside it, source, drain and tap on one
-        Metal2 strap; gates down to TopMetal1 over the whole width. Returns its span."""
+        Metal2 strap; gates down to TopMetal1 over the whole width. Returns its span. One
+        wider than 18 um gets a tap at each end (LU.a: 20 um to a tap)."""
         values = sizes[name]
         width = mos_width(int(values["ng"]), values["l"])
         columns, gates, bottom = mos(sketch, "pmos", x, mos_top, values["w"], values["l"], int(values["ng"]))
-        tap = x + width + 0.7
-        sketch.device("ntap1", tap, bottom, w="1u", l=f"{mos_top - bottom:.2f}u")
-        sketch.box(NWELL, x - 0.31, bottom - 0.31, tap + 1.31, mos_top + 0.31)
+        taps = [x + width + 0.7] + ([x - 1.7] if width > 18 else [])
+        for tap in taps:
+            sketch.device("ntap1", tap, bottom, w="1u", l=f"{mos_top - bottom:.2f}u")
+            tap_strap(sketch, tap, *strap)
+        sketch.box(NWELL, min(taps + [x]) - 0.31, bottom - 0.31, taps[0] + 1.31, mos_top + 0.31)
         column_strap(sketch, columns, *strap)
-        tap_strap(sketch, tap, *strap)
-        sketch.box(METAL2, x, strap[0], tap + 1.0, strap[1])
+        sketch.box(METAL2, min(taps + [x]), strap[0], taps[0] + 1.0, strap[1])
         far = gate_strap(sketch, gates, bottom, -1, rows=2)
         sketch.box(METAL1, x, g["stack_bottom"], x + width, far)
         stack(sketch, x, g["stack_bottom"], x + width, far - 0.1, 1, 6)
@@ -867,47 +951,45 @@ def core_half(sketch, side, sizes, g):
         return x + width
 
     # main group, nearest the axis: varactor over Cf
-    var_x = gap + 1.0
+    bank = bank_columns(sizes)
+    var_x, var_right = bank["var_x"], bank["var_right"]
     var_span = varactor(var_x, "xvar_p", upper)
-    var_right = var_x + mos_width(int(sizes["xvar_p"]["ng"]), sizes["xvar_p"]["l"])
     stack(sketch, var_x, upper[0], var_right, upper[1], 2, 5)
     sketch.box(METAL5, max(var_x, plate_left + 0.3), upper[0], var_right, plate_bottom)
     sketch.box(METAL5, 2.2, rx_link - 0.4, var_right, rx_link + 0.4)
-    # Cf under the varactor, moved out where a wider varactor needs room for Cf's x link
-    cf, cf_y = g["cf"], g["cf_y"]
-    cf_x = max(gap + RF_GUARD, var_right + 0.9 + TOWER - cf - BOTTOM_PLATE)
-    sketch.device("rfcmim", cf_x, cf_y, w=f"{cf}u", l=f"{cf}u")
+    cf, cf_y, cf_x = g["cf"], g["cf_y"], bank["cf_x"]
+    cf_low_y = g["cf_low_y"]
+    rfcmim(sketch, cf_x, cf_y, cf, "up")
+    # further cells below, each joined to the one above: top (cp) on TopMetal1, bottom
+    # (x) on Metal5
+    for index in range(1, g["cf_count"]):
+        y, above = cf_y - index * (cf + 2 * RF_RING), cf_y - (index - 1) * (cf + 2 * RF_RING)
+        rfcmim(sketch, cf_x, y, cf, "down")
+        sketch.box(TOPMETAL1, cf_x + RF_PLATE, y + cf - RF_PLATE - 0.3, cf_x + cf - RF_PLATE, above + RF_PLATE + 0.3)
+        sketch.box(METAL5, cf_x - BOTTOM_PLATE, y + cf, cf_x + cf + BOTTOM_PLATE, above)
     # Cf's bottom plate up to Cc's beside the varactor, wide: Cf's share of the tank current flows here
-    cf_link = (var_right + 0.8, cf_x + cf + RF_RING - 3.0)
+    cf_link = bank["cf_link"]
     assert cf_link[0] + TOWER < cf_x + cf + BOTTOM_PLATE, "Cf's x link beside the varactor"
     sketch.box(TOPMETAL1, var_span[0], cf_y + cf - RF_PLATE - 0.3, min(var_span[1], cf_x + cf - RF_PLATE), g["stack_bottom"] + 0.1)
     sketch.box(METAL5, cf_link[0], cf_y + cf, cf_link[1], plate_bottom)
 
-    # band groups: switch, varactor and tap over the band cap, packed outward from Cf
-    # (band1, then band0), so that the cp bridge stays short
+    # band groups: switch, varactor and tap over the band cap
     caps = {}
-    mos_left = max(var_right + 2.01, cf_link[1]) + BANK_SPACE  # main varactor's n-well, Cf's x link
-    plate_left = cf_x + cf + RF_RING + BANK_SPACE  # Cf's ring
-    for band, switch_name, varactor_name, cap_name in (
-            ("band1", "xsb1_p", "xvb1_p", "xcb1_p"), ("band0", "xsb0_p", "xvb0_p", "xcb0_p")):
-        switch_width = mos_width(int(sizes[switch_name]["ng"]), sizes[switch_name]["l"])
-        varactor_width = mos_width(int(sizes[varactor_name]["ng"]), sizes[varactor_name]["l"])
-        group = switch_width + 1.4 + varactor_width
+    for band, switch_name, varactor_name, cap_name in BANK_GROUPS:
         cap = g[cap_name[1:4]]
-        x = grid(max(mos_left, plate_left + BOTTOM_PLATE + cap - 0.5 - group))
+        x, varactor_x, mim_right = bank[band]
         switch_right = switch(x, switch_name, band)
-        span = varactor(grid(switch_right + 1.4), varactor_name, lower)
+        span = varactor(varactor_x, varactor_name, lower)
         sketch.box(METAL2, x, lower[0], span[0], lower[1])
-        mim_right = span[1] + 0.5
         mim_left = mim_right - cap
         sketch.device("cmim", mim_left, g["mim_top"] - cap, w=f"{cap}u", l=f"{cap}u")
         sketch.box(TOPMETAL1, span[0], g["mim_top"] - MIM_PLATE - 0.3, span[1], g["stack_bottom"] + 0.1)
         sketch.box(METAL5, x, g["mim_top"] + BOTTOM_PLATE - 0.1, switch_right, lower[1])
         caps[band] = {"left": x, "plate": (mim_left - BOTTOM_PLATE, mim_right + BOTTOM_PLATE),
                       "bottom": g["mim_top"] - cap - BOTTOM_PLATE, "top_plate": (mim_left + MIM_PLATE, mim_right - MIM_PLATE)}
-        mos_left = span[1] + 2.01 + BANK_SPACE  # this varactor's n-well
-        plate_left = mim_right + BOTTOM_PLATE + BANK_SPACE
-    assert mos_left < cc_x + cc, "the bank under Cc"
+    bus_right = max(cc_x + g["cc_block"] + BOTTOM_PLATE, max(ends.values()) + 1.0)
+    assert bus_right < g["half_end"] - 1.0, "the x bus inside the half"
+    sketch.box(METAL5, cc_x - BOTTOM_PLATE, cc_y - BOTTOM_PLATE, bus_right, cc_y + 2.0)
     # band lines along the bank's top, joined across the axis
     for band, end in ends.items():
         y = bank_top - BAND_LINES[band]
@@ -920,9 +1002,10 @@ def core_half(sketch, side, sizes, g):
     assert bridge[1] - bridge[0] > 1.64, "cp bridge"
     sketch.box(TOPMETAL1, cf_x + cf - RF_PLATE - 1.0, bridge[0], caps["band0"]["top_plate"][0] + 1.0, bridge[1])
     edge = g["tap_y"]
-    sketch.box(TOPMETAL1, cf_x + RF_PLATE, edge, cf_x + cf - RF_PLATE, cf_plate[0] + 1.0)
+    # full width: the whole series current comes in from the coil here
+    sketch.box(TOPMETAL1, cf_x + RF_PLATE, edge, cf_x + cf - RF_PLATE, cf_low_y + RF_PLATE + 1.0)
     ring_right = cf_x + cf + RF_RING
-    sketch.box(METAL1, ring_right - 1.5, edge + 0.1, ring_right - 0.5, cf_y - RF_RING + 1.0)  # Cf's ring to vss
+    sketch.box(METAL1, ring_right - 1.5, edge + 0.1, ring_right - 0.5, cf_low_y - RF_RING + 1.0)  # Cf's ring to vss
     sketch.label(TOPMETAL1, net["cx"], cf_x + cf / 2, edge + 1.0)
 
     # pull-ups in the strip under their caps: the band node rises straight into its cap's
@@ -955,7 +1038,9 @@ def core_half(sketch, side, sizes, g):
                g["filter_x"] + inset.right, g["filter_top"] - g["filter_l"] + inset.top)
     plate_edge = g["filter_y"] - BOTTOM_PLATE
     stack(sketch, edge_x - 1.4, plate_edge - 2.2, edge_x + 0.6, plate_edge, 1, 5)
-    sketch.box(METAL5, edge_x - 1.4, plate_edge - 2.2, edge_x + 0.6, plate_edge + 0.5)
+    # Metal5 from the outer edge into the filter's bottom plate
+    filter_right = g["filter_x"] + g["filter_w"]
+    sketch.box(METAL5, min(edge_x - 1.4, filter_right - 2.0), plate_edge - 2.2, edge_x + 0.6, plate_edge + 0.5)
 
 
 def core_centre(sketch, sizes, g):

@@ -26,7 +26,8 @@ xload_p vcc outn vss rppd w=2u l=3u b=0
 xload_n vcc outp vss rppd w=2u l=3u b=0
 
 * tail and enable switch
-* The tail is near triode at slow_cold (0.12 V across it) and gives 5% less current there.
+* The tail has 0.12 V across it at slow_cold and 0.28 V at tt, so it gives 8 to 19% less than
+* its mirror ratio (least at slow_cold, 1.04 mA), where the larger wcs loads keep the LO swing.
 xtail tail vbn switch vss sg13_lv_nmos w=52u l=0.5u ng=6 as=17.7p ad=17.7p ps=56u pd=56u ; 52x master: 1.13 mA
 xenable switch enable vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=45.4u pd=45.4u ; 20 mV drop
 

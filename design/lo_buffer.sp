@@ -2,9 +2,10 @@
 * Levels at tt, vcc 1.5 V: base_bias 1.17 V, bases 1.15 V, tail 0.30 V, collectors 1.26 V.
 .subckt lo_buffer vcc vss inp inn outp outn vbn enable
 
-* Coupling caps, 8.3 fF. With the pair's own input capacitance they pass about half of the
-* tank swing, so the bases can sit 0.35 V below vcc and a 1.7 Vppd first-code swing leaves
-* the pair's base-collector junction under 0.3 V forward. Tank load: 4.9 fF, 17 uS at tt.
+* Coupling caps, 8.3 fF. With the pair's own input capacitance they pass 0.42 to 0.44 of the
+* tank swing, so the bases can sit 0.35 V below vcc and a 1.7 Vppd first-code swing puts a
+* base at most 0.28 V above its collector (0.1 V more inside, across the collector's own
+* resistance). Tank load: 4.9 fF, 17 uS at tt.
 xcouple_p inp base_p cap_cmim w=2.3u l=2.3u
 xcouple_n inn base_n cap_cmim w=2.3u l=2.3u
 

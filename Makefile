@@ -157,35 +157,6 @@ params = { vdd_logic = 1.26 }
 endef
 export CROSSING_HEADER
 
-# The buffer's block bench, until the configuration holds it, judged by the LO swing limit
-define CROSSING_BUFFER
-
-[[bench]]
-name = "lo_buffer"
-deck = "bench/lo_buffer.sp"
-
-[[spec]]
-name = "buffer_swing_crossings"
-figure = "lo_buffer.lo_vppd"
-min = 0.3
-unit = "V"
-about = "buffer output into the LO load at 5 GHz, 0.8 Vppd at the bases, the lo_swing limit (transistors)"
-
-[[spec]]
-name = "buffer_swing_low_crossings"
-figure = "lo_buffer.lo_vppd_low"
-min = 0.3
-unit = "V"
-about = "the same at 4.45 GHz (transistors)"
-
-[[spec]]
-name = "buffer_swing_high_crossings"
-figure = "lo_buffer.lo_vppd_high"
-min = 0.3
-unit = "V"
-about = "the same at 5.7 GHz (transistors)"
-endef
-export CROSSING_BUFFER
 
 .PHONY: crossings crossings-config
 # The header, then the project's configuration without its include, its faults (whose rows
@@ -195,7 +166,6 @@ crossings-config:
 	mkdir -p build/crossings
 	{ echo "$$CROSSING_HEADER"; \
 	  awk '/^(include|corners) = / { next } /^\[\[fault\]\]/ { skip = 1; next } /^\[/ { skip = 0 } !skip' $(CONFIG); \
-	  grep -q '"bench/lo_buffer.sp"' $(CONFIG) || echo "$$CROSSING_BUFFER"; \
 	} > $(CROSSING_CONFIG)
 	$(SIGNOFF) validate $(CROSSING_CONFIG)
 

@@ -395,8 +395,8 @@ Review of the repaired tank as drawn
 
 The repaired tank, its drawn core and its benches (commit 8d40e55) were reviewed by
 reading the netlists, benches, layout script and pending list, and by probing at
-typical and at the corners. X1 to X5 belong to the second tank and are not started
-here; X6 and X7 were handled with the model and the tracking.
+typical and at the corners. X1 to X5 went to the second tank (design notes, the second
+tank); X6 and X7 were handled with the model and the tracking.
 
 .. list-table::
    :header-rows: 1
@@ -411,30 +411,44 @@ here; X6 and X7 were handled with the model and the tracking.
      - Start-up is bounded by the pair: the margin is 1.16 at the first code on the
        schematic, and the extracted core cannot start at its highest edge.
      - blocking
-     - Not started: the second tank, sized for the margin.
-     - Not built: the ``startup_margin`` row, extracted.
+     - Second tank: the coil's series loss and the capacitors' own loss taken down, so
+       the margin at the first code rose on the schematic at every corner. The study
+       shows the band switches' figure of merit bounding it; 1.9 on the schematic was
+       not reached by any arrangement tried.
+     - Row ``startup_margin`` (bench ``startup_margin``, .ac at the eight band edges).
+       Schematic 1.47 tt, 1.35 fast_hot (met); extracted 1.21 tt, 1.10 fast_hot
+       (missed, pending list).
    * - X2
      - The tank term at fixed swing goes as R/Q^2, and lowering R alone costs start-up
        margin.
      - blocking
-     - Not started: the second tank.
-     - The model's per-point tank terms (``phase_noise``) show it on this tank.
+     - Coil 2.83 nH at the same Q, capacitors as small cells: the worst tank term went
+       from -111.4 to -111.7 dBc/Hz at fast_hot and from -112.6 to -112.8 at tt at a
+       higher margin.
+     - Model's per-point tank terms; ``phase_noise`` still missed (pending list).
    * - X3
      - R falls as 1/f^3 across the band and the coverage runs 250 MHz past the
        stretch.
      - serious
-     - Not started: the second tank.
-     - The model prints R at every band point.
+     - R now runs 214 to 311 Ohm (was 168 to 338) and the span 4.64 to 5.74 GHz at tt;
+       the bank's closed switches flatten R in the lower bands. Switched base or
+       emitter capacitance did not reach the span (design notes).
+     - Tank bench and model print R at every band edge; coverage rows.
    * - X4
      - Wide bands and a compressed C-V transition: the slope peaks near 1.1 GHz/V.
      - serious
-     - Not started: the second tank.
-     - The model's ``tuning_noise`` row and its per-point slopes.
+     - Bands of 270 to 420 MHz (were 380 to 470, tank bench at tt): the slope at 0.64 Vppd is 1.01 GHz/V
+       at worst (was 1.15). Offset-biased sections do not work with this varactor
+       (design notes); the transition stays in vtune 0.5 to 1.1 V.
+     - Model row ``tuning_noise``: -110.1 tt, -109.8 fast_hot (missed, pending list).
    * - X5
      - The extraction puts 95 fF on each x and 62 fF on each base.
      - blocking at extraction
-     - Not started: the second tank's drawing.
-     - Not built: per-node capacitance from the extracted netlist.
+     - Second drawing: bases 29.1 fF, coil ends 29.1 fF, x 60.3 fF, of which 54.6 fF is
+       Magic's count of the coupling and fixed caps' bottom plates, which the kit model
+       already holds (the 'tool:' row). The rest filter sits outside the RF part.
+     - ``make node-capacitance`` (layout/node_capacitance.py, with pytest cases):
+       fails on x alone, listed.
    * - X6
      - tuning_noise read its slope at code 16 (1.09 to 1.17 Vppd), 1.2 to 1.6 dB
        optimistic.
@@ -463,8 +477,7 @@ Review of the second tank's plan
 --------------------------------
 
 The plan's tank sizing was read by one more reviewer with only the specification, the
-plan and the findings above. Y1, Y3 and Y4 belong to the second tank and are not
-started here.
+plan and the findings above. Y1, Y3 and Y4 went to the second tank.
 
 .. list-table::
    :header-rows: 1
@@ -478,8 +491,9 @@ started here.
    * - Y1
      - Trimming the coverage misses 4.8 to 5.3 GHz at the capacitor crossings.
      - serious
-     - Not started: the span stays and R is flattened in the second tank.
-     - Coverage rows and ``make crossings``, on the second tank.
+     - The span stays (4.64 to 5.74 GHz at tt, schematic).
+     - Coverage rows at the three corners; ``make crossings`` not rerun on the second
+       tank (pending list).
    * - Y2
      - Even a 6% band drifts 1.2 times at a fixed code, so tracking is needed.
      - blocking in the application
@@ -489,13 +503,17 @@ started here.
    * - Y3
      - The start-up relations do not reproduce the first tank.
      - blocking
-     - Not started: the split of conductance and capacitance at the bases.
-     - Not run yet.
+     - The split measured: the 1.25 pF a side sits mostly on the coil ends (the open
+       band bank, about 150 fF from each end to ground, at 3.7 times the base swing),
+       and the capacitors' own loss is 32% of the conductance; the pair sits at its
+       capacitive bound, so the margin follows R at the crossing.
+     - Design notes, the second tank (split and alternatives, .ac runs at tt).
    * - Y4
      - With R flat the worst tank term moves to the highest edge.
      - serious
-     - Not started: the second tank's budget.
-     - The model's phase noise at every band point, which this work builds.
+     - The worst point is band 00 at vtune 1.0 V, where the slope is steepest: the
+       tuning term, not the tank term, sets it.
+     - Model's phase noise at every band point: -108.3 tt, -107.6 fast_hot.
    * - Y5
      - The model bench as first ordered costs about 9 CPU minutes a corner and the CI
        would pass 180 CPU minutes.

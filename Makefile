@@ -26,6 +26,13 @@ extract: layout
 		$(PYTHON_EXE) layout/merge_parallel.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
 	done
 
+# Wiring to ground on the core's RF nodes, from the extraction (finding X5): at most 30 fF
+# on each x node, base and coil end. The emitters are printed, not held.
+NODE_WIRE_MAX := 30
+.PHONY: node-capacitance
+node-capacitance: extract
+	$(PYTHON_EXE) layout/node_capacitance.py build/extracted/clapp_core.spice --max $(NODE_WIRE_MAX)
+
 # one bench at one corner, for example make sim BENCH=comparator CORNER=slow_cold
 BENCH ?= top
 CORNER ?= tt

@@ -10,7 +10,9 @@ the sum of the wiring capacitors between it and ground:
     coupled_NODE_ff = number    to every other net (C1's plate, x, rest, vcc, ...)
 
 Device capacitance (cap_cmim, cap_rfcmim, junctions) is in the X lines and is not counted.
-Ports keep the schematic's names; Magic names xp and xn after their labels.
+signoff extract names the nets after the schematic's through its LVS match, so xp and xn
+keep their names; unmatched metal is named by place (net_2_35_n18_7), and a lost name
+shows here as a missing node.
 
 With --max, x, the bases and the coil ends must each carry at most FF of wiring to ground
 (exit 1). A missing file, node or subcircuit, an unparsed line, a repeated element name or

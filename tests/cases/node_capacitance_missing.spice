@@ -1,4 +1,4 @@
-* node_capacitance case: the good case with x of the n side named by Magic, as when its label is lost.
+* node_capacitance case: the good case with x of the n side named by Magic, as when the LVS match loses its name.
 .subckt clapp_core vcc vdd vss bp bn cp cn emp emn vbias vvar band0 band1
 X0 xp cp xp xp sg13_lv_pmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.5u
 X1 net_n32_08_n61_6 cn net_n32_08_n61_6 net_n32_08_n61_6 sg13_lv_pmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.5u

@@ -2277,3 +2277,32 @@ Tank bench figures of the chosen tank (all eight band edges):
      - 219 to 321
      - 10.2 to 12.8
      - 1.39 to 2.06
+
+The LO buffer at the first code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff, 85 C, 1.57 V with wcs passives the stress run stopped with 'timestep too small' in
+the LO buffer's HBT at the first code, its base 0.65 V above its collector. The pair's
+bases sat on the tank's bases, 50 mV below vcc, so the base rose above the collector by
+about the amplitude a side plus the load's drop: 0.43 to 0.50 V already at 0.64 Vppd and
+0.73 to 0.80 V at 1.7 Vppd. A cascode puts the collectors lower still, and degeneration
+leaves a fully switched pair's levels where they are. The pair now takes the swing
+through 8.3 fF coupling caps, which with its own input pass 0.42 to 0.44 of it, and its
+bases sit 0.33 V below vcc from a replica leg of the same resistor and mirror type as
+its loads and tail, so the drop tracks the collectors' over the corners. The largest
+first-code swing found was 1.39 Vppd (ss, bcs passives, band 00, vtune 1.1 V, first
+tank), so the block bench drives 1.7 Vppd. The pair's base then sits at most 0.24 V
+above its collector at the corners and 0.28 V at the crossings (the row
+``buffer_saturation``), and the LO port still gets 0.344 V or more at 0.64 Vppd. The
+buffer also loads the tank less than before: 4.5 to 5.3 fF and 15 to 18 uS at 0.8 Vppd
+against 6.2 to 8.0 fF and 20 to 44 uS (block bench at the corners and crossings, buffer
+branch, commit d70a418). Lowering the bias was the one change that cut the forward
+bias at almost no cost in LO swing; the tail's headroom at slow_cold limits it.
+
+With the buffer cured, the same crossing still stops at the first code, now at 13.5 ns
+with trouble at node band0. Numerical options (trap, maxord 2, rshunt, trtol,
+reltol 1e-4, self-heating off) did not move it. With the two rppd from vvar to x
+replaced by ideal 2 kOhm resistors the run finishes under three solver settings and meets
+its rows (swing 1.015 Vppd, junction 0.174 V, oxide 1.413 V), so the stop looks like the
+kit's rppd model at x, which swings from -0.18 to 0.47 V there. This is not pinned down
+and stays on the pending list with the crossings.

@@ -128,7 +128,7 @@ on the list in `signoff/pending`, which CI prints.
 | `make tracking` | outside CI: calibration in band 00 at one vtune end, then vtune ramped to the other over 1.5 us while the logic tracks, both directions at tt, slow_cold and fast_hot (about 30 CPU minutes a run) |
 | `make curves` | the datasheet's curves in doc/plots from the model, top and one tracking run at tt (`doc/curves.py`, about 40 CPU minutes) |
 | `make extract` | writes the drawn cells' extracted netlists (`signoff extract`) and, with `layout/merge_parallel.py`, copies with each group of parallel MOS fingers merged into one instance, in build/extracted/merged/ |
-| `make node-capacitance` | runs `make extract`, then prints the wiring capacitance to ground on the core's x nodes, bases, coil ends and emitters from the extraction (`layout/node_capacitance.py`); fails when x, a base or a coil end carries more than 30 fF (the present core fails on x, 45 fF) |
+| `make node-capacitance` | runs `make extract`, then prints the wiring capacitance to ground on the core's x nodes, bases, coil ends and emitters from the extraction (`layout/node_capacitance.py`); fails when x, a base or a coil end carries more than 30 fF (the second drawing fails on x, 60.3 fF, of which 54.6 fF is the bottom-plate double count on the pending list) |
 | `make extracted-check` | outside CI: top and tank at tt, slow_cold and fast_hot with the core and DAC extracted (merged) and no wire estimate inside the core; the drawn core does not start at its highest edge yet (doc/design_notes.rst, about 5 CPU minutes) |
 
 `.ci/run` installs what the checks use (apt packages, and numpy, scipy, matplotlib and pytest with pip), runs the pytest cases and calls `make test`.

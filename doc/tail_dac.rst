@@ -2,9 +2,9 @@ Tail DAC
 ========
 
 The tail DAC sinks the core's tail current from the two emitters, emp and emn. It
-is built from 116 identical NMOS units (w 3.45 um, l 0.5 um), each mirroring vbn
+is built from 100 identical NMOS units (w 3.45 um, l 0.5 um), each mirroring vbn
 into 65 uA. A leg is a number of units on each emitter: the fixed base leg has 17
-a side, the band leg 10 and bits 0 to 4 have 1, 2, 4, 8 and 16. Every unit's gate
+a side, the band leg 2 and bits 0 to 4 have 1, 2, 4, 8 and 16. Every unit's gate
 stays on vbn and the unit is switched in its source by an NMOS to vss, driven from
 the 1.2 V logic: a bit through a NAND (code and enable) and an inverter, the band
 leg through a NOR of band0 and band1 (top_band), a NAND with enable and an
@@ -57,17 +57,17 @@ Layout
 
 The units sit in two rows at a 1.5 um pitch, their switches under them and the
 switch-gate lines between the rows. Over the units of each row runs a Metal2
-source line for each half-leg of more than one pair (base, band, bits 4, 3 and 2),
+source line for each half-leg of more than one pair (base, bits 4, 3 and 2),
 with a via onto each of its pairs' source straps, and a Metal3 strap beside the
 centre joins the half-leg's lines of the two rows: emp's straps left of the
-centre, emn's mirrored to the right. Ten lines a row do not fit over a 3.45 um
+centre, emn's mirrored to the right. Eight lines a row do not fit over a 3.45 um
 unit, so the unit's gate contact and the vbn line sit 1.3 um above the unit
 (0.4 um before), and the top two lines reach the sources through Metal1 columns
 above the unit. Those two are the base leg's, next to vbn, as they switch only
-with enable. Pairs go in quads: the pair places i and 27 - i of both rows hold two
+with enable. Pairs go in quads: the pair places i and 23 - i of both rows hold two
 pairs a side of one leg on a checkerboard, so the emp and emn half-legs of base
 (all but its centre unit), bits 4, 3 and 2 share one centroid and every leg is
-centred on the array. The band leg's last pair and bit 1's pair share the centre
+centred on the array. The band leg's one pair and bit 1's pair share the centre
 quad, and the two odd units (base and bit 0) sit in the middle; those halves are
 mirrored about the centre instead, 1.2 um apart for the band leg and 6 um for
 bit 1. The two units of a pair face drain to drain, so every pair holds one unit

@@ -2306,3 +2306,133 @@ replaced by ideal 2 kOhm resistors the run finishes under three solver settings 
 its rows (swing 1.015 Vppd, junction 0.174 V, oxide 1.413 V), so the stop looks like the
 kit's rppd model at x, which swings from -0.18 to 0.47 V there. This is not pinned down
 and stays on the pending list with the crossings.
+
+The second drawing
+~~~~~~~~~~~~~~~~~~
+
+``layout/draw.py`` draws the second core from its netlist (doc/clapp_core.rst has the
+drawing). DRC and LVS are clean and the layout fault is still caught
+(``signoff run signoff/core.toml``, layout branch, commit 89661fe). Wiring
+capacitance to ground, extracted (``make node-capacitance``, layout/node_capacitance.py):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - To ground (fF)
+     - Of it, the kit cells' own edges and plates (fF)
+     - First drawing (fF)
+   * - x
+     - 60.3
+     - 54.6 (four Cc cells 12.2 each, two Cf cells 2.9 each)
+     - 45.0
+   * - base
+     - 29.1
+     - about 29
+     - 26.8
+   * - coil end
+     - 29.1
+     - 8.9
+     - 17.8
+   * - emitter (printed, not held)
+     - 55.6
+     - 22.7
+     - 30.2
+
+The review's 95 fF on x and 62 fF on each base were the sum of every wiring
+capacitor on the net: to ground and to the other nets (band nodes, coil end, base and
+emitter). The script prints both, and the 30 fF of the plan is held to ground alone.
+x's figure is almost all Magic's count of the coupling and fixed caps' bottom plates,
+which the kit's cap_rfcmim model already holds as its Cox (the 'tool:' row on the
+pending list), and it grows with the number of cells: one 63.2 um cell would put 38.1
+fF on x and 9.6 fF on the base, four 31.6 um cells 48.8 and 20.1. The split into four
+cells stays, because one cell's series resistance costs more than its plate.
+
+What failed on the way to the drawing:
+
+* DRC LU.a: the main varactor's one n-well tap was more than 20 um from its far end.
+  A varactor wider than 18 um now has a tap at each end.
+* LVS open: the wider capacitor rows moved the outer vss line, and the rest filter's
+  bottom plates no longer reached it. A Metal5 link now joins them.
+* Narrowing the base strips away from the emitter's Metal5 raised base-to-ground by
+  2.3 fF, because that metal had been shielding them. The emitter's Metal5 now runs
+  under the base line instead (its coupling only adds to C1).
+* A tower of vias on each base saved 1.4 fF, because the tower's own Metal1 carried
+  the load; small via stacks saved 5.3 fF.
+* With a one-cell Cc (a trial netlist) the outer vss line, placed from Cc's width, ran
+  through band0's group and shorted cp to vss. One function now places the bank and
+  sets the outer edge from it.
+* Narrowing the coil end's exit to 3 um saved 0.5 fF but put about 0.06 Ohm in the
+  coil's full series path; it was undone. No route that carries tank current is
+  narrowed for the extraction's sake.
+
+Tank bench, both cells extracted (``signoff sim signoff/core.toml tank``, commit
+89661fe), against the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest edge, extracted (GHz, Ohm)
+     - Schematic
+     - Lowest edge Q, extracted
+     - Schematic
+   * - tt
+     - 5.338, 177
+     - 5.670, 217
+     - 9.88
+     - 10.21
+   * - slow_cold
+     - 5.256, 175
+     - 5.571, 212
+     - 9.72
+     - 10.07
+   * - fast_hot
+     - 5.426, 179
+     - 5.779, 222
+     - 9.93
+     - 10.24
+
+The extraction lowers the highest edge by 6%. The start-up margin with both cells
+extracted (the ``startup_margin`` bench with the drawn cells, former LO buffer) is
+1.212 at tt, 1.347 at slow_cold and 1.103 at fast_hot, against 1.469, 1.620 and 1.348
+on the schematic; with x's double-counted plates taken off a copy of the netlist it is
+1.337, 1.482 and 1.220. A scratch study that puts the drawing's node loads on the
+schematic and centres the bands again for them found at most 1.31 at tt on the tank
+bench, with Q under 10 in the lower bands, so the drawn core cannot meet the 1.3 row at
+fast_hot with this band switching. The whole-circuit benches stay on the schematic
+(pending list).
+
+CPU time with the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run one ``signoff sim --samples 0``, user and system time, on the first drawing
+(extract branch, commit 28f946d; the machine's load from other runs 3 to 10):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic (s), tt / slow_cold / fast_hot
+     - Extracted (s)
+   * - cal, both edges
+     - 724 / 801 / 726
+     - 753 / 855 / 662
+   * - top
+     - 88 / 78 / 70
+     - 94 / 83 / 83
+   * - tune
+     - 243 / 249 / 202
+     - 242 / 256 / 206
+   * - stress
+     - 263 / 264 / 248
+     - 327 / 325 / 326
+
+The extracted cells cost about what the schematic does per transient; stress ran 2 to 3
+more transients because that core did not reach 1.0 Vppd. Scaled to the CI run on
+commit 0394e1b, a CI with every whole-circuit bench on the drawn cells would take about
+181 to 184 CPU minutes and 31 to 32 minutes on 8 cores, so the cal bench (the longest
+run) and the model's planted fault would have to shrink first. The model bench cannot
+yet run on an extracted core: its noise reader groups the HBTs by instance name. Its
+block decks now pick parts by their nets (this issue), which an extracted core passes
+(tests/test_model.py).

@@ -2436,3 +2436,12 @@ run) and the model's planted fault would have to shrink first. The model bench c
 yet run on an extracted core: its noise reader groups the HBTs by instance name. Its
 block decks now pick parts by their nets (this issue), which an extracted core passes
 (tests/test_model.py).
+
+``make extracted-check`` on commit 5d3d736 (top and tank with both drawn cells
+extracted, parallel fingers merged, no wire estimate inside the core; top at code
+10000, band 00, vtune 0.1 V): the second drawing starts at every corner, which the first
+did not at tt and fast_hot, but slowly. t90 is 20.4 ns at slow_cold (the startup row's
+corner) and 34.0 ns at tt, and the swing at the end of the run is 0.56, 0.50 and 0.12
+Vppd at slow_cold, tt and fast_hot (LO 0.37, 0.33 and 0.08 V), against 0.96 Vppd on the
+schematic at tt. At fast_hot the oscillation is still growing when the run ends, so
+``oscillates`` would miss there on the drawn core.

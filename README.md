@@ -129,7 +129,7 @@ on the list in `signoff/pending`, which CI prints.
 | `make curves` | the datasheet's curves in doc/plots from the model, top and one tracking run at tt (`doc/curves.py`, about 40 CPU minutes) |
 | `make extract` | writes the drawn cells' extracted netlists (`signoff extract`) and, with `layout/merge_parallel.py`, copies with each group of parallel MOS fingers merged into one instance, in build/extracted/merged/ |
 | `make node-capacitance` | runs `make extract`, then prints the wiring capacitance to ground on the core's x nodes, bases, coil ends and emitters from the extraction (`layout/node_capacitance.py`); fails when x, a base or a coil end carries more than 30 fF (the second drawing fails on x, 60.3 fF, of which 54.6 fF is the bottom-plate double count on the pending list) |
-| `make extracted-check` | outside CI: top and tank at tt, slow_cold and fast_hot with the core and DAC extracted (merged) and no wire estimate inside the core; the drawn core does not start at its highest edge yet (doc/design_notes.rst, about 5 CPU minutes) |
+| `make extracted-check` | outside CI: top and tank at tt, slow_cold and fast_hot with the core and DAC extracted (merged) and no wire estimate inside the core (about 5 CPU minutes). On commit 5d3d736 the second drawing starts at its highest edge at code 10000: t90 20.4 ns at slow_cold, but the swing by the end of the run is 0.50 Vppd at tt and 0.12 Vppd at fast_hot, where the schematic gives 0.96 Vppd (doc/design_notes.rst) |
 
 `.ci/run` installs what the checks use (apt packages, and numpy, scipy, matplotlib and pytest with pip), runs the pytest cases and calls `make test`.
 

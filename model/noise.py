@@ -16,7 +16,9 @@ def group(device):
     """The oscillator pair, the tail (DAC and the bias block behind vbn), or the tank's own
     losses (coil, resistors, capacitors, varactors, band network, wells, bias resistors)."""
     path = device.lower().split(".")
-    if any(part.startswith("xq_p") or part.startswith("xq_n") for part in path):
+    # a bipolar device (q) inside the core is one of the pair, whatever its instance name,
+    # so an extracted core's HBTs count too
+    if path[0] == "q" and "xcore" in path[1:-1]:
         return "hbt"
     if "xdac" in path or "xbias" in path:
         return "tail"

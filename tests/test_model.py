@@ -159,3 +159,11 @@ def test_missing_part_fails():
     core = netlist.subckt_lines(os.path.join(CASES, "model_core_extracted.spice"), "clapp_core")
     with pytest.raises(ValueError):
         netlist.pick_device(core, "cap_rfcmim", ["bp", "nowhere"])
+
+
+def test_pair_found_by_device_kind_in_the_core():
+    assert noise.group("q.xcore.xq_n_first.qnpn13g2") == "hbt"
+    assert noise.group("q.xcore.x244.qnpn13g2") == "hbt"
+    assert noise.group("q.xbuffer.xpair_p.qnpn13g2") == "tank"
+    assert noise.group("n.xcore.xbleed_n.nr1") == "tank"
+    assert noise.group("m.xdac.xbase_p_current.nsg13_lv_nmos") == "tail"

@@ -285,11 +285,12 @@ Integration notes
 
 Tuning gain
    The frequency falls as vtune rises. The large-signal gain at the lowest swing
-   peaks at 0.87 to 1.13 GHz/V near vtune 1.0 V (band 00 steepest) and falls below
-   0.2 GHz/V under vtune 0.4 V, close to zero at 0.1 V in band 01 (model at tt,
-   curve below). The gain therefore varies tenfold and more across vtune: a PLL
-   must stay stable at the steepest point and will settle slowly at the flattest, so
-   the band is best chosen to keep vtune between about 0.5 and 1.0 V.
+   peaks at 0.66 to 1.01 GHz/V near vtune 1.0 V (band 00 steepest) and is 0.03 to
+   0.05 GHz/V at vtune 0.1 V (model at tt, commit e05e694, curve below): the
+   varactor's C-V transition lies in the upper half of the tune range. The gain
+   therefore varies twentyfold across vtune: a PLL must stay stable at the steepest
+   point and will settle slowly at the flattest, so the band is best chosen to keep
+   vtune between about 0.5 and 1.0 V.
 
    .. figure:: plots/tuning_gain.png
 
@@ -298,7 +299,7 @@ Tuning gain
 
 Noise at vtune
    Noise at the vtune pin reaches the varactors with the same gain. The density at
-   vtune that adds 1 dB to the phase noise at 1 MHz is 2.6 nV/rtHz at the tightest
+   vtune that adds 1 dB to the phase noise at 1 MHz is smallest at the steepest
    point (band 00, vtune 1.0 V, model at tt), and higher elsewhere (curve below).
    The loop filter's noise at 1 MHz must stay below it; a 1 kOhm resistor alone
    gives 4 nV/rtHz, so the filter's resistors at the vtune side want to be a few
@@ -332,35 +333,33 @@ Tracking
    0.83 Vppd). The PLL sees each step as a small frequency step (the varactor's
    large-signal capacitance follows the swing), which it corrects. A loop that must
    not see these steps can set code_in to code_out and then take cal_en low, but the
-   swing then drifts with vtune (up to about 1.4 Vppd in band 00), beyond the
-   1.0 Vppd at which the junction and oxide rows are signed off.
+   swing then drifts with vtune (the resistance at the bases changes 1.34 times
+   across band 00, model at tt), beyond the 1.0 Vppd at which the junction and oxide
+   rows are signed off.
 
 Misses
 ------
 
 The tank of this release misses the figures below. Each stands on the project's pending
-list (``signoff/pending``) with its account, and the next tank is sized for them.
+list (``signoff/pending``) with its account, and the design notes hold what was tried.
 
 Phase noise
-   The model's estimate is -106.8 dBc/Hz at 1 MHz at worst (fast_hot, band 00,
-   vtune 1.0 V), against -110. There the tank term is -111.4 dBc/Hz (Q 10.9, R 275
-   Ohm, F 2.19 from .noise at 0.64 Vppd) and the tuning term -108.7 dBc/Hz: the
-   large-signal slope reaches 1.15 GHz/V at the lowest swing, and the IP's own noise
-   across the varactors (their 2 kOhm return and the open band nodes' rest path) is
-   about 4 and 15 nV/rtHz. The curves show where each term leads.
+   The model's estimate is -107.6 dBc/Hz at 1 MHz at worst (fast_hot, band 00,
+   vtune 1.0 V), against -110; -108.3 at tt. At tt's worst point the tank term is
+   -112.8 dBc/Hz (Q 12.6, R 289 Ohm, F 2.50 from .noise at 0.64 Vppd) and the tuning
+   term -110.2 dBc/Hz: the large-signal slope reaches 1.01 GHz/V at the lowest swing,
+   and the IP's own noise across the varactors (their 2 kOhm return) is 3.8 nV/rtHz
+   (model at tt, commit e05e694). The curves show where each term leads.
 
 Tuning noise
    The project's row for the tuning term alone (-114 dBc/Hz) misses for the same
-   reason, -108.7 dBc/Hz at fast_hot.
+   reason, -109.8 dBc/Hz at fast_hot.
 
-Tank Q
-   8.91 at slow_cold on the schematic and 8.34 at fast_hot with the core and DAC
-   extracted, against the project's 10. The coil's own Q (15 at 5 GHz) leaves about
-   12 for the whole tank, and the switches, varactors and wiring take the rest.
-
-Extracted core in the whole-circuit benches
-   The whole-circuit benches simulate the schematic of the core and the DAC, because
-   the drawn core does not start at its highest band edge: the extraction's wiring
-   capacitance on x and the bases takes the start-up margin. The rows are therefore
+Extracted core
+   The whole-circuit benches simulate the schematic of the core and the DAC. The drawn
+   core starts at every corner, but slowly at fast_hot (0.12 Vppd after 50 ns at the
+   first code, ``make extracted-check``), its start-up margin is 1.10 at fast_hot
+   against the project's 1.3, its tank Q at the lowest band edge is 9.72 against 10,
+   and the extraction lowers the highest band edge by 6%. The rows are therefore
    signed off on the schematic, not at the worst corner with the core extracted as
    the specification asks.

@@ -245,7 +245,9 @@ Curves
 
 Each curve is written by ``doc/curves.py`` (``make curves``) from the model bench,
 the top bench and one transistor-level tracking run, all at tt on the schematic.
-The curves below come from ``make curves``, started on commit f9e999b.
+The curves below come from the same pieces run one by one: the model and top benches at tt
+on commit e05e694 (``signoff sim``) and the tracking run at tt of ``make tracking`` on
+commit 12faa99, written by ``doc/curves.py``.
 
 .. figure:: plots/frequency.png
 

@@ -2445,3 +2445,48 @@ corner) and 34.0 ns at tt, and the swing at the end of the run is 0.56, 0.50 and
 Vppd at slow_cold, tt and fast_hot (LO 0.37, 0.33 and 0.08 V), against 0.96 Vppd on the
 schematic at tt. At fast_hot the oscillation is still growing when the run ends, so
 ``oscillates`` would miss there on the drawn core.
+
+Calibration over mismatch and tracking on the second tank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make cal-mismatch`` on commit 12faa99 (the netlists of ffb1045; ten fixed-seed samples
+at slow_cold, both band edges): swing after calibration 0.699 to 0.786 Vppd, mean
+0.736, sigma 0.0227 V, inside 0.64 to 0.96.
+
+``make tracking`` on the same commit (calibration in band 00 at one vtune end, then
+vtune ramped to the other over 1.5 us while the logic tracks; 2000 to 2360 CPU seconds
+a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, search at
+     - Code at cal_done, at the end
+     - Swing after cal_done (Vppd)
+     - Varactor oxide peak (V)
+   * - tt, 0.1 V
+     - 17, 6
+     - 0.762 to 0.815
+     - 1.123
+   * - tt, 1.1 V
+     - 6, 16
+     - 0.722 to 0.787
+     - 1.146
+   * - slow_cold, 0.1 V
+     - 16, 5
+     - 0.723 to 0.769
+     - 1.158
+   * - slow_cold, 1.1 V
+     - 5, 14
+     - 0.682 to 0.736
+     - 1.178
+   * - fast_hot, 0.1 V
+     - 18, 7
+     - 0.803 to 0.867
+     - 1.059
+   * - fast_hot, 1.1 V
+     - 7, 18
+     - 0.760 to 0.831
+     - 1.082
+
+``make crossings`` was not rerun on the second tank.

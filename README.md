@@ -25,13 +25,13 @@ npn13G2 buffer drives the mixer's LO port. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 0394e1b, with
+Every figure below comes from one `.ci/run` on a clean clone of commit a503d4c, with
 an empty HOME: `signoff run` of `signoff/core.toml` and of `signoff/forgeclapp.toml`,
 both SIGNOFF OPEN with every failure on the pending list. The whole-circuit benches
-simulate the schematic (hand-written netlists with estimated wire loads). The Clapp
-core and the tail DAC are drawn and are judged extracted in their own configuration,
-core.toml; the whole-circuit benches do not simulate them extracted yet (see
-`signoff/pending`). The corners are those of the specification: tt (1.5 V, 27 C),
+simulate the schematic of the second tank (hand-written netlists with estimated wire
+loads). The Clapp core and the tail DAC are drawn and are judged extracted in their own
+configuration, core.toml; the whole-circuit benches do not simulate them extracted yet
+(see `signoff/pending`). The corners are those of the specification: tt (1.5 V, 27 C),
 slow_cold (ss, 1.43 V, -40 C, passives and HBT wcs) and fast_hot (ff, 1.57 V, 85 C,
 bcs). The calibration rows ran three fixed-seed mismatch samples at each corner.
 "Worst" is the worst value over those runs, and "where" names its corner. The
@@ -39,51 +39,58 @@ phase-noise figures are estimates from .noise.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| LO swing from enable, code 10000, highest band edge, typical (`oscillates_typical`) | at least 0.3 V | 0.440 V | tt | top bench, schematic |
-| the same at every corner (`oscillates`) | at least 0.3 V | 0.414 V | fast_hot | top bench, schematic |
-| lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.684 GHz | fast_hot | tune bench, schematic |
-| highest frequency (`coverage_high`) | at least 5.3 GHz | 5.652 GHz | slow_cold | tune bench, schematic |
-| least overlap of adjacent bands (`band_overlap`) | at least 0 | 126 MHz | fast_hot | tune bench, schematic |
-| enable to 90% of the final swing (`startup`) | at most 30 ns | 22.6 ns | slow_cold | top bench, schematic |
+| LO swing from enable, code 10000, highest band edge, typical (`oscillates_typical`) | at least 0.3 V | 0.403 V | tt | top bench, schematic |
+| the same at every corner (`oscillates`) | at least 0.3 V | 0.380 V | fast_hot | top bench, schematic |
+| lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.765 GHz | fast_hot | tune bench, schematic |
+| highest frequency (`coverage_high`) | at least 5.3 GHz | 5.638 GHz | slow_cold | tune bench, schematic |
+| least overlap of adjacent bands (`band_overlap`) | at least 0 | 68 MHz | slow_cold | tune bench, schematic |
+| enable to 90% of the final swing (`startup`) | at most 30 ns | 14.9 ns | slow_cold | top bench, schematic |
 | cycles from enable to cal_done (`cal_cycles`) | at most 40 | 20.3 | slow_cold | cal bench, schematic, mismatch |
-| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.724 to 0.837 V | slow_cold | cal bench, schematic, mismatch |
-| LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.415 V | fast_hot | cal bench, schematic, mismatch |
-| supply current after calibration (`supply_current`) | at most 11 mA | 7.73 mA | tt | cal bench, schematic, mismatch |
-| phase noise at 1 MHz, worst over the band (`phase_noise`) | at most -110 dBc/Hz | -106.8 dBc/Hz, missed | fast_hot | model (band 00, vtune 1.0 V) |
-| model against transistors at the band edges (`model_agreement`) | at most 1.5% | 0.70% | fast_hot | model against the schematic |
+| base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.723 to 0.831 V | slow_cold, fast_hot | cal bench, schematic, mismatch |
+| LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.389 V | slow_cold | cal bench, schematic, mismatch |
+| supply current after calibration (`supply_current`) | at most 11 mA | 6.58 mA | tt | cal bench, schematic, mismatch |
+| phase noise at 1 MHz, worst over the band (`phase_noise`) | at most -110 dBc/Hz | -107.6 dBc/Hz, missed | fast_hot | model (band 00, vtune 1.0 V) |
+| model against transistors at the band edges (`model_agreement`) | at most 1.5% | 0.54% | fast_hot | model against the schematic |
 | logic bench failures (`logic_bench`) | 0 | 0 | | Verilator bench of cal_sar |
 | unknown outputs after reset (`logic_reset`) | 0 | 0 | | Icarus reset test |
 | setup and hold slack, routed (`logic_setup_slack`, `logic_hold_slack`) | at least 0 | 10.95 ns, 0.10 ns | | OpenROAD flow, slow and fast corners, 5% derate |
 | routing violations (`logic_route`) | 0 | 0 | | OpenROAD flow |
-| stretch: phase noise | at most -114 dBc/Hz | -106.8 dBc/Hz, missed | fast_hot | model |
-| stretch: 4.7 to 5.4 GHz | | 4.684 to 5.652 GHz, met | | tune bench, schematic |
+| stretch: phase noise | at most -114 dBc/Hz | -107.6 dBc/Hz, missed | fast_hot | model |
+| stretch: 4.7 to 5.4 GHz | | 4.765 to 5.638 GHz, low end missed | fast_hot | tune bench, schematic |
 
 The project's own rows, from the same run:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| tank Q with the tail off (`tank_q`) | at least 10 | 8.91, missed | slow_cold | tank bench, schematic |
-| the same, drawn core and DAC (`tank_q_extracted`) | at least 10 | 8.34, missed | fast_hot | tank bench, extracted (core.toml) |
-| tuning slope times the noise at the varactors (`tuning_noise`) | at most -114 dBc/Hz | -108.7 dBc/Hz, missed | fast_hot | model |
-| swing after calibration and a vtune move, tracking (`tracked_swing_low`, `tracked_swing_high`) | 0.64 to 0.96 V | 0.720 to 0.876 V | slow_cold | model |
-| most forward tank junction at 1.0 Vppd and at the first code (`junction_forward`) | at most 0.3 V | 0.229 V | slow_cold | stress bench, schematic |
-| largest tank oxide or junction voltage, the same cases (`oxide_stress`) | at most 1.5 V | 1.444 V | slow_cold | stress bench, schematic |
-| swing of those stress runs (`stress_swing`) | at least 1.0 V | 1.003 V | fast_hot | stress bench, schematic |
+| tank Q with the tail off (`tank_q`) | at least 10 | 10.07 | slow_cold | tank bench, schematic |
+| the same, drawn core and DAC (`tank_q_extracted`) | at least 10 | 9.72, missed | slow_cold | tank bench, extracted (core.toml) |
+| start-up margin at the first code, band edge of lowest R (`startup_margin`) | at least 1.3 | 1.376 | fast_hot | start-up margin bench, schematic (1.10 extracted, pending list) |
+| tuning slope times the noise at the varactors (`tuning_noise`) | at most -114 dBc/Hz | -109.8 dBc/Hz, missed | fast_hot | model |
+| swing after calibration and a vtune move, tracking (`tracked_swing_low`, `tracked_swing_high`) | 0.64 to 0.96 V | 0.721 to 0.876 V | fast_hot, tt | model |
+| most forward tank junction at 1.0 Vppd and at the first code (`junction_forward`) | at most 0.3 V | 0.216 V | slow_cold | stress bench, schematic |
+| largest tank oxide or junction voltage, the same cases (`oxide_stress`) | at most 1.5 V | 1.366 V | tt | stress bench, schematic |
+| swing of those stress runs (`stress_swing`) | at least 1.0 V | 1.002 V | slow_cold | stress bench, schematic |
+| LO buffer's base over collector at 1.7 Vppd (`buffer_saturation`) | at most 0.3 V | 0.237 V | fast_hot | LO buffer bench, schematic |
+| LO swing at 0.64 Vppd, buffer VCE (`buffer_swing`, `buffer_vce`) | at least 0.3 V, at most 1.4 V | 0.360 V, 1.158 V | fast_hot, slow_cold | LO buffer bench, schematic |
+| buffer's load on the tank, large and small signal (four rows) | 5.7 fF, 23 uS; 9.5 fF, 85 uS | 5.17 fF, 18.0 uS; 5.51 fF, 22.0 uS | slow_cold | LO buffer bench, schematic |
 | bias_ok margin spread over 30 samples (`bias_ok_margin`) | sigma/mean at most 0.2 | 0.098 | fast_hot | bias bench, schematic, mismatch |
 | detector thresholds (`detector_threshold_upper`, `_lower`) | 0.776 to 0.876 V, 0.720 to 0.812 V | 0.786 V, 0.806 V | slow_cold, fast_hot | peak detector bench, schematic |
 | comparator, 1 mV (`comparator_resolve`, crossings row) | at most 5 and 10 ns | 0.91 and 1.39 ns | tt, slow_cold | comparator bench, schematic |
-| side balance and in-phase mode | 0.95 to 1.05, at most 0.25 | 1.0004, 0.095 | fast_hot, slow_cold | top bench, schematic |
-| DAC smallest step (`dac_monotonic`, `dac_monotonic_mismatch`) | at least 0.5 LSB | 0.991, and 0.839 with 10 mismatch samples | slow_cold, tt | DAC bench, extracted (core.toml) |
+| side balance and in-phase mode | 0.95 to 1.05, at most 0.25 | 1.0006, 0.081 | slow_cold | top bench, schematic |
+| DAC smallest step (`dac_monotonic`, `dac_monotonic_mismatch`) | at least 0.5 LSB | 0.991, and 0.955 with 10 mismatch samples | slow_cold, tt | DAC bench, extracted (core.toml) |
 
 Both drawn cells pass DRC and LVS in core.toml, and its planted layout fault is
-caught; the three planted faults of forgeclapp.toml (LO buffer inputs shorted, the
-band bits swapped at the core, a trial bit kept in the search) are caught by
-`oscillates_typical`, `model_agreement` and `logic_bench`. The misses are on
-`signoff/pending`, with the design notes' account of what was tried
-(`doc/design_notes.rst`). The CI run took 29.4 minutes and 171 CPU minutes on 8 cores
-(10196 s user, 53 s system), its longest ngspice run (a cal band edge) 390 s.
-The transistor-level tracking sequence (`make tracking`, outside CI, on commits
-d007a39 and 67f9a3e) kept the swing within 0.667 to 0.862 Vppd at the three corners.
+caught; the four planted faults of forgeclapp.toml (LO buffer inputs shorted, the
+buffer's coupling caps as links, the band bits swapped at the core, a trial bit kept
+in the search) are caught by `oscillates_typical`, `buffer_saturation`,
+`model_agreement` and `logic_bench`. The misses are on `signoff/pending`, with the
+design notes' account of what was tried (`doc/design_notes.rst`). The CI run took 42.4
+minutes and 223 CPU minutes on 8 cores (13319 s user, 71 s system), its longest ngspice
+run (a cal band edge at slow_cold) 478 s; its first 20 minutes shared the machine with
+four tracking runs, so those figures are high by an unknown amount (see the design
+notes, CPU time). The transistor-level tracking sequence (`make tracking`, outside CI,
+on commit 12faa99) kept the swing within 0.682 to 0.867 Vppd at the three corners, and
+`make cal-mismatch` (ten samples at slow_cold) gave 0.699 to 0.786 Vppd.
 
 ## Pins
 

@@ -61,7 +61,7 @@ Operating conditions
 Performance
 -----------
 
-Figures from one ``.ci/run`` on a clean clone of commit 0394e1b (``signoff run`` of
+Figures from one ``.ci/run`` on a clean clone of commit a503d4c, the second tank (``signoff run`` of
 both configurations), at the three corners of the specification: tt (1.5 V, 27 C),
 slow_cold (ss, 1.43 V, -40 C, passives and HBT wcs) and fast_hot (ff, 1.57 V, 85 C,
 bcs). "Worst" is the worst value over the corners and the mismatch samples. The
@@ -81,32 +81,32 @@ rows follow in the second table.
      - source
    * - LO swing from enable, code 10000, highest band edge, typical (``oscillates_typical``)
      - at least 0.3 V
-     - 0.440 V
+     - 0.403 V
      - tt
      - top bench, schematic
    * - The same at every corner (``oscillates``)
      - at least 0.3 V
-     - 0.414 V
+     - 0.380 V
      - fast_hot
      - top bench, schematic
    * - Lowest frequency (``coverage_low``)
      - at most 4.8 GHz
-     - 4.684 GHz
+     - 4.765 GHz
      - fast_hot
      - tune bench, schematic
    * - Highest frequency (``coverage_high``)
      - at least 5.3 GHz
-     - 5.652 GHz
+     - 5.638 GHz
      - slow_cold
      - tune bench, schematic
    * - Least overlap of adjacent bands (``band_overlap``)
      - at least 0
-     - 126 MHz
-     - fast_hot
+     - 68 MHz
+     - slow_cold
      - tune bench, schematic
    * - Enable to 90% of the final swing (``startup``)
      - at most 30 ns
-     - 22.6 ns
+     - 14.9 ns
      - slow_cold
      - top bench, schematic
    * - Cycles from enable to cal_done (``cal_cycles``)
@@ -116,27 +116,27 @@ rows follow in the second table.
      - cal bench, schematic, mismatch
    * - Base swing after calibration (``cal_swing``)
      - 0.64 to 0.96 V
-     - 0.724 to 0.837 V
-     - slow_cold
+     - 0.723 to 0.831 V
+     - slow_cold, fast_hot
      - cal bench, schematic, mismatch
    * - LO swing after calibration (``lo_swing``)
      - at least 0.3 V
-     - 0.415 V
-     - fast_hot
+     - 0.389 V
+     - slow_cold
      - cal bench, schematic, mismatch
    * - Supply current after calibration (``supply_current``)
      - at most 11 mA
-     - 7.73 mA
+     - 6.58 mA
      - tt
      - cal bench, schematic, mismatch
    * - Phase noise at 1 MHz, worst over the band (``phase_noise``)
      - at most -110 dBc/Hz
-     - -106.8 dBc/Hz, missed
+     - -107.6 dBc/Hz, missed
      - fast_hot
      - model (band 00, vtune 1.0 V)
    * - Model against transistors at the band edges (``model_agreement``)
      - at most 1.5%
-     - 0.70%
+     - 0.54%
      - fast_hot
      - model against the schematic
    * - Logic bench failures (``logic_bench``)
@@ -161,13 +161,13 @@ rows follow in the second table.
      - OpenROAD flow
    * - Stretch: phase noise
      - at most -114 dBc/Hz
-     - -106.8 dBc/Hz, missed
+     - -107.6 dBc/Hz, missed
      - fast_hot
      - model
    * - Stretch: 4.7 to 5.4 GHz
      -
-     - 4.684 to 5.652 GHz, met
-     -
+     - 4.765 to 5.638 GHz, low end missed
+     - fast_hot
      - tune bench, schematic
 
 .. list-table::
@@ -181,38 +181,58 @@ rows follow in the second table.
      - source
    * - Tank Q with the tail off (``tank_q``)
      - at least 10
-     - 8.91, missed
+     - 10.07
      - slow_cold
      - tank bench, schematic
    * - The same, drawn core and DAC (``tank_q_extracted``)
      - at least 10
-     - 8.34, missed
-     - fast_hot
+     - 9.72, missed
+     - slow_cold
      - tank bench, extracted (core.toml)
+   * - Start-up margin at the first code, band edge of lowest R (``startup_margin``)
+     - at least 1.3
+     - 1.376 (1.10 extracted, pending list)
+     - fast_hot
+     - start-up margin bench, schematic
+   * - LO buffer's base over collector at 1.7 Vppd (``buffer_saturation``)
+     - at most 0.3 V
+     - 0.237 V
+     - fast_hot
+     - LO buffer bench, schematic
+   * - LO swing at 0.64 Vppd and buffer VCE (``buffer_swing``, ``buffer_vce``)
+     - at least 0.3 V, at most 1.4 V
+     - 0.360 V, 1.158 V
+     - fast_hot, slow_cold
+     - LO buffer bench, schematic
+   * - Buffer's load on the tank, large and small signal (four rows)
+     - 5.7 fF, 23 uS; 9.5 fF, 85 uS
+     - 5.17 fF, 18.0 uS; 5.51 fF, 22.0 uS
+     - slow_cold
+     - LO buffer bench, schematic
    * - Tuning slope times the noise at the varactors (``tuning_noise``)
      - at most -114 dBc/Hz
-     - -108.7 dBc/Hz, missed
+     - -109.8 dBc/Hz, missed
      - fast_hot
      - model
    * - Swing after calibration and a vtune move, tracking (``tracked_swing_low``, ``tracked_swing_high``)
      - 0.64 to 0.96 V
-     - 0.720 to 0.876 V
-     - slow_cold
+     - 0.721 to 0.876 V
+     - fast_hot, tt
      - model
    * - Most forward tank junction at 1.0 Vppd and at the first code (``junction_forward``)
      - at most 0.3 V
-     - 0.229 V
+     - 0.216 V
      - slow_cold
      - stress bench, schematic
    * - Largest tank oxide or junction voltage, the same cases (``oxide_stress``)
      - at most 1.5 V
-     - 1.444 V
-     - slow_cold
+     - 1.366 V
+     - tt
      - stress bench, schematic
    * - Swing of those stress runs (``stress_swing``)
      - at least 1.0 V
-     - 1.003 V
-     - fast_hot
+     - 1.002 V
+     - slow_cold
      - stress bench, schematic
    * - Bias_ok margin spread over 30 samples (``bias_ok_margin``)
      - sigma/mean at most 0.2
@@ -231,12 +251,12 @@ rows follow in the second table.
      - comparator bench, schematic
    * - Side balance and in-phase mode
      - 0.95 to 1.05, at most 0.25
-     - 1.0004, 0.095
-     - fast_hot, slow_cold
+     - 1.0006, 0.081
+     - slow_cold
      - top bench, schematic
    * - DAC smallest step (``dac_monotonic``, ``dac_monotonic_mismatch``)
      - at least 0.5 LSB
-     - 0.991, and 0.839 with 10 mismatch samples
+     - 0.991, and 0.955 with 10 mismatch samples
      - slow_cold, tt
      - DAC bench, extracted (core.toml)
 

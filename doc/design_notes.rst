@@ -2490,3 +2490,14 @@ a run):
      - 1.082
 
 ``make crossings`` was not rerun on the second tank.
+
+CI time on the second tank
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of aa7d9c1, idle 8-core machine: exit 0, 32.2 minutes and
+192 CPU minutes, over the 30 minutes and 180 CPU minutes of the budget. CPU by bench
+(ngspice user and system time from the runs' own .time files): cal 109.5 minutes (18
+band edges, longest 395 s), model 16.5, the model's planted fault 15.0, the flow 1.3;
+the rest (block benches, top, tune, stress, start-up margin, LO buffer, core.toml) about
+50. The run on a503d4c took 42.4 minutes and 223 CPU minutes while four tracking runs
+shared the machine for its first 20 minutes, its longest cal edge 478 s.

@@ -85,10 +85,11 @@ buffer's coupling caps as links, the band bits swapped at the core, a trial bit 
 in the search) are caught by `oscillates_typical`, `buffer_saturation`,
 `model_agreement` and `logic_bench`. The misses are on `signoff/pending`, with the
 design notes' account of what was tried (`doc/design_notes.rst`). The CI run took 42.4
-minutes and 223 CPU minutes on 8 cores (13319 s user, 71 s system), its longest ngspice
-run (a cal band edge at slow_cold) 478 s; its first 20 minutes shared the machine with
-four tracking runs, so those figures are high by an unknown amount (see the design
-notes, CPU time). The transistor-level tracking sequence (`make tracking`, outside CI,
+minutes and 223 CPU minutes, its first 20 minutes sharing the machine with four tracking
+runs. A second run on a clean clone of aa7d9c1 (documents changed only) on an idle machine
+took 32.2 minutes and 192 CPU minutes (11450 s user, 59 s system), its longest ngspice run
+(a cal band edge at slow_cold) 395 s, with the same rows met and missed: over the 30-minute
+and 180 CPU-minute budget, on the pending list. The transistor-level tracking sequence (`make tracking`, outside CI,
 on commit 12faa99) kept the swing within 0.682 to 0.867 Vppd at the three corners, and
 `make cal-mismatch` (ten samples at slow_cold) gave 0.699 to 0.786 Vppd.
 

@@ -144,7 +144,7 @@ def test_noise_factor_without_device_parts_fails():
 
 
 def test_parts_picked_by_nets_in_an_extracted_core():
-    core = netlist.subckt_lines(os.path.join(CASES, "model_core_extracted.spice"), "clapp_core")
+    core = netlist.subckt_lines(os.path.join(CASES, "model_core_magic_names.sp"), "clapp_core")
     hbts, c1, c2, resistors = decks.base_side_parts(core)
     assert [line.split()[0] for line in hbts] == ["X1", "X2"]
     assert [line.split()[0] for line in c1] == ["X3"]
@@ -156,7 +156,7 @@ def test_parts_picked_by_nets_in_an_extracted_core():
 
 
 def test_missing_part_fails():
-    core = netlist.subckt_lines(os.path.join(CASES, "model_core_extracted.spice"), "clapp_core")
+    core = netlist.subckt_lines(os.path.join(CASES, "model_core_magic_names.sp"), "clapp_core")
     with pytest.raises(ValueError):
         netlist.pick_device(core, "cap_rfcmim", ["bp", "nowhere"])
 

@@ -157,7 +157,6 @@ params = { vdd_logic = 1.26 }
 endef
 export CROSSING_HEADER
 
-
 .PHONY: crossings crossings-config
 # The header, then the project's configuration without its include, its faults (whose rows
 # live in the locked file) and its rows' corner lists (the crossings replace them).

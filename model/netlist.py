@@ -1,5 +1,4 @@
 """Device lines of a cell, read from the netlist that signoff hands the bench."""
-import re
 
 
 def subckt_lines(netlist_path, cell):
@@ -26,14 +25,6 @@ def subckt_lines(netlist_path, cell):
     if not inside:
         raise ValueError("no .subckt %s in %s" % (cell, netlist_path))
     return lines
-
-
-def pick(lines, pattern, expect_at_least=1):
-    """The lines whose instance name matches pattern (a regular expression on the name)."""
-    chosen = [line for line in lines if re.fullmatch(pattern, line.split()[0])]
-    if len(chosen) < expect_at_least:
-        raise ValueError("no instance matches %s" % pattern)
-    return chosen
 
 
 def device(line):

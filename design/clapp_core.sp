@@ -9,8 +9,8 @@ xq_n_first vcc bn emn vss npn13G2 Nx=6
 xq_n_second vcc bn emn vss npn13G2 Nx=6
 
 * C1 and C2 each as four 12.5 um cells: cap_rfcmim's series resistance grows with the
-* plate's side, so one 25 um plate costs about 8% of the tank's conductance and four small
-* ones about 2%.
+* plate's side. With every cap_rfcmim of the tank split in four, R at the bases rose from
+* 189 to 232 Ohm and Q from 11.1 to 13.6 (band bank removed, tt, design notes).
 * C1, base to emitter, 0.94 pF; bottom plate on the emitter, the quieter node
 xc1_p_1 bp emp vss cap_rfcmim w=12.5u l=12.5u
 xc1_p_2 bp emp vss cap_rfcmim w=12.5u l=12.5u

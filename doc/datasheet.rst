@@ -104,7 +104,8 @@ rows follow in the second table.
      - 68 MHz
      - slow_cold
      - tune bench, schematic
-   * - Enable to 90% of the final swing (``startup``)
+   * - Enable to 90% of the final swing, with a 20 uA, 1 ns kick into bp at en
+       (``startup``)
      - at most 30 ns
      - 14.9 ns
      - slow_cold
@@ -290,7 +291,8 @@ commit 12faa99, written by ``doc/curves.py``.
 .. figure:: plots/startup.png
 
    Start-up from enable at the search's first code (10000), highest band edge,
-   base swing in 1 ns windows (transistors).
+   with a 20 uA, 1 ns kick into bp at en, base swing in 1 ns windows
+   (transistors).
 
 .. figure:: plots/calibration_tracking.png
 
@@ -336,7 +338,9 @@ Power-up
    varactor bias settles with a 10 us time constant. en low holds the calibration
    logic in reset (code 10000, cal_done low) with no clock needed. With iref
    present, raise en: the tail starts at code 10000, the oscillator reaches 90% of
-   its swing within 30 ns, and cal_done rises about 20 cycles later (at most 40).
+   its swing within 30 ns at slow_cold, the specification's start-up corner; at
+   fast_hot the drawn core starts more slowly and fails 30 ns. cal_done rises about
+   20 cycles later (at most 40).
    If iref comes after en, the search waits for bias_ok and 96 cycles more for the
    tail's mirror to settle.
 

@@ -44,7 +44,7 @@ phase-noise figures are estimates from .noise.
 | lowest frequency (`coverage_low`) | at most 4.8 GHz | 4.765 GHz | fast_hot | tune bench, schematic |
 | highest frequency (`coverage_high`) | at least 5.3 GHz | 5.638 GHz | slow_cold | tune bench, schematic |
 | least overlap of adjacent bands (`band_overlap`) | at least 0 | 68 MHz | slow_cold | tune bench, schematic |
-| enable to 90% of the final swing (`startup`) | at most 30 ns | 14.9 ns | slow_cold | top bench, schematic |
+| enable to 90% of the final swing, with a 20 uA, 1 ns kick into bp at en (`startup`) | at most 30 ns | 14.9 ns | slow_cold | top bench, schematic |
 | cycles from enable to cal_done (`cal_cycles`) | at most 40 | 20.3 | slow_cold | cal bench, schematic, mismatch |
 | base swing after calibration (`cal_swing`) | 0.64 to 0.96 V | 0.723 to 0.831 V | slow_cold, fast_hot | cal bench, schematic, mismatch |
 | LO swing after calibration (`lo_swing`) | at least 0.3 V | 0.389 V | slow_cold | cal bench, schematic, mismatch |

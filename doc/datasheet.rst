@@ -340,7 +340,7 @@ Power-up
    present, raise en: the tail starts at code 10000, the oscillator reaches 90% of
    its swing within 30 ns at slow_cold, the specification's start-up corner; at
    fast_hot the drawn core starts more slowly and fails 30 ns. cal_done rises about
-   20 cycles later (at most 40).
+   20 cycles after en (at most 40).
    If iref comes after en, the search waits for bias_ok and 96 cycles more for the
    tail's mirror to settle.
 

@@ -124,7 +124,7 @@ on the list in `signoff/pending`, which CI prints.
 |---|---|
 | `make sim BENCH=top CORNER=tt` | builds the logic for co-simulation and runs one bench of `signoff/forgeclapp.toml` at one corner into build/sim/BENCH_CORNER (`top` simulates the whole IP from enable, band 00, vtune 0.1 V, code 10000) |
 | `make layout` | draws the DAC and the Clapp core with `layout/draw.py` into `build/gds/tail_dac.gds` and `build/gds/clapp_core.gds` |
-| `make test` | builds everything from source, runs `make cal-logic-smoke`, then `signoff run` on `signoff/core.toml` (the drawn DAC and core: DRC, LVS, the DAC bench and the tank bench on them, the DAC's layout fault) and on `signoff/forgeclapp.toml` (every bench at every corner, schematic; the model; the logic bench, reset test and flow; three planted faults) |
+| `make test` | builds everything from source, runs `make cal-logic-smoke`, then `signoff run` on `signoff/core.toml` (the drawn DAC and core: DRC, LVS, the DAC bench and the tank bench on them, the DAC's layout fault) and on `signoff/forgeclapp.toml` (every bench at every corner, schematic; the model; the logic bench, reset test and flow; four planted faults) |
 | `python3 -m pytest -q tests` | the model's test cases |
 | `make cal-logic-smoke` | the co-simulation bridges of `design/cal_logic.sp` around the Verilator library with a stand-in comparator, checked against their expected figures (under a second) |
 | `make sar-bench`, `make sar-reset`, `make flow` | the logic bench, the Icarus reset test and the OpenROAD flow of cal_sar, as signoff runs them |

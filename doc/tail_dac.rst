@@ -72,7 +72,9 @@ quad, and the two odd units (base and bit 0) sit in the middle; those halves are
 mirrored about the centre instead, 1.2 um apart for the band leg and 6 um for
 bit 1. The two units of a pair face drain to drain, so every pair holds one unit
 of each orientation. A dummy unit on vss closes each row end, and a substrate
-ring surrounds the array. The emitter lines run above and below the rows with a
+ring surrounds the array; its lower side runs on under the charge dummies to the
+logic's last tap, so that no NMOS lies more than 20 um from a substrate tie
+(LU.b). The emitter lines run above and below the rows with a
 vss line between them, and each emitter net has the same length of line and
 strap. The logic and the legs' charge dummies sit to the right: the five bit
 gates, then the band leg's NOR, NAND and inverter; band0 and band1 come in on

@@ -304,7 +304,6 @@ def tail_dac(layout):
     ring_top = global_y(0, outer) + EMITTER_WIDTH / 2 + 0.6
     ring_bottom = global_y(1, outer) - EMITTER_WIDTH / 2 - 0.6
     top.device("ptap1", ring_left - 1.0, ring_top, w="%.2fu" % (ring_right - ring_left + 2.0), l="1u")
-    top.device("ptap1", ring_left - 1.0, ring_bottom - 1.0, w="%.2fu" % (ring_right - ring_left + 2.0), l="1u")
     side_height = ring_top - ring_bottom - 0.8
     top.device("ptap1", ring_left - 1.0, ring_bottom + 0.4, w="1u", l="%.2fu" % side_height)
     top.device("ptap1", ring_right, ring_bottom + 0.4, w="1u", l="%.2fu" % side_height)
@@ -365,6 +364,11 @@ def tail_dac(layout):
         bottom = charge_dummy(top, end, dummy_top, dummy_vbn, LEG_UNITS["base" if bit == "enable" else bit])
         top.box(METAL3, end - 0.15, bottom, end + 0.15, 1.0 + ends["height"][bit])
     top.label(METAL3, "enable", logic_left + ends["enable"], gate_y["enable"])
+
+    # the ring's lower side runs on under the charge dummies to the logic's last tap; without
+    # it bit 2's dummy lies 21 um from a substrate tie (LU.b: 20 um at most)
+    tie_right = logic_left + ends["last_tap"] + 1.0
+    top.device("ptap1", ring_left - 1.0, ring_bottom - 1.0, w="%.2fu" % (tie_right - ring_left + 1.0), l="1u")
     return cell
 
 
@@ -534,7 +538,7 @@ def logic(sketch):
         sketch.cuts(VIA1, tap + 0.08, PMOS_ROW + 0.1, tap + 0.92, PMOS_ROW + 1.9)
     sketch.box(NWELL, -0.4, PMOS_ROW - 0.4, right + 2.0, PMOS_ROW + 2.4)
     sketch.box(PSD, 1.6 - 0.2, PMOS_ROW - 0.3, right + 0.2, PMOS_ROW + 2.3)
-    ends["height"] = heights
+    ends["height"], ends["last_tap"] = heights, right + 0.6
     return ends
 
 

@@ -296,6 +296,14 @@ Failures and fixes
        dummies' active edge.
      - Pads as wide as the line, every shape snapped to 5 nm, a poly contact on
        each dummy finger.
+   * - DRC LU.b in the DAC layout of commit e33cbb0: a corner of bit 2's charge
+       dummy lay 21.0 um from the nearest substrate tie.
+     - The charge dummies sit below the logic, right of the ring, with the logic's
+       two taps above them. The kit's deck passed it, as its LU.b keeps every
+       active shape that touches the sized ties, however far its other parts lie.
+     - The ring's lower side runs on under the dummies to the logic's last tap:
+       every corner of N+ active lies within 15.3 um of a tie (make layout on
+       commit d25f4a1, read with klayout.db).
    * - The unit DAC netlist (182 devices) took a calibration run from about 6.3 to
        about 8.3 CPU minutes at typical, 8.8 at slow_cold (cal bench, a busy
        machine).

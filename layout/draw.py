@@ -365,8 +365,8 @@ def tail_dac(layout):
         top.box(METAL3, end - 0.15, bottom, end + 0.15, 1.0 + ends["height"][bit])
     top.label(METAL3, "enable", logic_left + ends["enable"], gate_y["enable"])
 
-    # the ring's lower side runs on under the charge dummies to the logic's last tap; without
-    # it bit 2's dummy lies 21 um from a substrate tie (LU.b: 20 um at most)
+    # the ring's lower side runs on under the charge dummies to the logic's last tap, which
+    # keeps them within 20 um of a substrate tie (LU.b)
     tie_right = logic_left + ends["last_tap"] + 1.0
     top.device("ptap1", ring_left - 1.0, ring_bottom - 1.0, w="%.2fu" % (tie_right - ring_left + 1.0), l="1u")
     return cell
@@ -531,14 +531,15 @@ def logic(sketch):
     sketch.box(METAL2, -0.2, 0.1, right + 1.8, 0.9)
     sketch.box(METAL2, -0.2, PMOS_ROW + 0.1, right + 1.8, PMOS_ROW + 1.9)
     sketch.label(METAL2, "vdd", right + 1.3, PMOS_ROW + 1.0)
-    for tap in (0.0, right + 0.6):
+    last_tap = right + 0.6
+    for tap in (0.0, last_tap):
         sketch.device("ptap1", tap, 0, w="1u", l="1u")
         sketch.cuts(VIA1, tap + 0.08, 0.08, tap + 0.92, 0.92)
         sketch.device("ntap1", tap, PMOS_ROW, w="1u", l="2u")
         sketch.cuts(VIA1, tap + 0.08, PMOS_ROW + 0.1, tap + 0.92, PMOS_ROW + 1.9)
     sketch.box(NWELL, -0.4, PMOS_ROW - 0.4, right + 2.0, PMOS_ROW + 2.4)
     sketch.box(PSD, 1.6 - 0.2, PMOS_ROW - 0.3, right + 0.2, PMOS_ROW + 2.3)
-    ends["height"], ends["last_tap"] = heights, right + 0.6
+    ends["height"], ends["last_tap"] = heights, last_tap
     return ends
 
 
